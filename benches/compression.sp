@@ -1,0 +1,41 @@
+Gain against RF level, -40 to -5 dBm available, to the 1 dB compression point
+.param frf=2.41g
+.param flo={frf-10meg}
+.param arf=3.162m   ; swept below
+.param alo=0.316
+
+.include cells/fold_core.sp
+.include cells/fold_mixer.sp
+xdut rfp rfn loinp loinn ifp ifn vdd 0 fold_mixer
+vdd vdd 0 {vdd}
+
+* SOURCES
+vrfp erfp 0 dc 0 sin(0 {arf} {frf})
+vrfn erfn 0 dc 0 sin(0 {-arf} {frf})
+rrfp erfp rfp 25
+rrfn erfn rfn 25
+vlop elop 0 dc 0 sin(0 {alo} {flo})
+vlon elon 0 dc 0 sin(0 {-alo} {flo})
+rlop elop loinp 25
+rlon elon loinn 25
+
+* NEXT STAGE
+xcifp ifp 0 cap_cmim w=25.8u l=25.8u
+xcifn ifn 0 cap_cmim w=25.8u l=25.8u
+
+.control
+set wr_singlescale
+set wr_vecnames
+* EMF amplitude per side for -40, -30, -25, -20, -15, -10 and -5 dBm
+let index = 1
+foreach level 3.162m 10m 17.78m 31.62m 56.23m 100m 177.8m
+  alterparam arf = $level
+  reset
+  tran 5p 300n 0 5p
+  let vif = v(ifp) - v(ifn)
+  let vrf = v(rfp) - v(rfn)
+  wrdata compression{$&index}.dat vif vrf
+  let index = index + 1
+end
+.endc
+.end

@@ -1,0 +1,27 @@
+.subckt fold_bias vblo vdd vss
+
+* BETA MULTIPLIER
+xndiode ngate ngate vss vss sg13_lv_nmos w=4u l=2u ng=1 ; two squares keep 5 to 15 uA in moderate inversion, long for matching
+xnbig pgate ngate nsrc vss sg13_lv_nmos w=32u l=2u ng=8 ; eight xndiode units, loop gain -6.5 to -6.8 dB
+xrsrc nsrc vss vss rppd w=1u l=56u b=0 ; 14.6 kohm sets 8.5 uA at tt
+xpdiode pgate pgate vdd vdd sg13_lv_pmos w=8u l=2u ng=1 ; Vsg 0.58 V leaves 0.5 V for xnbig and xrsrc at 1.08 V
+xpmirror ngate pgate vdd vdd sg13_lv_pmos w=8u l=2u ng=1 ; matches xpdiode
+
+* START-UP
+* xstart pulls pgate into ngate while kick is high. xsense takes kick low once one eighth
+* of Iref beats the pull-up, which at full supply is 33 to 67 % of the final Iref.
+xpullup kick vss vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 ; 0.45 to 0.65 uA, minimum width and long
+xsense kick ngate vss vss sg13_lv_nmos w=1u l=4u ng=1 ; Iref/8, 1 um wide to avoid the narrow-width threshold shift
+xstart pgate kick ngate vss sg13_lv_nmos w=1u l=1u ng=1 ; short and 1 um wide for a strong kick
+
+* QUAD REPLICA
+* vblo = 2/3*(Vgs(xreplica) - Iref*xrdrop). The ratio alone lets the offset below the quad
+* threshold fall hot (0.28 to 0.19 V) and the PTAT drop alone makes it rise (0.17 to 0.32 V),
+* so both are used and the offset holds 0.25 V within 5 mV over tt, ss_cold and ff_hot.
+xprep rgate pgate vdd vdd sg13_lv_pmos w=8u l=2u ng=1 ; copies Iref into the replica
+xreplica rdrain rgate vss vss sg13_lv_nmos w=5u l=0.13u ng=2 ; exactly one quad switch unit
+xrdrop rgate rdrain vss rppd w=0.5u l=30u b=0 ; 15.6 kohm, 0.13 V at tt
+xrupper rdrain vblo vss rppd w=0.5u l=100u b=0 ; 52 kohm
+xrlower vblo vss vss rppd w=0.5u l=200u b=0 ; 104 kohm, ratio 2/3 with xrupper
+xfilter vblo vss cap_cmim w=25.8u l=25.8u ; 1 pF on 33 to 41 kohm, tau 30 to 46 ns
+.ends fold_bias

@@ -1,0 +1,120 @@
+Design review findings
+======================
+
+The plan was reviewed twice before design work. The table keeps each finding with its
+failing case, its severity, what was done, and the row, bench or make target that covers it.
+Findings D12 and D15 concern the drawn core, which is not built yet. The last two rows are
+cases from a later reading of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - A saturated quad with the IF near 1 V limited IIP3 to -26 to -11 dBm, while a model of the
+       transconductor alone read about 0 dBm.
+     - high
+     - The quad is passive: loads to vss, no DC current, each switch a resistor or an open.
+       The model must cascade the switch conductance nonlinearity with fold_gm's g3.
+     - row ``iip3`` (model, not built yet); ``make iip3`` two-tone run on transistors
+   * - D2
+     - The gain expression counted the tank twice and left out the Cin divider, 8 dB off.
+     - high
+     - k_in = Cin/(Cin + Cgg) enters the expression, and the tank appears once, as (8/pi^2) Zt
+       in parallel with RL.
+     - ``make tank`` prints k_in and the expression; row ``model_agreement`` (not built yet)
+   * - D3
+     - Nothing held the quad current with the LO running (5 to 120 uA over corners).
+     - high
+     - The passive regime removes the quad current. vblo and the LO amplitude set only the
+       window and the on-resistance.
+     - ``conversion`` bench prints ``window_pct``; rows ``gain_typical``, ``gain_corners``
+   * - D4
+     - A diode-connected replica could not copy the quad's drain voltage (DIBL, 2.7 to 7.6 times).
+     - medium
+     - The quad has 0 V across it. The replica in fold_bias sets only the idle gate point, and
+       holds it 0.25 V under the unit threshold within 5 mV over the three corners.
+     - ``conversion`` bench ``window_pct`` at every corner; row ``startup`` prints ``vblo_v``
+   * - D5
+     - The switch noise transfer assumed a tail source, missing about 7 in F.
+     - high
+     - No DC current in the switches. The model phase-averages the static switch-state noise and
+       applies the flicker transfer with the real mean current.
+     - row ``noise_figure`` (model, not built yet)
+   * - D6
+     - The resonant capacitance left out the transconductor's output node (about 100 fF), so the
+       tank resonated near 2.1 GHz.
+     - medium
+     - xp and xn carry estimated wire loads beside yp and yn in fold_mixer. The tank is sized
+       against the node's full capacitance.
+     - ``make tank`` prints the resonance and the capacitance a side; row ``gain_flatness``
+   * - D7
+     - The power row was locked at tt only, and fast silicon took the first split to 4.0 to 4.4 mW.
+     - high
+     - The power row runs every corner at 1.2 V and 27 C from a short bench.
+     - row ``power``
+   * - D8
+     - The LO buffer's self-biased inverter had no stability row.
+     - high
+     - Row added and measured on the closed loop by two current injections.
+     - row ``stability_lo_buffer``
+   * - D9
+     - CI would have run 35 to 40 minutes.
+     - medium
+     - Transients of 300 ns at most, flatness at three tones, power from a short bench, the
+       planted fault on the start-up row.
+     - measured bench times in the README
+   * - D10
+     - The vblo filter could take 2.7 us to settle.
+     - medium
+     - The vblo filter is 1 pF on 33 to 41 kohm, a time constant of 30 to 46 ns.
+     - row ``startup``
+   * - D11
+     - The -30 dBm gain tone compressed the mixer by 0.6 to 2.4 dB.
+     - medium
+     - The gain tone is -40 dBm available, and compression is measured apart.
+     - ``conversion`` bench; ``make compression``
+   * - D12
+     - The drawn core's configuration had no locked limits.
+     - medium
+     - Not built yet. The limits are to be locked with the layout work.
+     - pending item ``fold_core_layout``
+   * - D13
+     - The gain expression reflected RL into the tank, reading 16.6 dB where a switched-network
+       solution gave 8.3 to 10 dB.
+     - high
+     - G = (2/pi) Gm k_in k_o [RL || (8/pi^2) Zt] with Zt a side. The model is to solve the
+       switched network over LO harmonics, with this expression as its check.
+     - ``make tank`` prints the expression beside the conversion bench; row ``model_agreement``
+       (not built yet)
+   * - D14
+     - CMOS edges at the gates fixed the window near 48% whatever vblo was, leaving 10 ps
+       between partners.
+     - high
+     - The last LO stage shapes a near-sine gate drive, vblo sits under the unit threshold, and
+       the window is measured.
+     - ``conversion`` bench prints ``window_pct`` and ``skew_ps``
+   * - D15
+     - As D12.
+     - medium
+     - As D12.
+     - pending item ``fold_core_layout``
+   * - Start-up of a dead reference
+     - The start-up row compared the reference with its own end values, so a reference that
+       never starts, or a start-up device that never turns off, would pass.
+     - high
+     - The start-up bench ramps from 0 V with every node discharged and fails the run when the
+       final reference current lies outside 3 to 25 uA or the start-up device still conducts.
+     - row ``startup``; planted fault ``tests/faults/startup_gate.patch``
+   * - Noise with the quad held
+     - .noise with a switch held on shorts the IF node to the tank (0.09 ohm at 1 MHz), so the
+       noise figure would read several dB low.
+     - high
+     - Not built yet. The model is to take only each device's noise density from .noise and
+       carry every source, RL and tank loss included, through the solved switched network.
+     - row ``noise_figure`` (model, not built yet)

@@ -1,0 +1,213 @@
+"""Bench post-processing: python3 -m measure KIND [options], run in the bench's folder."""
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from . import linearity, loop, tank, waveform
+from .waveform import MeasureError
+
+
+def folder():
+    return os.environ.get("SIGNOFF_DIR", ".")
+
+
+def table(name):
+    return waveform.load_table(os.path.join(folder(), name))
+
+
+def column(data, name):
+    if name not in data:
+        raise MeasureError(f"no column {name}")
+    return data[name]
+
+
+def conversion_gain(data, rf, lo, start, stop):
+    time = column(data, "time")
+    intermediate = abs(rf - lo)
+    output = waveform.tone(time, column(data, "vif"), intermediate, start, stop)
+    source = waveform.tone(time, column(data, "vrf"), rf, start, stop)
+    if abs(source) == 0:
+        raise MeasureError("no RF tone at the input")
+    return 20 * np.log10(abs(output) / abs(source))
+
+
+def conversion(args):
+    data = table(args.file)
+    gain = conversion_gain(data, args.rf, args.lo, args.start, args.stop)
+    time = column(data, "time")
+    threshold = column(data, "vth")
+    positive = waveform.window(time, column(data, "lop"), threshold, args.lo, args.start, args.stop)
+    negative = waveform.window(time, column(data, "lon"), threshold, args.lo, args.start, args.stop)
+    level = waveform.mean_over(time, column(data, "lop"), args.lo, args.start, args.stop)
+    delay = waveform.skew(time, column(data, "lop"), column(data, "lon"), level, args.lo, args.start, args.stop)
+    print(f"gain_db = {gain:.4f}")
+    print(f"window_pct = {50 * (positive + negative):.3f}")
+    print(f"window_lop_pct = {100 * positive:.3f}")
+    print(f"window_lon_pct = {100 * negative:.3f}")
+    print(f"skew_ps = {delay * 1e12:.3f}")
+
+
+def flatness(args):
+    gains = []
+    for index, rf in enumerate(args.rf):
+        data = table(f"{args.stem}{index + 1}.dat")
+        gain = conversion_gain(data, rf, rf - args.intermediate, args.start, args.stop)
+        gains.append(gain)
+        print(f"gain_{rf / 1e6:.0f}mhz_db = {gain:.4f}")
+    print(f"spread_db = {max(gains) - min(gains):.4f}")
+
+
+def twotone(args):
+    data = table(args.file)
+    time = column(data, "time")
+    first, second = args.rf
+    spacing = second - first
+    low, high = abs(first - args.lo), abs(second - args.lo)
+
+    def amplitude(name, frequency):
+        return abs(waveform.tone(time, column(data, name), frequency, args.start, args.stop))
+
+    source = amplitude("vrf", first)
+    input_dbm = linearity.available_dbm(source)
+    intercepts = []
+    for fundamental, product in ((low, low - spacing), (high, high + spacing)):
+        intercepts.append(linearity.intercept_dbm(input_dbm, amplitude("vif", fundamental), amplitude("vif", product)))
+    print(f"tone_dbm = {input_dbm:.3f}")
+    print(f"iip3_low_dbm = {intercepts[0]:.3f}")
+    print(f"iip3_high_dbm = {intercepts[1]:.3f}")
+    print(f"iip3_dbm = {min(intercepts):.3f}")
+
+
+def compression(args):
+    levels, gains = [], []
+    for index in range(args.count):
+        data = table(f"{args.stem}{index + 1}.dat")
+        time = column(data, "time")
+        source = abs(waveform.tone(time, column(data, "vrf"), args.rf, args.start, args.stop))
+        levels.append(linearity.available_dbm(source))
+        gains.append(conversion_gain(data, args.rf, args.lo, args.start, args.stop))
+        print(f"gain_at_{index + 1} = {gains[-1]:.4f} dB at {levels[-1]:.2f} dBm")
+    print(f"p1db_dbm = {linearity.compression_point(levels, gains):.3f}")
+
+
+def tank_check(args):
+    drive, node = table("tank_drive.dat"), table("tank_node.dat")
+    frequency = column(drive, "frequency")
+
+    def phasor(data, name):
+        return column(data, f"{name}r") + 1j * column(data, f"{name}i")
+
+    def at(values, where):
+        return np.interp(where, frequency, np.real(values)) + 1j * np.interp(where, frequency, np.imag(values))
+
+    side = 2 * phasor(drive, "zt")
+    node_side = phasor(node, "zn")
+    centre = 2 * np.pi * args.centre
+    quality = np.imag(at(side, args.centre)) / np.real(at(side, args.centre))
+    inductance = np.imag(at(side, args.centre)) / centre
+    peak = tank.resonance(column(node, "frequency"), node_side)
+    capacitance = 1 / ((2 * np.pi * peak) ** 2 * inductance)
+    zt = quality / (2 * np.pi * peak * capacitance)
+    k_in = abs(at(phasor(drive, "vin") / phasor(drive, "vrf"), args.rf))
+    gm = abs(at(phasor(drive, "gm"), args.rf))
+    rl = float(column(drive, "rl")[0])
+    k_o = tank.output_share(at(node_side, peak), at(side, peak), rl, zt)
+    gain = tank.plan_gain(gm, k_in, k_o, rl, zt)
+    print(f"resonance_ghz = {peak / 1e9:.4f}")
+    print(f"tank_q = {quality:.3f}")
+    print(f"tank_l_side_nh = {inductance * 1e9:.3f}")
+    print(f"c_side_ff = {capacitance * 1e15:.2f}")
+    print(f"zt_ohm = {zt:.1f}")
+    print(f"k_in = {k_in:.4f}")
+    print(f"gm_ms = {gm * 1e3:.4f}")
+    print(f"k_o = {k_o:.4f}")
+    print(f"rl_ohm = {rl:.1f}")
+    print(f"plan_gain_db = {20 * np.log10(gain):.3f}")
+
+
+def two_port(stem):
+    first, second = table(f"{stem}_1.dat"), table(f"{stem}_2.dat")
+    frequency = column(first, "frequency")
+    if not np.allclose(frequency, column(second, "frequency")):
+        raise MeasureError(f"{stem}: the two runs have other frequencies")
+
+    def phasor(data, node):
+        return column(data, f"v{node}r") + 1j * column(data, f"v{node}i")
+
+    # unit current injected at node 1, then at node 2
+    impedance = phasor(first, 1), phasor(second, 1), phasor(first, 2), phasor(second, 2)
+    return frequency, loop.admittance(*impedance)
+
+
+def stability(args):
+    for stem in args.amplifier:
+        frequency, admittance = two_port(stem)
+        ratio = loop.device_return_ratio(*admittance)
+        print(f"{stem}_dc_loop_db = {20 * np.log10(abs(ratio[0])):.3f}")
+        print(f"{stem}_pm_deg = {loop.phase_margin(frequency, ratio):.3f}")
+    for stem in args.reference:
+        frequency, admittance = two_port(stem)
+        ratio = loop.loop_product(*admittance)
+        print(f"{stem}_loop_db = {loop.peak_db(ratio):.3f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m measure")
+    kinds = parser.add_subparsers(dest="kind", required=True)
+
+    one = kinds.add_parser("conversion")
+    one.add_argument("--file", default="conversion.dat")
+    one.add_argument("--rf", type=float, required=True)
+    one.add_argument("--lo", type=float, required=True)
+    one.add_argument("--start", type=float, required=True)
+    one.add_argument("--stop", type=float, required=True)
+    one.set_defaults(run=conversion)
+
+    three = kinds.add_parser("flatness")
+    three.add_argument("--stem", default="flatness")
+    three.add_argument("--rf", type=float, nargs="+", required=True)
+    three.add_argument("--intermediate", type=float, required=True)
+    three.add_argument("--start", type=float, required=True)
+    three.add_argument("--stop", type=float, required=True)
+    three.set_defaults(run=flatness)
+
+    loops = kinds.add_parser("stability")
+    loops.add_argument("--amplifier", nargs="*", default=[])
+    loops.add_argument("--reference", nargs="*", default=[])
+    loops.set_defaults(run=stability)
+
+    pair = kinds.add_parser("twotone")
+    pair.add_argument("--file", default="twotone.dat")
+    pair.add_argument("--rf", type=float, nargs=2, required=True)
+    pair.add_argument("--lo", type=float, required=True)
+    pair.add_argument("--start", type=float, required=True)
+    pair.add_argument("--stop", type=float, required=True)
+    pair.set_defaults(run=twotone)
+
+    sweep = kinds.add_parser("compression")
+    sweep.add_argument("--stem", default="compression")
+    sweep.add_argument("--count", type=int, required=True)
+    sweep.add_argument("--rf", type=float, required=True)
+    sweep.add_argument("--lo", type=float, required=True)
+    sweep.add_argument("--start", type=float, required=True)
+    sweep.add_argument("--stop", type=float, required=True)
+    sweep.set_defaults(run=compression)
+
+    resonant = kinds.add_parser("tank")
+    resonant.add_argument("--centre", type=float, default=2.44e9)
+    resonant.add_argument("--rf", type=float, default=2.41e9)
+    resonant.set_defaults(run=tank_check)
+
+    args = parser.parse_args(argv)
+    try:
+        args.run(args)
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
