@@ -23,6 +23,7 @@ rlon elon loinn 25
 xcifp ifp 0 cap_cmim w=25.8u l=25.8u
 xcifn ifn 0 cap_cmim w=25.8u l=25.8u
 
+* One IF period after 100 ns of settling holds whole periods of every tone
 .control
 set wr_singlescale
 set wr_vecnames
@@ -30,7 +31,7 @@ let index = 1
 foreach rf 2.40g 2.44g 2.48g
   alterparam frf = $rf
   reset
-  tran 5p 300n 0 5p
+  tran 5p 200n 0 5p
   let vif = v(ifp) - v(ifn)
   let vrf = v(rfp) - v(rfn)
   wrdata flatness{$&index}.dat vif vrf

@@ -1,14 +1,14 @@
 .subckt fold_core rfp rfn lop lon yp yn ifp ifn vdd vss
-* input coupling
-xcinp rfp inp cap_cmim w=32u l=32u   ; 1.5 pF against about 0.25 pF of gate and Miller load
+* INPUT COUPLING
+xcinp rfp inp cap_cmim w=32u l=32u   ; 1.5 pF against about 0.7 pF of gate and Miller load, k_in 0.69
 xcinn rfn inn cap_cmim w=32u l=32u
 
-* transconductors
+* TRANSCONDUCTORS
 xgmp inp xp vdd vss fold_gm
 xgmn inn xn vdd vss fold_gm
 
-* folding capacitors
-xc2p xp yp cap_cmim w=26u l=26u      ; 1 pF, an RF short against the 300 fF node
+* FOLDING CAPACITORS
+xc2p xp yp cap_cmim w=26u l=26u      ; 1 pF, an RF short against the 100 fF node
 xc2n xn yn cap_cmim w=26u l=26u
 
 xquad lop lon yp yn ifp ifn vss fold_quad

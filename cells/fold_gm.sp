@@ -1,6 +1,5 @@
 .subckt fold_gm in out vdd vss
-* complementary transconductor, self-biased near vdd/2
-xn out in vss vss sg13_lv_nmos w=20u l=0.3u ng=8   ; L=0.3u keeps 0.1 V overdrive at ss 1.08 V -40 C
+xn out in vss vss sg13_lv_nmos w=20u l=0.3u ng=8   ; L=0.3u leaves about 0.1 V of overdrive at ss, 1.08 V, -40 C
 xp out in vdd vdd sg13_lv_pmos w=56u l=0.3u ng=8   ; 2.8x the NMOS width centres the trip point, gm_n+gm_p near 8 mS
 xrf out in vss rppd w=0.5u l=190u b=0                ; 100k self-bias puts the input pole near 1 MHz, far under the output pole
 .ends fold_gm

@@ -25,3 +25,18 @@ The sense device that turns the start-up off was 0.5 um wide, and its narrow-wid
 
 ## ngspice names
 A net named `ng` collided with the MOS parameter, a parameter named `ln` with the log function, and a vector named `c` with the speed of light. `pi` is not defined in `.param` expressions. `{vdd}` is not replaced inside `.control`, so the power bench multiplies by `v(vdd)` instead.
+
+## LO window spread over corners
+A symmetric buffer chain gave a window of 27% at ss_cold and 43% at ff_hot, and a sine-like drive spread about 25 points. The threshold minus vblo moves by 100 mV over the corners while the gate swing follows the supply. The second inverter now trips well below the first one's bias point, so its output is high for about 40% of the period. That duty caps the window at the fast corners and the rounded edges set it at the slow ones. The gain runs now see 32.9 to 40.0%.
+
+## Low gate swing at ss_cold
+The first cut of the buffer's self-biased inverter drew 44 uA and gave a gate amplitude of 0.31 V at ss_cold. It was enlarged to 7 um / 32 um (0.3 mA at tt).
+
+## vblo bump when the LO starts
+The buffer's output node rests low at the operating point, so the output capacitors dump charge onto vblo when the LO starts. A 294 fF output capacitor lifted vblo by about 120 mV for 200 ns. The output capacitor is now 150 fF with a shorter series resistor, which halves the bump with the same windows, and the conversion bench measures from 100 ns.
+
+## Flatness deck over its time budget
+Three 300 ns transients took 125 s on one thread at tt, over the 2 minute budget. Each tone now runs 200 ns and is measured over one IF period after 100 ns of settling, which holds whole periods of every tone. The deck takes 79 s and the spread moved from 0.091 to 0.089 dB.
+
+## IIP3 near its limit
+The transistor two-tone run at tt gives -9.5 dBm, just over the -10 dBm limit, so the corners are likely to miss it. With an ideal sine LO in place of the buffer a switch of twice the width gave 3.5 dB more, but with the real buffer a switch of 1.5 times the width gave only 0.5 dB more and pushed the resonance down, so the quad was left at 10 um a switch. Which of the transconductor and the switches dominates is left to the model, which cascades both.
