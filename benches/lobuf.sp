@@ -38,25 +38,17 @@ ithreshold 0 threshold dc 3.8u
 .control
 * LO DRIVE
 * The gate bias needs about 35 ns after the LO starts, because drvp rests low at the operating point
-* and its average steps up once it switches. Eight periods are measured after that.
-tran 1p 38.34n 0 2p
-let start = 35n
-let stop = 35n + 8/2.4g
-meas tran supply_current avg i(vdd) from=start to=stop > /dev/null
-meas tran supply_voltage avg v(vdd) from=start to=stop > /dev/null
-let lobuf_mw = -supply_current*supply_voltage*1e3
-meas tran gate_max max v(lop) from=start to=stop > /dev/null
-meas tran gate_min min v(lop) from=start to=stop > /dev/null
-let amp_v = (gate_max - gate_min)/2
-meas tran on_start when v(lop)=v(threshold) rise=1 td=start > /dev/null
-meas tran on_end when v(lop)=v(threshold) fall=1 td=on_start > /dev/null
-meas tran next_start when v(lop)=v(threshold) rise=1 td=on_end > /dev/null
-meas tran partner_start when v(lon)=v(threshold) rise=1 td=on_end > /dev/null
-let window_pct = 100*(on_end - on_start)/(next_start - on_start)
-let gap_ps = (partner_start - on_end)*1e12
-meas tran cross_p when v(lop)=v(vblo) rise=1 td=start > /dev/null
-meas tran cross_n when v(lon)=v(vblo) rise=1 td=cross_p > /dev/null
-let skew_ps = (cross_n - cross_p - 0.5/2.4g)*1e12
-print window_pct gap_ps skew_ps amp_v lobuf_mw
+* and its average steps up once it switches. Twelve periods are measured after that.
+set wr_singlescale
+set wr_vecnames
+tran 1p 40n 0 2p
+let supply = -i(vdd) * v(vdd)
+meas tran watts avg supply from=35n to=40n
+let lobuf_mw = watts * 1000
+echo "lobuf_mw = $&lobuf_mw"
+let lop = v(lop)
+let lon = v(lon)
+let vth = v(threshold)
+wrdata gates.dat lop lon vth
 .endc
 .end

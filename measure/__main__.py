@@ -36,17 +36,27 @@ def conversion_gain(data, rf, lo, start, stop):
 def conversion(args):
     data = table(args.file)
     gain = conversion_gain(data, args.rf, args.lo, args.start, args.stop)
+    print(f"gain_db = {gain:.4f}")
+    gates(data, args.lo, args.start, args.stop)
+
+
+def gates(data, lo, start, stop):
     time = column(data, "time")
     threshold = column(data, "vth")
-    positive = waveform.window(time, column(data, "lop"), threshold, args.lo, args.start, args.stop)
-    negative = waveform.window(time, column(data, "lon"), threshold, args.lo, args.start, args.stop)
-    level = waveform.mean_over(time, column(data, "lop"), args.lo, args.start, args.stop)
-    delay = waveform.skew(time, column(data, "lop"), column(data, "lon"), level, args.lo, args.start, args.stop)
-    print(f"gain_db = {gain:.4f}")
+    positive = waveform.window(time, column(data, "lop"), threshold, lo, start, stop)
+    negative = waveform.window(time, column(data, "lon"), threshold, lo, start, stop)
+    level = waveform.mean_over(time, column(data, "lop"), lo, start, stop)
+    delay = waveform.skew(time, column(data, "lop"), column(data, "lon"), level, lo, start, stop)
+    swing = np.ptp(column(data, "lop")[(time >= start) & (time <= stop)]) / 2
     print(f"window_pct = {50 * (positive + negative):.3f}")
     print(f"window_lop_pct = {100 * positive:.3f}")
     print(f"window_lon_pct = {100 * negative:.3f}")
     print(f"skew_ps = {delay * 1e12:.3f}")
+    print(f"amp_v = {swing:.4f}")
+
+
+def drive(args):
+    gates(table(args.file), args.lo, args.start, args.stop)
 
 
 def flatness(args):
@@ -164,6 +174,13 @@ def main(argv=None):
     one.add_argument("--start", type=float, required=True)
     one.add_argument("--stop", type=float, required=True)
     one.set_defaults(run=conversion)
+
+    gate = kinds.add_parser("gates")
+    gate.add_argument("--file", default="gates.dat")
+    gate.add_argument("--lo", type=float, required=True)
+    gate.add_argument("--start", type=float, required=True)
+    gate.add_argument("--stop", type=float, required=True)
+    gate.set_defaults(run=drive)
 
     three = kinds.add_parser("flatness")
     three.add_argument("--stem", default="flatness")

@@ -150,6 +150,7 @@ def test_conversion_command_prints_gain_and_window(tmp_path, monkeypatch, capsys
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["gain_db"]) == pytest.approx(6.02, abs=0.02)
     assert float(printed["window_pct"]) == pytest.approx(100 * np.arccos(0.275 / 0.55) / np.pi, abs=0.3)
+    assert float(printed["amp_v"]) == pytest.approx(0.55, abs=1e-3)
 
 
 def test_conversion_command_fails_without_its_file(tmp_path, monkeypatch):
