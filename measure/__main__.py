@@ -166,56 +166,34 @@ def stability(args):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure")
     kinds = parser.add_subparsers(dest="kind", required=True)
+    span = argparse.ArgumentParser(add_help=False)
+    span.add_argument("--start", type=float, required=True)
+    span.add_argument("--stop", type=float, required=True)
 
-    one = kinds.add_parser("conversion")
-    one.add_argument("--file", default="conversion.dat")
-    one.add_argument("--rf", type=float, required=True)
-    one.add_argument("--lo", type=float, required=True)
-    one.add_argument("--start", type=float, required=True)
-    one.add_argument("--stop", type=float, required=True)
-    one.set_defaults(run=conversion)
+    def kind(name, run, parents=(span,), **defaults):
+        sub = kinds.add_parser(name, parents=list(parents))
+        for option, value in defaults.items():
+            sub.add_argument(f"--{option}", default=value)
+        sub.set_defaults(run=run)
+        return sub
 
-    gate = kinds.add_parser("gates")
-    gate.add_argument("--file", default="gates.dat")
-    gate.add_argument("--lo", type=float, required=True)
-    gate.add_argument("--start", type=float, required=True)
-    gate.add_argument("--stop", type=float, required=True)
-    gate.set_defaults(run=drive)
+    kind("conversion", conversion, file="conversion.dat").add_argument("--rf", type=float, required=True)
+    kind("gates", drive, file="gates.dat")
+    kind("flatness", flatness, stem="flatness").add_argument("--rf", type=float, nargs="+", required=True)
+    kind("twotone", twotone, file="twotone.dat").add_argument("--rf", type=float, nargs=2, required=True)
+    kind("compression", compression, stem="compression").add_argument("--rf", type=float, required=True)
+    for name in ("conversion", "gates", "twotone", "compression"):
+        kinds.choices[name].add_argument("--lo", type=float, required=True)
+    kinds.choices["flatness"].add_argument("--intermediate", type=float, required=True)
+    kinds.choices["compression"].add_argument("--count", type=int, required=True)
 
-    three = kinds.add_parser("flatness")
-    three.add_argument("--stem", default="flatness")
-    three.add_argument("--rf", type=float, nargs="+", required=True)
-    three.add_argument("--intermediate", type=float, required=True)
-    three.add_argument("--start", type=float, required=True)
-    three.add_argument("--stop", type=float, required=True)
-    three.set_defaults(run=flatness)
-
-    loops = kinds.add_parser("stability")
+    loops = kind("stability", stability, parents=())
     loops.add_argument("--amplifier", nargs="*", default=[])
     loops.add_argument("--reference", nargs="*", default=[])
-    loops.set_defaults(run=stability)
 
-    pair = kinds.add_parser("twotone")
-    pair.add_argument("--file", default="twotone.dat")
-    pair.add_argument("--rf", type=float, nargs=2, required=True)
-    pair.add_argument("--lo", type=float, required=True)
-    pair.add_argument("--start", type=float, required=True)
-    pair.add_argument("--stop", type=float, required=True)
-    pair.set_defaults(run=twotone)
-
-    sweep = kinds.add_parser("compression")
-    sweep.add_argument("--stem", default="compression")
-    sweep.add_argument("--count", type=int, required=True)
-    sweep.add_argument("--rf", type=float, required=True)
-    sweep.add_argument("--lo", type=float, required=True)
-    sweep.add_argument("--start", type=float, required=True)
-    sweep.add_argument("--stop", type=float, required=True)
-    sweep.set_defaults(run=compression)
-
-    resonant = kinds.add_parser("tank")
+    resonant = kind("tank", tank_check, parents=())
     resonant.add_argument("--centre", type=float, default=2.44e9)
     resonant.add_argument("--rf", type=float, default=2.41e9)
-    resonant.set_defaults(run=tank_check)
 
     args = parser.parse_args(argv)
     try:

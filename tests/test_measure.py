@@ -214,3 +214,40 @@ def test_resonance_of_a_parallel_rlc():
     assert tank.resonance(frequency, impedance) == pytest.approx(expected, rel=2e-3)
     with pytest.raises(MeasureError):
         tank.resonance(frequency[:150], impedance[:150])
+
+
+# COMMANDS ON WRITTEN FILES
+
+def read_printed(capsys):
+    return dict(line.split(" = ")[:2] for line in capsys.readouterr().out.splitlines())
+
+
+def test_flatness_spread_in_either_order(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for amplitudes in ((0.02, 0.025, 0.03), (0.03, 0.025, 0.02)):
+        for index, (rf, amplitude) in enumerate(zip((2.40e9, 2.44e9, 2.48e9), amplitudes), 1):
+            time = np.arange(0, 201e-9, 2e-12)
+            write_table(tmp_path / f"flatness{index}.dat", {
+                "time": time,
+                "vif": amplitude * np.cos(2 * np.pi * 10e6 * time),
+                "vrf": 0.01 * np.cos(2 * np.pi * rf * time)})
+        assert main(["flatness", "--rf", "2.40e9", "2.44e9", "2.48e9", "--intermediate", "10e6",
+                     "--start", "100e-9", "--stop", "200e-9"]) == 0
+        assert float(read_printed(capsys)["spread_db"]) == pytest.approx(20 * np.log10(1.5), abs=0.01)
+
+
+def test_stability_command_on_a_known_inverter(tmp_path, monkeypatch, capsys):
+    frequency = np.logspace(3, 10, 701)
+    y11, y12, y21, y22, gm, ro = self_biased_inverter(frequency)
+    z11, z12, z21, z22 = as_impedance(y11, y12, y21, y22)
+    for run, (first, second) in ((1, (z11, z21)), (2, (z12, z22))):
+        write_table(tmp_path / f"gm_{run}.dat", {
+            "frequency": frequency, "v1r": first.real, "v1i": first.imag, "v2r": second.real, "v2i": second.imag})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(["stability", "--amplifier", "gm"]) == 0
+    printed = read_printed(capsys)
+    ratio = loop.device_return_ratio(y11, y12, y21, y22)
+    assert float(printed["gm_dc_loop_db"]) == pytest.approx(20 * np.log10(gm * ro), abs=0.01)
+    assert float(printed["gm_pm_deg"]) == pytest.approx(loop.phase_margin(frequency, ratio), abs=0.01)
+    (tmp_path / "gm_2.dat").unlink()
+    assert main(["stability", "--amplifier", "gm"]) == 1
