@@ -25,6 +25,7 @@ xdut rfp rfn loinp loinn ifp ifn vdd vss fold_mixer
 * the end, fails the run with start_us = 1000.
 .control
 let worst = 0
+let released = -10
 foreach ramp 1e-6 20e-6
   alterparam tramp=$ramp
   reset
@@ -72,16 +73,22 @@ foreach ramp 1e-6 20e-6
   if start gt worst
     let worst = start
   end
+  if dfinal gt released
+    let released = dfinal
+  end
   let iref_ua = ifinal*1e6
   let vblo_v = vfinal
   set iref_ua = $&iref_ua
   set vblo_v = $&vblo_v
   set worst = $&worst
+  set released = $&released
   destroy all
   let worst = $worst
+  let released = $released
 end
 echo "start_us = $worst"
 echo "iref_ua = $iref_ua"
 echo "vblo_v = $vblo_v"
+echo "start_drive_v = $released"
 .endc
 .end

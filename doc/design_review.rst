@@ -110,7 +110,8 @@ cases from a later reading of the plan.
      - high
      - The start-up bench ramps from 0 V with every node discharged and fails the run when the
        final reference current lies outside 3 to 25 uA or the start-up device still conducts.
-     - row ``startup``; planted fault ``tests/faults/startup_gate.patch``
+     - rows ``startup``, ``reference_live`` and ``startup_released``; planted fault
+       ``tests/faults/startup_gate.patch``
    * - Noise with the quad held
      - .noise with a switch held on shorts the IF node to the tank (0.09 ohm at 1 MHz), so the
        noise figure would read several dB low.

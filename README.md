@@ -28,6 +28,8 @@ Every figure below comes from the schematic (transistor netlists with estimated 
 | stability_transconductor | at least 60 deg | 88.0 deg | 68.3 deg | ss_cold | met |
 | stability_lo_buffer | at least 60 deg | 104.9 deg | 87.9 deg | ss_cold | met |
 | stability_reference | at most -2 dB | -6.8 dB | -6.5 dB | ff_hot | met |
+| reference_live (project) | 3 to 25 uA | 8.49 uA | | | met |
+| startup_released (project) | -1.5 to -0.1 V | -0.62 V | | | met |
 | offset (stretch) | within 30 mV, 3 sigma | -0.19 to 0.14 mV | | tt, 20 mismatch samples | met |
 | noise_figure | at most 15 dB | | | | not built: the model is not written |
 | noise_typical (stretch) | at most 13 dB | | | | not built: the model is not written |
@@ -89,7 +91,7 @@ Bench times at tt on one thread, from the decks of the run above: conversion 39 
 - `benches/` holds plain ngspice decks, one for each transistor row: conversion, flatness, power, startup, stability and offset. Sources have 25 ohm a side, the IF is loaded with 1 pF cap_cmim a side, and supplies come from `{vdd}`.
 - `measure/` is the Python post-processing that the benches call: tone amplitudes by a DFT over whole periods, the conduction window and skew, the loop return ratios, linearity and the tank figures. `tests/test_measure.py` checks each on signals with known answers, in both orders where a worst is picked, and on missing or garbled files.
 - The stability bench measures each loop closed, at its own bias. A unit AC current goes into the loop's gate node and then its output node, the two runs give the impedance matrix, and its inverse gives the return ratio of the transconductance (the self-bias loops) or the loop product (the reference).
-- The start-up bench ramps the supply from 0 V with every node discharged, in 1 us and 20 us, and prints the worse time. It fails the run (1000 us) when the final reference current lies outside 3 to 25 uA or the start-up device still conducts at the end, so a reference that never starts, or a start-up that never lets go, cannot pass on flat end values.
+- The start-up bench ramps the supply from 0 V with every node discharged, in 1 us and 20 us, and prints the worse time. It fails the run (1000 us) when the final reference current lies outside 3 to 25 uA or the start-up device still conducts at the end, so a reference that never starts, or a start-up that never lets go, cannot pass on flat end values. The project's own rows reference_live and startup_released hold the same two checks as figures.
 - One planted fault, `tests/faults/startup_gate.patch`, ties the start-up device's gate to vdd. The start-up row catches it.
 
 ## Open items
