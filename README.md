@@ -16,7 +16,7 @@ Two complementary inverters with resistive self-bias turn the RF voltage into cu
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with estimated wire loads; no layout is drawn yet). The rows come from one `signoff run signoff/mixer.toml` on 2026-12-23, which ended in SIGNOFF OPEN. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives wcs) and ff_hot (ff, 1.32 V, 125 C, passives bcs). The gain row at every corner also runs each corner at both supply ends and both temperature ends.
+Every figure below comes from the schematic (transistor netlists with estimated wire loads; no layout is drawn yet). The rows come from the `signoff run signoff/mixer.toml` that `.ci/run` made in a clean clone on 2026-12-23, which ended in SIGNOFF OPEN. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives wcs) and ff_hot (ff, 1.32 V, 125 C, passives bcs). The gain row at every corner also runs each corner at both supply ends and both temperature ends.
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
@@ -28,8 +28,8 @@ Every figure below comes from the schematic (transistor netlists with estimated 
 | stability_transconductor | at least 60 deg | 88.0 deg | 68.3 deg | ss_cold | met |
 | stability_lo_buffer | at least 60 deg | 104.9 deg | 87.9 deg | ss_cold | met |
 | stability_reference | at most -2 dB | -6.8 dB | -6.5 dB | ff_hot | met |
-| reference_live (project) | 3 to 25 uA | 8.49 uA | | | met |
-| startup_released (project) | -1.5 to -0.1 V | -0.62 V | | | met |
+| reference_live (project) | 3 to 25 uA | 8.49 uA | 5.34 uA | ss_cold | met |
+| startup_released (project) | -1.5 to -0.1 V | -0.62 V | -0.50 V | ff_hot | met |
 | offset (stretch) | within 30 mV, 3 sigma | -0.19 to 0.14 mV | | tt, 20 mismatch samples | met |
 | noise_figure | at most 15 dB | | | | not built: the model is not written |
 | noise_typical (stretch) | at most 13 dB | | | | not built: the model is not written |
@@ -44,7 +44,7 @@ These are make targets, run once at tt outside CI with `signoff sim`. Each figur
 
 | Target | What it shows | Result |
 |---|---|---|
-| `make iip3` | two tones at 2.410 and 2.412 GHz, -30 dBm each | IIP3 -9.5 dBm (8 MHz product), -8.1 dBm (14 MHz product). This misses the -10 dBm row's margin: the iip3 row is judged on the model, which is not written yet |
+| `make iip3` | two tones at 2.410 and 2.412 GHz, -30 dBm each | IIP3 -9.5 dBm from the 14 MHz product and -8.1 dBm from the 8 MHz product. This misses the -10 dBm row's margin: the iip3 row is judged on the model, which is not written yet |
 | `make compression` | gain from -40 to -5 dBm available | 15.6 dB small-signal, 1 dB compression at -18.7 dBm |
 | `make tank` | resonance of the source node with the quad idle, and the plan's gain expression | 2.443 GHz, 102 fF a side, tank Q 7.50, Zt 4.79 kohm, k_in 0.69, Gm 7.96 mS, k_o 0.49, RL 7.78 kohm: (2/pi) Gm k_in k_o [RL ∥ (8/pi^2) Zt] gives 13.0 dB against 15.6 dB from the conversion bench |
 | `make window` | conduction window and lop-lon skew | 37.5% and 0.002 ps (the schematic is symmetric, so skew waits for mismatch and layout) |
@@ -84,7 +84,7 @@ make test          # unit tests, the pending list, and signoff run on every conf
 
 `signoff` is the project's sign-off, and its last line is its verdict. Only SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, a clean run ends in SIGNOFF OPEN.
 
-Bench times at tt on one thread, from the decks of the run above: conversion 39 s, flatness 79 s (three tones), power 13 s, offset 18 s a sample, startup 1.4 s, stability 0.5 s. The review runs take 78 s (two-tone) and about 4.5 minutes (compression, seven levels). The whole `signoff run` took about 7 minutes on 8 cores.
+Bench times at tt, each deck of a tt run timed alone with ngspice on one thread: conversion 39 s, flatness 79 s (three tones), power 13 s, offset 18 s a sample, startup 1.4 s, stability 0.5 s. The review runs take 78 s (two-tone) and about 4.5 minutes (compression, seven levels). `.ci/run` took 189 s on 8 cores, the rows 175 s of it.
 
 ## Verification
 
