@@ -169,29 +169,39 @@ def main(argv=None):
     span = argparse.ArgumentParser(add_help=False)
     span.add_argument("--start", type=float, required=True)
     span.add_argument("--stop", type=float, required=True)
+    local = argparse.ArgumentParser(add_help=False)
+    local.add_argument("--lo", type=float, required=True)
 
-    def kind(name, run, parents=(span,), **defaults):
-        sub = kinds.add_parser(name, parents=list(parents))
-        for option, value in defaults.items():
-            sub.add_argument(f"--{option}", default=value)
+    def kind(name, run, parents):
+        sub = kinds.add_parser(name, parents=parents)
         sub.set_defaults(run=run)
         return sub
 
-    kind("conversion", conversion, file="conversion.dat").add_argument("--rf", type=float, required=True)
-    kind("gates", drive, file="gates.dat")
-    kind("flatness", flatness, stem="flatness").add_argument("--rf", type=float, nargs="+", required=True)
-    kind("twotone", twotone, file="twotone.dat").add_argument("--rf", type=float, nargs=2, required=True)
-    kind("compression", compression, stem="compression").add_argument("--rf", type=float, required=True)
-    for name in ("conversion", "gates", "twotone", "compression"):
-        kinds.choices[name].add_argument("--lo", type=float, required=True)
-    kinds.choices["flatness"].add_argument("--intermediate", type=float, required=True)
-    kinds.choices["compression"].add_argument("--count", type=int, required=True)
+    one = kind("conversion", conversion, [span, local])
+    one.add_argument("--file", default="conversion.dat")
+    one.add_argument("--rf", type=float, required=True)
 
-    loops = kind("stability", stability, parents=())
+    kind("gates", drive, [span, local]).add_argument("--file", default="gates.dat")
+
+    three = kind("flatness", flatness, [span])
+    three.add_argument("--stem", default="flatness")
+    three.add_argument("--rf", type=float, nargs="+", required=True)
+    three.add_argument("--intermediate", type=float, required=True)
+
+    pair = kind("twotone", twotone, [span, local])
+    pair.add_argument("--file", default="twotone.dat")
+    pair.add_argument("--rf", type=float, nargs=2, required=True)
+
+    sweep = kind("compression", compression, [span, local])
+    sweep.add_argument("--stem", default="compression")
+    sweep.add_argument("--count", type=int, required=True)
+    sweep.add_argument("--rf", type=float, required=True)
+
+    loops = kind("stability", stability, [])
     loops.add_argument("--amplifier", nargs="*", default=[])
     loops.add_argument("--reference", nargs="*", default=[])
 
-    resonant = kind("tank", tank_check, parents=())
+    resonant = kind("tank", tank_check, [])
     resonant.add_argument("--centre", type=float, default=2.44e9)
     resonant.add_argument("--rf", type=float, default=2.41e9)
 
