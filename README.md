@@ -84,7 +84,7 @@ make test          # unit tests, the pending list, and signoff run on every conf
 
 `signoff` is the project's sign-off, and its last line is its verdict. Only SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, a clean run ends in SIGNOFF OPEN.
 
-Bench times at tt, each deck of a tt run timed alone with ngspice on one thread: conversion 39 s, flatness 79 s (three tones), power 13 s, offset 18 s a sample, startup 1.4 s, stability 0.5 s. The review runs take 78 s (two-tone) and about 4.5 minutes (compression, seven levels). `.ci/run` took 189 s on 8 cores, the rows 175 s of it.
+Bench times at tt, each deck of a tt run timed alone with ngspice on one thread: conversion 39 s, flatness 79 s (three tones), power 13 s, offset 18 s a sample, startup 1.4 s, stability 0.5 s. The review runs take 78 s (two-tone) and about 4.5 minutes (compression, seven levels). `.ci/run` took 207 s on 8 cores, the rows 189 s of it.
 
 ## Verification
 
