@@ -20,8 +20,8 @@ xloadn ifn vss cap_cmim w=25.8u l=25.8u
 xdut rfp rfn loinp loinn ifp ifn vdd vss fold_mixer
 
 * Iref = Vr/Rs with Vr = Vgs(xndiode) - Vgs(xnbig), about 2*n*Vt*ln(8) in moderate inversion
-* (n = 1.3, 0.11 to 0.19 V over corners) and Rs = 13.1 to 16.1 kohm, so about 7 to 15 uA
-* (5.3 to 14.5 uA simulated). A final current outside 3 to 25 uA, or xstart still on at
+* (n = 1.3, 0.11 to 0.19 V over corners) and Rs = 12.2 to 15.0 kohm, so about 7 to 15 uA
+* (5.1 to 14.9 uA simulated). A final current outside 3 to 25 uA, or xstart still on at
 * the end, fails the run with start_us = 1000.
 .control
 let worst = 0
@@ -37,8 +37,8 @@ foreach ramp 1e-6 20e-6
   tran $&tmax $&tstop 0 $&tmax uic
 
   * SETTLING
-  * Iref follows the supply by 3 to 5 % over the last 10 % of the ramp (DIBL in xnbig),
-  * so the 20 us ramp sets start_us near 1.2 to 1.5 us.
+  * Iref and vblo move by under 1 % over the last 10 % of the ramp (xnbig is cascoded),
+  * so the 20 us ramp settles as it reaches 90 % and the 1 us ramp sets start_us.
   let last = length(time) - 1
   let iref = @n.xdut.xbias.xnbig.nsg13_lv_nmos[ids]
   let vblo = v(xdut.vblo)

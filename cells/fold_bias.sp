@@ -1,11 +1,16 @@
 .subckt fold_bias vblo vdd vss
 
 * BETA MULTIPLIER
+* The kit's NMOS keeps an output conductance near 0.35/V of its current at any length, so
+* lengthening xnbig cannot stop Iref following the supply. xncas holds xnbig's drain instead, and
+* its gate sits one xrcas drop above ngate, which keeps both saturated at each corner's vdd and 0.9 vdd.
 xndiode ngate ngate vss vss sg13_lv_nmos w=4u l=2u ng=1 ; two squares keep 5 to 15 uA in moderate inversion, long for matching
-xnbig pgate ngate nsrc vss sg13_lv_nmos w=32u l=2u ng=8 ; eight xndiode units, loop gain -6.5 to -6.8 dB
-xrsrc nsrc vss vss rppd w=1u l=56u b=0 ; 14.6 kohm sets 8.5 uA at tt
-xpdiode pgate pgate vdd vdd sg13_lv_pmos w=8u l=2u ng=1 ; Vsg 0.58 V leaves 0.5 V for xnbig and xrsrc at 1.08 V
-xpmirror ngate pgate vdd vdd sg13_lv_pmos w=8u l=2u ng=1 ; matches xpdiode
+xnbig ndrain ngate nsrc vss sg13_lv_nmos w=32u l=2u ng=8 ; eight xndiode units, loop gain -5.5 to -5.7 dB
+xncas pgate ncas ndrain vss sg13_lv_nmos w=32u l=4u ng=4 ; 0.13 to 0.26 V left across xnbig, 0.18 to 0.35 V across xncas
+xrcas ncas ngate vss rppd w=0.5u l=45u b=0 ; 23 kohm, 0.19 V at tt
+xrsrc nsrc vss vss rppd w=1u l=52u b=0 ; 13.4 kohm sets 8.3 uA at tt
+xpdiode pgate pgate vdd vdd sg13_lv_pmos w=24u l=6u ng=3 ; W/L 4 for Vsg 0.56 to 0.58 V, 6 um long for a 0.3 % mirror error over 10 % of vdd
+xpmirror ncas pgate vdd vdd sg13_lv_pmos w=24u l=6u ng=3 ; matches xpdiode
 
 * START-UP
 * xstart pulls pgate into ngate while kick is high. xsense takes kick low once one eighth
@@ -18,7 +23,7 @@ xstart pgate kick ngate vss sg13_lv_nmos w=1u l=1u ng=1 ; short and 1 um wide fo
 * vblo = 2/3*(Vgs(xreplica) - Iref*xrdrop). The ratio alone lets the offset below the quad
 * threshold fall hot (0.28 to 0.19 V) and the PTAT drop alone makes it rise (0.17 to 0.32 V),
 * so both are used and the offset holds 0.25 V within 5 mV over tt, ss_cold and ff_hot.
-xprep rgate pgate vdd vdd sg13_lv_pmos w=8u l=2u ng=1 ; copies Iref into the replica
+xprep rgate pgate vdd vdd sg13_lv_pmos w=24u l=6u ng=3 ; copies Iref into the replica, sized as xpdiode
 xreplica rdrain rgate vss vss sg13_lv_nmos w=5u l=0.13u ng=2 ; exactly one quad switch unit
 xrdrop rgate rdrain vss rppd w=0.5u l=30u b=0 ; 15.6 kohm, 0.13 V at tt
 xrupper rdrain vblo vss rppd w=0.5u l=100u b=0 ; 52 kohm

@@ -96,8 +96,10 @@ cases from a later reading of the plan.
      - CMOS edges at the gates fixed the window near 48% whatever vblo was, leaving 10 ps
        between partners.
      - high
-     - The last LO stage shapes a near-sine gate drive, vblo sits under the unit threshold, and
-       the window is measured.
+     - A near-sine drive could not hold the window at both ss_cold and ff_hot, so the last LO
+       stage drives a rounded pulse of about 40% duty (a skewed inverter and a series rppd
+       against the output capacitor and the gate). vblo sits 0.25 V under the unit threshold,
+       and each switch conducts for 33 to 40% of the period. The window is measured.
      - ``conversion`` bench prints ``window_pct`` and ``skew_ps``
    * - D15
      - As D12.

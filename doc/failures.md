@@ -40,3 +40,34 @@ Three 300 ns transients took 125 s on one thread at tt, over the 2 minute budget
 
 ## IIP3 near its limit
 The transistor two-tone run at tt gives -9.5 dBm, just over the -10 dBm limit, so the corners are likely to miss it. With an ideal sine LO in place of the buffer a switch of twice the width gave 3.5 dB more, but with the real buffer a switch of 1.5 times the width gave only 0.5 dB more and pushed the resonance down, so the quad was left at 10 um a switch. Which of the transconductor and the switches dominates is left to the model, which cascades both.
+
+## IIP3 at the highest-gain end
+The first netlist read -10.5 dBm at ff, 1.08 V, -40 C (gain 17.0 dB) in the two-tone run, under the -10 dBm limit. We ran three cases at that end, each a copy of the schematic with one change:
+
+| Case | Gain | IIP3 |
+|---|---|---|
+| first netlist | 17.0 dB | -10.5 dBm |
+| IF loads halved to 3.9 kohm | 13.3 dB | -9.6 dBm |
+| transconductor output held by 10 nF, its current copied into C2 by a controlled source | 15.1 dB | -13.4 dBm |
+| 150 fF MIM from yp and yn to vss, tank retuned to 16.4 nH | 12.4 dB | -7.7 dBm |
+| 216 fF MIM from yp and yn to vss, tank retuned to 13.0 nH | 11.4 dB | -6.9 dBm |
+
+Halving RL cost 3.7 dB of gain for 0.9 dB of intercept, and holding the inverter's output made the intercept worse, so the swing at the inverter's output is not what limits it. The held case also took the inverter's drain capacitance off the source node, which raised the tank impedance. Every case fits one reading: the RF swing on yp and yn sets the intercept. With 37.5% windows no switch conducts for about a quarter of each period, and the folded current then charges the source node through the tank impedance (4.8 kohm a side with 102 fF), while partly-on switches see that swing across them. The source nodes now carry 216 fF MIM capacitors a side, which brings the node to about 320 fF and the tank impedance to 1.5 kohm, near the plan's 300 fF budget. The node is also less sensitive to wire loads. The controlled source of the held case was used in that run only.
+
+## LO buffer testbench measured before vblo settled
+The LO buffer testbench first took vblo from a behavioural source with 5 kohm behind it, which settled within the 35 ns it allowed. With the bias block in its place vblo was still 46 mV high at 35 ns at tt, and the window read 38.8% against 37.5% settled (schematic). The output capacitors lift vblo by 60 to 80 mV when the LO starts, and the bias block's 1 pF filter brings it back with a 30 to 46 ns time constant. The testbench now runs 300 ns and measures the last twelve periods, where vblo is within 1 mV of its final value at tt, ss_cold and ff_hot.
+
+## Well tap buried layer under NBL.a
+The first core layout failed NBL.a (nBuLay at least 1 um wide) at each PMOS well tap. The deck derives a buried layer from the NWell shrunk by 1 um and merges it with the tap's own, which stood 0.93 um proud of the derived one at the well's edge. The tap now sits at mid-height of the PMOS and the well reaches 1 um past it, so the tap's buried layer lies inside the derived one.
+
+## Single vias on Metal3 and Metal4
+The Metal2 to Metal5 stacks at the capacitor bottom plates were first one via wide, and their Metal3 and Metal4 pads (0.06 um2) failed M3.d and M4.d (0.144 um2). They are now two by two.
+
+## Unequal crossings in the quad buses
+In the first quad layout each strip and gate riser stopped at its own bus, so the buses near the devices were crossed less often than the far ones. The extracted core read 18.9 fF on yp against 19.4 fF on yn, 7.3 fF on ifp against 9.1 fF on ifn, and the conversion bench gave 0.09 ps of lop-lon skew at tt. Every strip and riser now crosses the whole stack, which gives 20.6 fF on both source nodes, and the skew reads 0.02 ps (extracted, tt).
+
+## Longer devices in the beta multiplier
+To cut the supply tracking of the reference, xnbig was lengthened to 96 um / 6 um and the three PMOS of the mirror to 24 um / 6 um, each at its old W/L. The linesense bench on the schematic gave an Iref change of 1.97, 2.07 and 1.83% from vdd down to 0.9 vdd (tt, ss_cold, ff_hot) and a vblo change of 0.93, 0.60 and 2.39%, against 3.7, 4.6 and 3.0% and 0.84, 0.30 and 2.5% before. The kit's NMOS keeps an output conductance of about 0.35/V of its current in weak inversion at any length (operating points of xnbig at tt: 0.59/V at 2 um, 0.38/V at 10 um, 0.35/V at 16 um), so length removes only the short-channel part. The longer xnbig also has a lower threshold and raised Iref to 12.2 uA at tt, and lengthening xndiode with it left the start-up device on at ss_cold. xnbig is now cascoded instead.
+
+## Cascode with the short PMOS mirror
+The first cascode kept the PMOS at 8 um / 2 um. xncas (16 um / 2 um) took its gate from a 26 kohm resistor between the mirror output and ngate, which holds the gate 0.19 V above ngate at tt and keeps xnbig and xncas saturated at each corner's vdd and at 0.9 vdd. The linesense bench on the schematic gave 0.81, 1.05 and 0.81% for Iref and 0.18, 0.03 and 0.70% for vblo (tt, ss_cold, ff_hot). The rest is the PMOS mirror's own output conductance, whose drain now sits 0.19 V higher. The three PMOS are now 24 um / 6 um at the same W/L, xncas is 32 um / 4 um, the resistor is 23 kohm, and xrsrc is 52 um to bring Iref back near 8.3 uA. The bench now gives 0.46, 0.55 and 0.53% for Iref and 0.13, 0.05 and 0.55% for vblo.
