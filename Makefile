@@ -1,8 +1,10 @@
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
+KLAYOUT ?= klayout
+PDK_ROOT ?= /opt/pdk
 
-.PHONY: conversion test unit signoff pending review tank iip3 compression window rnoise plots
+.PHONY: conversion test unit signoff pending review tank iip3 compression window rnoise plots iip3-ends crossings layout layout-picture
 
 # main bench at typical
 conversion:
@@ -18,7 +20,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 # review runs, once at typical, outside CI
@@ -28,7 +30,12 @@ tank:
 	$(SIGNOFF) sim signoff/mixer.toml tank --corner tt
 
 iip3:
-	$(SIGNOFF) sim signoff/mixer.toml twotone --corner tt
+	$(SIGNOFF) sim signoff/mixer.toml twotone --corner tt --at vdd=1.2 --at temp=27
+
+# two-tone at every corner and end, outside CI
+iip3-ends:
+	$(SIGNOFF) sim signoff/mixer.toml twotone --corner tt,ss_cold,ff_hot \
+		--at vdd=1.08,1.32 --at temp=-40,125 -j 6 --out build/iip3-ends
 
 compression:
 	$(SIGNOFF) sim signoff/mixer.toml compression --corner tt
@@ -39,5 +46,18 @@ window:
 rnoise:
 	$(SIGNOFF) sim signoff/mixer.toml rnoise --corner tt
 
+# shortest bench of each block at the crossings of the ranges, once, outside CI
+crossings:
+	$(SIGNOFF) sim review/crossings.toml stability startup lobuf tank conversion \
+		--corner ss_cold_bcs,ss_cold_wcs,ff_lowv_hot_bcs,ff_lowv_hot_wcs -j 4 --out build/crossings
+
 plots:
 	$(PYTHON) doc/plots.py
+
+# drawn core, from the kit's PCells
+layout:
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/fold_core.py
+
+layout-picture:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -rd picture=doc/layout.png -r layout/fold_core.py

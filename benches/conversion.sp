@@ -4,6 +4,10 @@ Conversion gain, RF 2.41 GHz, LO 2.40 GHz, IF 10 MHz
 .param alo=0.316    ; 0 dBm available: 0.632 V differential EMF into 50 ohm
 
 .include cells/fold_core.sp
+.include cells/fold_tank.sp
+.include cells/fold_load.sp
+.include cells/fold_lobuf.sp
+.include cells/fold_bias.sp
 .include cells/fold_mixer.sp
 xdut rfp rfn loinp loinn ifp ifn vdd 0 fold_mixer
 vdd vdd 0 {vdd}

@@ -1,0 +1,201 @@
+import klayout.db as db
+
+# DEVICE SIZES
+SIZE = {
+    'cin': {'w': '32u', 'l': '32u'},
+    'c2': {'w': '26u', 'l': '26u'},
+    'gm_n': {'w': '20u', 'l': '0.3u', 'ng': '8'},
+    'gm_p': {'w': '56u', 'l': '0.3u', 'ng': '8'},
+    'gm_r': {'w': '0.5u', 'l': '23.11u', 'b': '7', 'ps': '0.18u'},  # 190 um folded in eight; same leff as the straight bar
+    'switch': {'w': '5u', 'l': '0.13u', 'ng': '2'},
+}
+
+# QUAD ROW
+# Each switch has one unit on either side of the centre line.
+ROW = [  # unit, source node, gate, IF node
+    ('dum1', None, None, None),
+    ('a1', 'yp', 'lop', 'ifp'),
+    ('b1', 'yp', 'lon', 'ifn'),
+    ('c1', 'yn', 'lop', 'ifn'),
+    ('d1', 'yn', 'lon', 'ifp'),
+    ('d2', 'yn', 'lon', 'ifp'),
+    ('c2', 'yn', 'lop', 'ifn'),
+    ('b2', 'yp', 'lon', 'ifn'),
+    ('a2', 'yp', 'lop', 'ifp'),
+    ('dum2', None, None, None),
+]
+PITCH = 2.0  # unit pitch in the quad row
+BUS = {'lop': 3.8, 'lon': 4.6, 'ifp': -1.0, 'yp': -1.8, 'yn': -2.6, 'ifn': -3.4}  # M2 buses against the row's active
+HEIGHT = 37.0
+RAIL = 1.2
+
+layout = db.Layout()
+layout.dbu = 0.001
+layout.technology_name = 'sg13g2'
+LAYER = {name: layout.layer(number, 0) for name, number in
+         [('poly', 5), ('m1', 8), ('m2', 10), ('nwell', 31), ('m5', 67), ('tm1', 126)]}
+TEXT = {'m1': 8, 'm2': 10, 'tm1': 126}
+
+
+def pcell(name, params):
+    return layout.create_cell(name, 'SG13_dev', params)
+
+
+def place(parent, cell, x, y, mirror=False):
+    parent.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DTrans.M90 if mirror else db.DTrans.R0, x, y)))
+
+
+def rect(cell, layer, x1, y1, x2, y2):
+    cell.shapes(LAYER[layer]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def via(cell, x, y, bottom, top, count=1):
+    place(cell, pcell('via_stack', {'b_layer': bottom, 't_layer': top, 'vn_columns': count, 'vn_rows': count}), x, y)
+
+
+def boxes(cell, layer):
+    region = db.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()
+    return sorted((polygon.bbox().to_dtype(layout.dbu) for polygon in region.each()), key=lambda box: box.left)
+
+
+def label(cell, layer, name, x, y):
+    cell.shapes(layout.layer(TEXT[layer], 25)).insert(db.DText(name, x, y))
+
+
+# ONE SIDE: CIN, TRANSCONDUCTOR, C2
+side = layout.create_cell('fold_side')
+cin, c2 = pcell('cmim', SIZE['cin']), pcell('cmim', SIZE['c2'])
+nmos, pmos, resistor = pcell('nmos', SIZE['gm_n']), pcell('pmos', SIZE['gm_p']), pcell('rppd', SIZE['gm_r'])
+n_act, p_act = boxes(nmos, (1, 0))[0], boxes(pmos, (1, 0))[0]
+n_strips, p_strips = boxes(nmos, (8, 0)), boxes(pmos, (8, 0))
+fingers = boxes(nmos, (5, 0))
+pads = boxes(resistor, (8, 0))
+
+y_n = 2.0  # NMOS active bottom
+y_gap = y_n + n_act.height()
+y_p = y_gap + 1.6
+y_gate, y_drain = y_gap + 0.45, y_gap + 1.0
+cin_box = cin.dbbox()
+x_cin = 0.6
+y_cin = (HEIGHT - cin_box.height()) / 2 + 0.6
+place(side, cin, x_cin, y_cin)
+x_inp = x_cin + cin_box.right + 1.0
+x_res = x_inp + 1.4
+place(side, resistor, x_res, y_drain - pads[0].center().y)
+x_inv = x_res + resistor.dbbox().right + 2.4
+place(side, nmos, x_inv, y_n)
+place(side, pmos, x_inv, y_p)
+
+# input on Metal2, from the Cin bottom plate to the gates and the resistor
+rect(side, 'm5', x_cin + cin_box.right - 0.1, y_gate - 0.35, x_inp + 0.4, y_gate + 0.35)
+via(side, x_inp, y_gate, 'Metal2', 'Metal5', 2)
+x_a = x_res + pads[0].center().x
+via(side, x_a, y_drain, 'Metal1', 'Metal2')
+rect(side, 'm2', x_inp, y_gate - 0.15, x_inv - 0.6, y_gate + 0.15)
+rect(side, 'm2', x_a - 0.15, y_gate - 0.15, x_a + 0.15, y_drain)
+rect(side, 'poly', x_inv - 0.9, y_gap + 0.25, x_inv + fingers[-1].right, y_gap + 0.65)
+for finger in fingers:
+    rect(side, 'poly', x_inv + finger.left, y_gap, x_inv + finger.right, y_p)
+via(side, x_inv - 0.6, y_gate, 'GatPoly', 'Metal1')
+rect(side, 'm1', x_inv - 0.8, y_gate - 0.15, x_inv - 0.4, y_gate + 0.15)
+via(side, x_inv - 0.6, y_gate, 'Metal1', 'Metal2')
+
+# output on Metal1, from the drains and the resistor to the C2 top plate
+x_out = x_inv + n_act.right + 3.0
+rect(side, 'm1', x_res + pads[-1].left, y_drain - 0.15, x_out, y_drain + 0.15)
+for number, (low, high) in enumerate(zip(n_strips, p_strips)):
+    if number % 2:
+        rect(side, 'm1', x_inv + low.left, y_gap - 0.1, x_inv + low.right, y_p + 0.1)
+    else:
+        rect(side, 'm1', x_inv + low.left, RAIL - 0.2, x_inv + low.right, y_n + 0.1)
+        rect(side, 'm1', x_inv + high.left, y_p + p_act.top - 0.1, x_inv + high.right, HEIGHT - RAIL + 0.2)
+via(side, x_out, y_drain, 'Metal1', 'TopMetal1', 2)
+x_c2 = x_out + 1.8
+y_c2 = y_drain - 2.5
+place(side, c2, x_c2, y_c2)
+rect(side, 'tm1', x_out - 0.82, y_drain - 0.82, x_c2 + 1.0, y_drain + 0.82)
+
+# well and substrate taps
+ntap = pcell('ntap1', {'w': '1u', 'l': '1u'})
+x_ntap, y_ntap = x_inv + p_act.right + 0.8, y_p + p_act.center().y - 0.5
+place(side, ntap, x_ntap, y_ntap)
+# The well reaches 1 um past the tap, so the tap's buried layer lies inside the one the deck derives.
+well = pmos.dbbox().moved(x_inv, y_p) + ntap.dbbox().moved(x_ntap, y_ntap).enlarged(1.0, 0)
+rect(side, 'nwell', well.left, well.bottom, well.right, well.top)
+rect(side, 'm1', x_ntap + 0.1, y_ntap + 0.5, x_ntap + 0.9, HEIGHT - RAIL + 0.2)
+place(side, pcell('ptap1', {'w': '%gu' % n_act.width(), 'l': '0.8u'}), x_inv, 0.2)
+side_right = x_c2 + c2.dbbox().right
+
+# TOP CELL
+top = layout.create_cell('fold_core')
+middle = side_right + 1.5 + (len(ROW) * PITCH) / 2 + 1.0
+width = 2 * middle
+place(top, side, 0, 0)
+place(top, side, width, 0, mirror=True)
+rect(top, 'm1', 0, 0, width, RAIL)
+rect(top, 'm1', 0, HEIGHT - RAIL, width, HEIGHT)
+
+# QUAD
+switch = pcell('nmos', SIZE['switch'])
+act, strips, gates = boxes(switch, (1, 0))[0], boxes(switch, (8, 0)), boxes(switch, (5, 0))
+x_row = middle - ((len(ROW) - 1) * PITCH + act.width()) / 2
+y_row = 6.0
+inner = (x_row + PITCH - 0.2, x_row + (len(ROW) - 2) * PITCH + act.width() + 0.2)
+x_y = {'yp': side_right + 0.9, 'yn': width - side_right - 0.9}  # C2 bottom plates down to the buses
+for net in BUS:
+    left, right = inner
+    if net in x_y:
+        left, right = min(left, x_y[net]), max(right, x_y[net])
+        edge = side_right - 0.7 if net == 'yp' else width - side_right + 0.7
+        rect(top, 'm5', edge, y_row + BUS[net] - 0.3, x_y[net], y_row + BUS[net] + 0.3)
+        via(top, x_y[net], y_row + BUS[net], 'Metal2', 'Metal5', 2)
+    rect(top, 'm2', left, y_row + BUS[net] - 0.2, right, y_row + BUS[net] + 0.2)
+    label(top, 'm2', net, left + 0.6 if net.endswith('p') else right - 0.6, y_row + BUS[net])
+
+for number, (unit, source, gate, drain) in enumerate(ROW):
+    x = x_row + number * PITCH
+    place(top, switch, x, y_row)
+    x_gate, y_contact = x + act.center().x, y_row + act.top + 0.38
+    rect(top, 'poly', x + gates[0].left, y_row + act.top + 0.1, x + gates[-1].right, y_row + act.top + 0.55)
+    via(top, x_gate, y_contact, 'GatPoly', 'Metal1')
+    place(top, pcell('ptap1', {'w': '%gu' % act.width(), 'l': '0.8u'}), x, 0.2)
+    if gate is None:  # dummy, every terminal on vss
+        rect(top, 'm1', x + strips[0].left, RAIL - 0.2, x + strips[-1].right, y_row + 0.1)
+        rect(top, 'm1', x_gate - 0.13, y_row + act.top - 0.1, x_gate + 0.13, y_contact + 0.08)
+        continue
+    # Every riser and every strip crosses the whole stack of buses, so each net of a pair sees the same crossings.
+    rect(top, 'm1', x_gate - 0.13, y_contact - 0.08, x_gate + 0.13, y_row + max(BUS.values()))
+    via(top, x_gate, y_row + BUS[gate], 'Metal1', 'Metal2')
+    for index, strip in enumerate(strips):
+        net = source if index % 2 else drain
+        rect(top, 'm1', x + strip.left, y_row + 0.1, x + strip.right, y_row + min(BUS.values()))
+        via(top, x + strip.center().x, y_row + BUS[net], 'Metal1', 'Metal2')
+
+# PORTS
+for net, sign in (('rfp', -1), ('rfn', 1)):
+    label(top, 'tm1', net, middle + sign * (middle - x_cin - cin_box.center().x), y_cin + cin_box.center().y)
+label(top, 'm1', 'vss', middle, RAIL / 2)
+label(top, 'm1', 'vdd', middle, HEIGHT - RAIL / 2)
+
+layout.write('build/gds/fold_core.gds')
+
+
+# PICTURE
+# klayout -zz -rd picture=doc/layout.png -r layout/fold_core.py
+if 'picture' in globals():
+    import os
+    import klayout.lay as lay
+    # the whole core above, and the rfp side's transconductor and the quad below at 2.4 times
+    detail = layout.clip(top.cell_index(), db.DBox(x_res - 2.0, 0, middle + 12.0, 15.0))
+    sheet = layout.create_cell('sheet')
+    sheet.insert(db.DCellInstArray(top.cell_index(), db.DTrans(0, 0)))
+    sheet.insert(db.DCellInstArray(detail, db.DCplxTrans(2.4, 0, False, -2.4 * (x_res - 2.0) + 2.0, -40.0)))
+    view = lay.LayoutView()
+    view.show_layout(layout, False)
+    view.select_cell(sheet.cell_index(), 0)
+    view.load_layer_props(os.path.expandvars('$KLAYOUT_PATH/tech/sg13g2.lyp'))
+    view.set_config('background-color', '#ffffff')
+    view.set_config('grid-visible', 'false')
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(picture, 1600, 700)
