@@ -6,16 +6,11 @@ xlobuf loinp loinn vblo lop lon vdd vss fold_lobuf
 xbias vblo vdd vss fold_bias
 
 * ESTIMATED WIRE LOADS
-* Removed once fold_core is drawn and extracted. xp and xn are inside the core, so they are
-* reached by their hierarchical names.
-xwxp xcore.xp vss cparasitic c=10f     ; inverter drains to C2
-xwxn xcore.xn vss cparasitic c=10f
-xwinp xcore.inp vss cparasitic c=5f    ; Cin to gates
-xwinn xcore.inn vss cparasitic c=5f
-xwyp yp vss cparasitic c=25f           ; C2, quad sources and the route out to the tank
-xwyn yn vss cparasitic c=25f
-xwlop lop vss cparasitic c=10f         ; buffer to quad gates
+* The routes outside the drawn core. Its own wiring comes from the extraction.
+xwyp yp vss cparasitic c=10f           ; core to the tank
+xwyn yn vss cparasitic c=10f
+xwlop lop vss cparasitic c=10f         ; buffer to the core
 xwlon lon vss cparasitic c=10f
-xwifp ifp vss cparasitic c=15f         ; quad drains to loads and pins
-xwifn ifn vss cparasitic c=15f
+xwifp ifp vss cparasitic c=10f         ; core to the loads and pins
+xwifn ifn vss cparasitic c=10f
 .ends fold_mixer

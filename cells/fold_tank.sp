@@ -1,11 +1,11 @@
 .subckt fold_tank yp yn ct
 .param f0=2.44g q=7.5 k=0.5
-.param lside=38.7n        ; resonates with the 102 fF of each source node at f0
+.param lside=12.65n        ; resonates with the 329 fF of each extracted source node at f0
 .param cox=20f csub=10f rsub=5k
 
 * The oxide capacitance lifts the apparent inductance near f0 and costs Q, so the series
-* branch is set 2% better than q to read exactly q at f0.
-.param qfit=1.02
+* branch is set 0.7% better than q to read q at f0 (7.50 at 12.65 nH).
+.param qfit=1.007
 .param w0={2*3.14159265*f0}
 .param rpsub={(1+csub/cox)*(1+csub/cox)*rsub}
 .param qseries={1/(1/(q*qfit)-w0*lside/rpsub)}

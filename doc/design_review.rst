@@ -1,10 +1,11 @@
 Design review findings
 ======================
 
-The plan was reviewed twice before design work. The table keeps each finding with its
-failing case, its severity, what was done, and the row, bench or make target that covers it.
-Findings D12 and D15 concern the drawn core, which is not built yet. The last two rows are
-cases from a later reading of the plan.
+The plan was reviewed twice before design work, and the first netlist and the revised plan
+were reviewed again before the core was drawn. The table keeps each finding with its failing
+case, its severity, what was done, and the row, bench or make target that covers it. The two
+rows after D15 are cases from a later reading of the plan. R6 to R8 concern the noise and
+error model, which is not written yet.
 
 .. list-table::
    :header-rows: 1
@@ -82,8 +83,9 @@ cases from a later reading of the plan.
    * - D12
      - The drawn core's configuration had no locked limits.
      - medium
-     - Not built yet. The limits are to be locked with the layout work.
-     - pending item ``fold_core_layout``
+     - The core's configuration includes its own locked limits (kind analog, the three
+       corners, gain_corners on the extracted core).
+     - ``signoff run signoff/fold_core.toml``
    * - D13
      - The gain expression reflected RL into the tank, reading 16.6 dB where a switched-network
        solution gave 8.3 to 10 dB.
@@ -105,7 +107,7 @@ cases from a later reading of the plan.
      - As D12.
      - medium
      - As D12.
-     - pending item ``fold_core_layout``
+     - ``signoff run signoff/fold_core.toml``
    * - Start-up of a dead reference
      - The start-up row compared the reference with its own end values, so a reference that
        never starts, or a start-up device that never turns off, would pass.
@@ -121,3 +123,57 @@ cases from a later reading of the plan.
      - Not built yet. The model is to take only each device's noise density from .noise and
        carry every source, RL and tank loss included, through the solved switched network.
      - row ``noise_figure`` (model, not built yet)
+   * - R1
+     - IIP3 read -10.5 dBm at ff, 1.08 V, -40 C on transistors, and IIP3 plus gain stayed
+       near 6 to 6.5 dBm at every end.
+     - high
+     - Halving RL and holding the inverter's output showed that the RF swing on the source
+       nodes sets the intercept. A 216 fF MIM on each source node brings it to 329 fF
+       (extracted) and the tank to 12.65 nH and 1.5 kohm a side. The gain is 11.9 dB at tt.
+     - row ``iip3_transistors``; ``make iip3-ends``; row ``iip3`` (model, not built yet)
+   * - R2
+     - The reference current moved 3 to 5% over the last 10% of the supply, which set most of
+       the start-up figure.
+     - medium
+     - xnbig is cascoded and the PMOS mirror is 24 um / 6 um. Both the reference current and
+       vblo move under 1% over the last 10% of the supply at each corner.
+     - rows ``reference_line`` and ``vblo_line`` (``linesense`` bench); row ``startup``
+   * - R3
+     - The drawn core needed locked limits before it landed.
+     - medium
+     - As D12.
+     - ``signoff run signoff/fold_core.toml``
+   * - R4
+     - The review table described a near-sine gate drive, the README said the kit had no
+       inductor, and the LO buffer testbench fed vblo from a behavioural source.
+     - low
+     - The D14 row describes the rounded pulse, the README says the kit has inductor PCells but
+       no ngspice inductor model, and the testbench instantiates fold_bias.
+     - ``lobuf`` bench in ``make crossings``
+   * - R5
+     - The core configuration's gain row could never pass, because the undrawn blocks would be
+       listed cells with no layout, or unknown subcircuits.
+     - high
+     - The core configuration lists fold_core alone, and the conversion deck includes the
+       undrawn blocks itself.
+     - row ``gain_corners`` in ``signoff run signoff/fold_core.toml``
+   * - R6
+     - Delisting fold_gm and fold_quad would break the core's LVS and the model's block runs.
+     - medium
+     - Both stay listed in the mixer's configuration, and the core's schematic entry names
+       their files beside its own.
+     - ``lvs`` in ``signoff run signoff/fold_core.toml``; the model (not built yet)
+   * - R7
+     - A short buffer transient sees vblo 20 to 30 mV high after the LO starts, 0.3 to 1 dB of
+       model gain error.
+     - medium
+     - Not built yet. The model is to take lop, lon and the unit threshold from the same
+       conversion run and interval as the transistor gain.
+     - row ``model_agreement`` (not built yet)
+   * - R8
+     - A memoryless cascade gives equal intermodulation products, 0.7 dB optimistic at tt.
+     - risk
+     - Not built yet. The model is to carry the second-order terms at the beat and sum
+       frequencies and report the worse product. The two-tone run already prints both.
+     - row ``iip3`` (model, not built yet); ``twotone`` prints ``iip3_low_dbm`` and
+       ``iip3_high_dbm``

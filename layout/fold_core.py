@@ -4,6 +4,7 @@ import klayout.db as db
 SIZE = {
     'cin': {'w': '32u', 'l': '32u'},
     'c2': {'w': '26u', 'l': '26u'},
+    'tuning': {'w': '9u', 'l': '16u'},
     'gm_n': {'w': '20u', 'l': '0.3u', 'ng': '8'},
     'gm_p': {'w': '56u', 'l': '0.3u', 'ng': '8'},
     'gm_r': {'w': '0.5u', 'l': '23.11u', 'b': '7', 'ps': '0.18u'},  # 190 um folded in eight; same leff as the straight bar
@@ -170,6 +171,21 @@ for number, (unit, source, gate, drain) in enumerate(ROW):
         net = source if index % 2 else drain
         rect(top, 'm1', x + strip.left, y_row + 0.1, x + strip.right, y_row + min(BUS.values()))
         via(top, x + strip.center().x, y_row + BUS[net], 'Metal1', 'Metal2')
+
+# TUNING CAPACITORS
+# Bottom plates on yp and yn, dropped onto the bus ends beside C2; top plates joined on the
+# centre line and taken down to the vss rail.
+tuning = pcell('cmim', SIZE['tuning'])
+plate = boxes(tuning, (126, 0))[0]
+y_tuning = 13.0
+x_tuning = side_right + 1.2
+for net, x in (('yp', x_tuning), ('yn', width - x_tuning - tuning.dbbox().left - tuning.dbbox().right)):
+    place(top, tuning, x, y_tuning)
+    rect(top, 'm5', x_y[net] - 0.3, y_row + BUS[net], x_y[net] + 0.3, y_tuning)
+x_plate = x_tuning + plate.right - 1.0
+rect(top, 'tm1', x_plate, y_tuning + plate.bottom, width - x_plate, y_tuning + plate.top)
+rect(top, 'tm1', middle - 1.0, RAIL / 2 - 1.0, middle + 1.0, y_tuning + plate.bottom)
+via(top, middle, RAIL / 2, 'Metal1', 'TopMetal1', 2)
 
 # PORTS
 for net, sign in (('rfp', -1), ('rfn', 1)):

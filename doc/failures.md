@@ -71,3 +71,12 @@ To cut the supply tracking of the reference, xnbig was lengthened to 96 um / 6 u
 
 ## Cascode with the short PMOS mirror
 The first cascode kept the PMOS at 8 um / 2 um. xncas (16 um / 2 um) took its gate from a 26 kohm resistor between the mirror output and ngate, which holds the gate 0.19 V above ngate at tt and keeps xnbig and xncas saturated at each corner's vdd and at 0.9 vdd. The linesense bench on the schematic gave 0.81, 1.05 and 0.81% for Iref and 0.18, 0.03 and 0.70% for vblo (tt, ss_cold, ff_hot). The rest is the PMOS mirror's own output conductance, whose drain now sits 0.19 V higher. The three PMOS are now 24 um / 6 um at the same W/L, xncas is 32 um / 4 um, the resistor is 23 kohm, and xrsrc is 52 um to bring Iref back near 8.3 uA. The bench now gives 0.46, 0.55 and 0.53% for Iref and 0.13, 0.05 and 0.55% for vblo.
+
+## Tuning capacitor strap under TM1.b
+The first strap from the tuning capacitors' top plates to the vss rail was a 2 um TopMetal1 bar across the two plates with a 2 um riser on the centre line. DRC found two notches of 1.39 um between the riser and the plates (TM1.b, 1.64 um). The plates are now joined by one TopMetal1 block over their full height, and the riser leaves its lower edge.
+
+## Tank Q after the retune
+With 12.65 nH a side the tank read Q = 7.60 at 2.44 GHz, because its series branch still carried the 2% allowance fitted for the oxide capacitance at 38.7 nH. The oxide matters less at the lower inductance, and the allowance is now 0.7%, which reads 7.50 (make tank, extracted core, tt).
+
+## Flatness deck over its time budget on the extracted core
+With the drawn core in place the flatness deck takes 159 s on one thread at tt, against 79 s on the schematic, because the extracted core simulates each finger as a device and carries about 60 wiring capacitors. Each of its three tones still runs in about 53 s. The deck is left as it is, because a shorter settling time would measure the gain before vblo has settled, and CI stays well inside its time.
