@@ -2,55 +2,103 @@
 
 akimbo-fold is a double-balanced current-folded downconversion mixer for 2.40 to 2.48 GHz on IHP SG13G2, delivered as hard IP for low-IF and direct-conversion receivers. It runs from one 1.2 V supply (1.08 to 1.32 V) over -40 to 125 C, takes RF from a 50 ohm source and a 0 dBm differential LO, and drives the next stage's input directly from rppd loads.
 
-Two complementary inverters with resistive self-bias turn the RF voltage into current. Each output is AC-coupled by a MIM capacitor into one source node of an NMOS switching quad. The quad has no tail source: a centre-tapped inductor to ground holds both source nodes at 0 V and resonates with their capacitance at 2.44 GHz. The loads also return to ground, so the quad carries no DC current and each switch is a resistor while its gate is high and open otherwise. An AC-coupled CMOS buffer drives the gates with a rounded pulse around vblo, a bias that a replica of one quad unit holds 0.25 V under the unit's threshold.
+Two complementary inverters with resistive self-bias turn the RF voltage into current. Each output is AC-coupled by a MIM capacitor into one source node of an NMOS switching quad. The quad has no tail source: a centre-tapped inductor to ground holds both source nodes at 0 V and resonates with their capacitance at 2.44 GHz. A 216 fF MIM on each source node sets that capacitance and keeps the tank impedance low, because the RF swing on the source nodes sets the intercept. The loads also return to ground, so the quad carries no DC current and each switch is a resistor while its gate is high and open otherwise. An AC-coupled CMOS buffer drives the gates with a rounded pulse around vblo, a bias that a replica of one quad unit holds 0.25 V under the unit's threshold.
 
 ```
- rfp ──Cin──[fold_gm]── xp ──C2── yp ──┐                      ┌── ifp ──┬── RL ── vss
- rfn ──Cin──[fold_gm]── xn ──C2── yn ──┤ fold_quad            ├── ifn ──┼── RL ── vss
-                                       │ (4 switches x 2 units)│         └── next stage, 1 pF a side
-          fold_tank: yp ── L ── vss ── L ── yn        lop, lon ◄── fold_lobuf ◄── loinp, loinn
-                                                          ▲ vblo
-                                               fold_bias: constant-gm reference, start-up, quad replica
- |<──────────────── fold_core (Cin, fold_gm, C2, fold_quad) ─────────────────>|
+ rfp ──Cin──[fold_gm]── xp ──C2── yp ──┬──────────────────────┐                      ┌── ifp ──┬── RL ── vss
+ rfn ──Cin──[fold_gm]── xn ──C2── yn ──┼──┬───────────────────┤ fold_quad            ├── ifn ──┼── RL ── vss
+                                       Ct Ct                  │ (4 switches x 2 units)│         └── next stage, 1 pF a side
+          fold_tank: yp ── L ── vss ── L ── yn               lop, lon ◄── fold_lobuf ◄── loinp, loinn
+                                                                  ▲ vblo
+                                                       fold_bias: cascoded constant-gm reference, start-up, quad replica
+ |<──────────────────── fold_core, drawn (Cin, fold_gm, C2, Ct, fold_quad) ────────────────────>|
 ```
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with estimated wire loads; no layout is drawn yet). The rows come from the `signoff run signoff/mixer.toml` that `.ci/run` made in a clean clone on 2026-12-23, which ended in SIGNOFF OPEN. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives wcs) and ff_hot (ff, 1.32 V, 125 C, passives bcs). The gain row at every corner also runs each corner at both supply ends and both temperature ends.
+The rows come from `signoff run signoff/mixer.toml` and `signoff run signoff/fold_core.toml` as `.ci/run` ran them in a clean clone on 2026-12-23. In both configurations fold_core is the netlist extracted from its layout, and the other blocks are schematics with estimated wire loads on the routes between them. The mixer's configuration is of kind models, and signoff labels its rows "met on the schematic" because the blocks around the core are schematics; its run folders hold the extracted core. The mixer ended in SIGNOFF OPEN, because the model's rows are not built, and the core in SIGNOFF PASS.
 
-| Row | Limit | tt | Worst | Where | Status |
-|---|---|---|---|---|---|
-| gain_typical | at least 9 dB | 15.6 dB | 15.6 dB | tt | met |
-| gain_corners | at least 5 dB | 14.0 to 17.0 dB | 13.5 dB | ss_cold, 1.08 V, -40 C | met |
-| gain_flatness | at most 1.5 dB | 0.09 dB | 0.21 dB | ss_cold | met |
-| power | at most 4 mW | 2.14 mW | 2.87 mW | ff_hot at 1.2 V, 27 C | met |
-| startup | at most 2 us | 1.38 us | 1.44 us | ss_cold | met |
-| stability_transconductor | at least 60 deg | 88.0 deg | 68.3 deg | ss_cold | met |
-| stability_lo_buffer | at least 60 deg | 104.9 deg | 87.9 deg | ss_cold | met |
-| stability_reference | at most -2 dB | -6.8 dB | -6.5 dB | ff_hot | met |
-| reference_live (project) | 3 to 25 uA | 8.49 uA | 5.34 uA | ss_cold | met |
-| startup_released (project) | -1.5 to -0.1 V | -0.62 V | -0.50 V | ff_hot | met |
-| offset (stretch) | within 30 mV, 3 sigma | -0.19 to 0.14 mV | | tt, 20 mismatch samples | met |
-| noise_figure | at most 15 dB | | | | not built: the model is not written |
-| noise_typical (stretch) | at most 13 dB | | | | not built: the model is not written |
-| iip3 | at least -10 dBm | | | | not built: the model is not written |
-| model_agreement | at most 1 dB | | | | not built: the model is not written |
+The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives wcs) and ff_hot (ff, 1.32 V, 125 C, passives bcs). The gain row at every corner also runs each corner at both supply ends and both temperature ends.
 
-The conversion bench also prints the measured conduction window. It lies between 32.9% (ss_cold, 125 C, 1.08 V) and 40.0% (ff_hot, -40 C, 1.32 V) over the thirteen gain runs, and is 37.5% at tt.
+| Row | Limit | tt | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|---|
+| gain_typical | at least 9 dB | 11.9 dB | 11.9 dB | tt | extracted core | met |
+| gain_corners | at least 5 dB | 10.1 to 13.5 dB | 8.7 dB | ss_cold, 1.08 V, -40 C | extracted core | met in both configurations |
+| gain_flatness | at most 1.5 dB | 0.22 dB | 0.45 dB | ss_cold | extracted core | met |
+| power | at most 4 mW | 2.15 mW | 2.89 mW | ff_hot at 1.2 V, 27 C | extracted core | met |
+| startup | at most 2 us | 0.49 us | 0.60 us | ss_cold | extracted core | met |
+| stability_transconductor | at least 60 deg | 87.9 deg | 68.3 deg | ss_cold | extracted core | met |
+| stability_lo_buffer | at least 60 deg | 104.9 deg | 87.9 deg | ss_cold | extracted core | met |
+| stability_reference | at most -2 dB | -5.7 dB | -5.5 dB | ff_hot | extracted core | met |
+| reference_live (project) | 3 to 25 uA | 8.30 uA | 5.13 uA | ss_cold | extracted core | met |
+| startup_released (project) | -1.5 to -0.1 V | -0.61 V | -0.51 V | ff_hot | extracted core | met |
+| reference_line (project) | at most 1% | 0.46% | 0.55% | ss_cold | extracted core | met |
+| vblo_line (project) | at most 1% | 0.13% | 0.55% | ff_hot | extracted core | met |
+| iip3_transistors (project) | at least -10 dBm | | -6.9 dBm | ff_hot, 1.08 V, -40 C | extracted core | met |
+| offset (stretch) | within 30 mV, 3 sigma | -0.05 to 0.02 mV | | tt, 20 mismatch samples | extracted core | met |
+| noise_figure | at most 15 dB | | | | | not built: the model is not written |
+| noise_typical (stretch) | at most 13 dB | | | | | not built: the model is not written |
+| iip3 | at least -10 dBm | | | | | not built: the model is not written |
+| model_agreement | at most 1 dB | | | | | not built: the model is not written |
+
+The drawn core passes DRC with no errors and matches its schematic in LVS. It covers 6964 um2 (186 um by 37 um) and carries 196 fF of extracted wiring capacitance. The conversion bench also prints the measured conduction window. It lies between 31.4% (ss_cold, 125 C, 1.08 V) and 39.4% (ff_hot, -40 C, 1.32 V) over the thirteen gain runs, and is 36.6% at tt with 0.05 ps of lop-lon skew.
+
+![Drawn core, with the rfp side's transconductor and the quad enlarged below](doc/layout.png)
+
+### IIP3 at every corner and end
+
+`make iip3-ends` runs the two-tone bench (2.410 and 2.412 GHz, -30 dBm each) at every corner and end with the extracted core. The figure is the worse of the two third-order products, and the gain is from the same point of the mixer's gain_corners row.
+
+| Corner | Supply | Temperature | IIP3 | Gain |
+|---|---|---|---|---|
+| tt | 1.08 V | -40 C | -4.9 dBm | 10.7 dB |
+| tt | 1.32 V | -40 C | -4.9 dBm | 13.5 dB |
+| tt | 1.08 V | 125 C | -5.5 dBm | 10.1 dB |
+| tt | 1.32 V | 125 C | -4.6 dBm | 12.1 dB |
+| ss | 1.08 V | -40 C | -1.4 dBm | 8.7 dB |
+| ss | 1.32 V | -40 C | -3.3 dBm | 12.8 dB |
+| ss | 1.08 V | 125 C | -4.7 dBm | 9.0 dB |
+| ss | 1.32 V | 125 C | -2.2 dBm | 11.6 dB |
+| ff | 1.08 V | -40 C | -6.9 dBm | 11.4 dB |
+| ff | 1.32 V | -40 C | -6.1 dBm | 13.8 dB |
+| ff | 1.08 V | 125 C | -6.2 dBm | 10.2 dB |
+| ff | 1.32 V | 125 C | -5.4 dBm | 11.9 dB |
+
+At tt, 1.2 V, 27 C the two-tone reads -4.9 dBm (the `make iip3` command). The worst end, ff at 1.08 V and -40 C, stands as the project row iip3_transistors. The first netlist read -10.5 dBm there, and the change is described in `doc/failures.md` (IIP3 at the highest-gain end). The gain now spreads 5.1 dB over the corners and ends, against 3.5 dB before. The tank now sets most of the IF impedance, so the gain follows the transconductance of the self-biased inverters, which follows the supply.
+
+### Crossings
+
+`make crossings` runs each block's shortest bench once at the crossings that the ranges allow: slow and cold (ss, 1.08 V, -40 C) and fast and hot at low supply (ff, 1.08 V, 125 C), each with the bcs and with the wcs passives (`review/crossings.toml`). The conversion bench also ran at the four supply and temperature ends of each crossing. Every figure is with the extracted core.
+
+| Figure | ss cold, bcs | ss cold, wcs | ff hot 1.08 V, bcs | ff hot 1.08 V, wcs |
+|---|---|---|---|---|
+| gain at the crossing | 7.5 dB | 8.7 dB | 10.2 dB | 11.1 dB |
+| gain over its four ends | 7.5 to 12.0 dB | 8.7 to 12.8 dB | 10.2 to 13.8 dB | 11.1 to 14.3 dB |
+| window at the crossing | 31.9% | 31.8% | 36.3% | 36.3% |
+| tank resonance, node a side | 2.533 GHz, 305 fF | 2.364 GHz, 351 fF | 2.528 GHz, 306 fF | 2.360 GHz, 352 fF |
+| start-up | 0.60 us | 0.60 us | 0.90 us | 0.66 us |
+| reference current | 6.91 uA | 5.13 uA | 14.66 uA | 10.88 uA |
+| start-up device drive | -0.76 V | -0.72 V | -0.52 V | -0.47 V |
+| transconductor phase margin | 67.4 deg | 68.3 deg | 92.5 deg | 92.6 deg |
+| LO buffer phase margin | 85.7 deg | 87.9 deg | 107.1 deg | 106.3 deg |
+| reference loop peak | -5.5 dB | -5.7 dB | -6.1 dB | -5.8 dB |
+| LO buffer testbench window, power | 33.2%, 0.57 mW | 32.9%, 0.57 mW | 37.0%, 0.85 mW | 37.0%, 0.84 mW |
+
+Every block works at every crossing, and every row limit that applies there is met. The tuning capacitors are two thirds of the source node, so the resonance now follows the MIM corner by about 3.5% either way, against 1.5% before they were added. The lowest gain, 7.5 dB at ss with bcs passives, 1.08 V and -40 C, has that detuning on top of the slow transconductor and a 32% window. The target exits non-zero, because `signoff sim` holds the typical-only gain_typical row (9 dB) at every corner it is given. The row that applies at these corners is gain_corners (5 dB).
 
 ### Review runs at tt
 
-These are make targets, run once at tt outside CI with `signoff sim`. Each figure is from the schematic.
+These are make targets, run once at tt outside CI with `signoff sim`, each on the extracted core.
 
 | Target | What it shows | Result |
 |---|---|---|
-| `make iip3` | two tones at 2.410 and 2.412 GHz, -30 dBm each | IIP3 -9.5 dBm from the 14 MHz product and -8.1 dBm from the 8 MHz product. This clears the -10 dBm limit by only 0.5 dB at tt. The iip3 row is judged on the model, which is not written yet |
-| `make compression` | gain from -40 to -5 dBm available | 15.6 dB small-signal, 1 dB compression at -18.7 dBm |
-| `make tank` | resonance of the source node with the quad idle, and the plan's gain expression | 2.443 GHz, 102 fF a side, tank Q 7.50, Zt 4.79 kohm, k_in 0.69, Gm 7.96 mS, k_o 0.49, RL 7.78 kohm: (2/pi) Gm k_in k_o [RL ∥ (8/pi^2) Zt] gives 13.0 dB against 15.6 dB from the conversion bench |
-| `make window` | conduction window and lop-lon skew | 37.5% and 0.002 ps (the schematic is symmetric, so skew waits for mismatch and layout) |
-| `make rnoise` | .noise of an rppd load against 4kTR at 1 MHz | ratio 1.000 for 7.78 kohm |
+| `make iip3` | two tones at 2.410 and 2.412 GHz, -30 dBm each | IIP3 -4.9 dBm from the 14 MHz product and +0.7 dBm from the 8 MHz product |
+| `make compression` | gain from -40 to -5 dBm available | 11.9 dB small-signal, 1 dB compression at -14.7 dBm |
+| `make tank` | resonance of the source node with the quad idle, and the resonant-tail gain expression | 2.440 GHz, 329 fF a side, tank Q 7.50, Zt 1.49 kohm, k_in 0.77, Gm 7.96 mS, k_o 0.71, RL 7.78 kohm: (2/pi) Gm k_in k_o [RL ∥ (8/pi^2) Zt] gives 9.2 dB against 11.9 dB from the conversion bench |
+| `make window` | conduction window and lop-lon skew | 36.6% and 0.05 ps |
+| `make rnoise` | .noise of an rppd load against 4kTR at 1 MHz | ratio 1.000 for 7.78 kohm (schematic of fold_load) |
 
-The expression reads 2.6 dB under the transistors. It assumes 50% windows and a square commutation, while the quad conducts for 37.5% of the period with rounded edges. The model is to solve the switched network over the LO harmonics, with this expression as its check.
+The expression reads 2.7 dB under the transistors. It assumes 50% windows and a square commutation, while the quad conducts for 36.6% of the period with rounded edges. The model is to solve the switched network over the LO harmonics, with this expression as its check.
 
 ![Gate drive and IF output at tt](doc/conversion.png)
 
@@ -62,38 +110,42 @@ One block a file in `cells/`, each a hand-written SPICE subcircuit on the kit's 
 
 | Cell | Contents | Ports |
 |---|---|---|
-| fold_gm | sg13_lv inverter (20 um / 56 um, L 0.3 um), 100 kohm rppd self-bias | in out vdd vss |
+| fold_gm | sg13_lv inverter (20 um / 56 um, L 0.3 um), 100 kohm rppd self-bias drawn in eight bars | in out vdd vss |
 | fold_quad | four switches of two 5 um / 0.13 um units each, two row-end dummies | lop lon yp yn ifp ifn vss |
-| fold_core | Cin (1.5 pF), two fold_gm, C2 (1 pF), fold_quad | rfp rfn lop lon yp yn ifp ifn vdd vss |
+| fold_core | Cin (1.5 pF), two fold_gm, C2 (1 pF), tuning capacitors Ct (216 fF), fold_quad | rfp rfn lop lon yp yn ifp ifn vdd vss |
 | fold_load | two 7.8 kohm rppd loads to vss | ifp ifn vss |
 | fold_lobuf | per phase: input MIM, self-biased inverter, skewed inverter, series rppd, output MIM, rppd bias from vblo | loinp loinn vblo lop lon vdd vss |
-| fold_bias | beta-multiplier reference with start-up, quad-unit replica and divider for vblo, 1 pF filter | vblo vdd vss |
-| fold_tank | lumped symmetric inductor, 38.7 nH a side, k 0.5, grounded centre tap, oxide and substrate network, Q 7.5 at 2.44 GHz | yp yn ct |
-| fold_mixer | the blocks above and the estimated wire loads, in one labelled group | rfp rfn loinp loinn ifp ifn vdd vss |
+| fold_bias | beta-multiplier reference with a cascoded large device and start-up, quad-unit replica and divider for vblo, 1 pF filter | vblo vdd vss |
+| fold_tank | lumped symmetric inductor, 12.65 nH a side, k 0.5, grounded centre tap, oxide and substrate network, Q 7.5 at 2.44 GHz | yp yn ct |
+| fold_mixer | the blocks above and the estimated wire loads of the routes between them | rfp rfn loinp loinn ifp ifn vdd vss |
 
-The tank is the project's own model, since the kit has no inductor, and is not part of the drawn core. The wire loads use the kit's `cparasitic`, which follows the corner.
+fold_core is drawn by `layout/fold_core.py`, one klayout.db script on the kit's PCells. The two transconductor sides, each Cin, inverter, feedback resistor and C2, are mirrored about the centre line. The quad is one row, dummy a1 b1 c1 d1 d2 c2 b2 a2 dummy, so each switch's two units sit symmetric about the centre, and its lop, lon, ifp, yp, yn and ifn buses are crossed alike by every strip and riser. The tuning capacitors sit above the quad with their top plates on vss. `make layout` writes `build/gds/fold_core.gds`.
+
+The kit has inductor PCells for layout but no ngspice model of an inductor, so the tank is the project's own lumped model. It is not drawn, sits outside the core, and is tuned to the extracted source node. The wire loads use the kit's `cparasitic`, which follows the corner.
 
 ## Running
 
-Tools the project needs: the `signoff` sign-off command, ngspice, the IHP SG13G2 kit under `PDK_ROOT`, GNU make, and Python 3 with NumPy and pytest (matplotlib for `make plots`). `.ci/run` installs the Python packages and make.
+Tools the project needs: the `signoff` sign-off command, ngspice, KLayout, the IHP SG13G2 kit under `PDK_ROOT`, GNU make, and Python 3 with NumPy and pytest (matplotlib for `make plots`). `.ci/run` installs the Python packages and make, and stops when a tool or the kit is missing.
 
 ```
 make conversion    # main bench at tt: prints gain_db and window_pct
-make test          # unit tests, the pending list, and signoff run on every configuration
+make test          # unit tests, the pending list, the layout, and signoff run on every configuration
 ```
 
-`signoff` is the project's sign-off, and its last line is its verdict. Only SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, a clean run ends in SIGNOFF OPEN.
+`signoff` is the project's sign-off, and its last line is its verdict. Only SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, a clean run of the mixer ends in SIGNOFF OPEN.
 
-Bench times at tt, each deck of a tt run timed alone with ngspice on one thread: conversion 39 s, flatness 79 s (three tones), power 13 s, offset 18 s a sample, startup 1.4 s, stability 0.5 s. The review runs take 78 s (two-tone) and about 4.5 minutes (compression, seven levels). `.ci/run` took 207 s on 8 cores, the rows 189 s of it.
+Bench times with the extracted core, on one thread each. Timed at tt with the machine nearly idle: conversion 78 s and flatness 159 s (three tones of 53 s). Timed within the full mixer run with every core busy: power 27 s, twotone 135 s (ff_hot, 1.08 V, -40 C), offset about 20 s a sample, and startup, stability and linesense 1 to 2 s. The flatness deck is over the 2 minute aim for one deck (see `doc/failures.md`). Compression takes 8.5 minutes (seven levels), `make iip3-ends` 5.7 minutes and `make crossings` 7.6 minutes on 8 cores. CI_TIME
 
 ## Verification
 
-- `benches/` holds plain ngspice decks, one for each transistor row: conversion, flatness, power, startup, stability and offset. Sources have 25 ohm a side, the IF is loaded with 1 pF cap_cmim a side, and supplies come from `{vdd}`.
+- `benches/` holds plain ngspice decks, one for each transistor row: conversion, flatness, power, startup, stability, offset, linesense and twotone. Sources have 25 ohm a side, the IF is loaded with 1 pF cap_cmim a side, and supplies come from `{vdd}`. The conversion deck includes the undrawn blocks itself, so that the core's own configuration, which lists fold_core alone, can run it.
 - `measure/` is the Python post-processing that the benches call: tone amplitudes by a DFT over whole periods, the conduction window and skew, the loop return ratios, linearity and the tank figures. `tests/test_measure.py` checks each on signals with known answers, in both orders where a worst is picked, and on missing or garbled files.
 - The stability bench measures each loop closed, at its own bias. A unit AC current goes into the loop's gate node and then its output node, the two runs give the impedance matrix, and its inverse gives the return ratio of the transconductance (the self-bias loops) or the loop product (the reference).
 - The start-up bench ramps the supply from 0 V with every node discharged, in 1 us and 20 us, and prints the worse time. It fails the run (1000 us) when the final reference current lies outside 3 to 25 uA or the start-up device still conducts at the end, so a reference that never starts, or a start-up that never lets go, cannot pass on flat end values. The project's own rows reference_live and startup_released hold the same two checks as figures.
-- One planted fault, `tests/faults/startup_gate.patch`, ties the start-up device's gate to vdd. The start-up row catches it.
+- The linesense bench starts the supply from 0 V, rests at vdd, steps to 0.9 vdd and rests again, and prints how far the settled reference current and vblo moved.
+- Planted faults: `tests/faults/startup_gate.patch` ties the start-up device's gate to vdd, and the start-up row catches it. `tests/faults/quad_gate_swap.patch` puts quad unit a1's gate on lon in the layout script, and the core's LVS catches it.
+- `make crossings` runs each block's shortest bench at the crossings of the ranges (`review/crossings.toml`), outside CI.
 
 ## Open items
 
-`signoff/pending` lists what is not met or not built, and `make test` prints it. The noise and error model, the model's rows, the drawn and extracted core, the model and layout faults, the mixed corners of passives against transistors, and the datasheet are still to come. The design review findings and their coverage are in `doc/design_review.rst`, and the failures met on the way are in `doc/failures.md`.
+`signoff/pending` lists what is not met or not built, and `make test` prints it. The noise and error model, the model's rows, the model fault and the datasheet are still to come. The design review findings and their coverage are in `doc/design_review.rst`, and the failures met on the way are in `doc/failures.md`.
