@@ -134,7 +134,7 @@ make test          # unit tests, the pending list, the layout, and signoff run o
 
 `signoff` is the project's sign-off, and its last line is its verdict. Only SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, a clean run of the mixer ends in SIGNOFF OPEN.
 
-Bench times with the extracted core, on one thread each. Timed at tt with the machine nearly idle: conversion 78 s and flatness 159 s (three tones of 53 s). Timed within the full mixer run with every core busy: power 27 s, twotone 135 s (ff_hot, 1.08 V, -40 C), offset about 20 s a sample, and startup, stability and linesense 1 to 2 s. The flatness deck is over the 2 minute aim for one deck (see `doc/failures.md`). Compression takes 8.5 minutes (seven levels), `make iip3-ends` 5.7 minutes and `make crossings` 7.6 minutes on 8 cores. CI_TIME
+Bench times with the extracted core, on one thread each. Timed at tt with the machine nearly idle: conversion 78 s and flatness 159 s (three tones of 53 s). Timed within the full mixer run with every core busy: power 27 s, twotone 135 s (ff_hot, 1.08 V, -40 C), offset about 20 s a sample, and startup, stability and linesense 1 to 2 s. The flatness deck is over the 2 minute aim for one deck (see `doc/failures.md`). Compression takes 8.5 minutes (seven levels), `make iip3-ends` 5.7 minutes and `make crossings` 7.6 minutes on 8 cores. `.ci/run` took 585 s on 8 cores in a clean clone, of which the core's rows took 160 s and the mixer's 407 s.
 
 ## Verification
 
