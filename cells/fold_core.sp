@@ -8,11 +8,11 @@ xgmp inp xp vdd vss fold_gm
 xgmn inn xn vdd vss fold_gm
 
 * FOLDING CAPACITORS
-xc2p xp yp cap_cmim w=26u l=26u      ; 1 pF, an RF short against the 100 fF node
+xc2p xp yp cap_cmim w=26u l=26u      ; 1 pF, an RF short against the 329 fF node
 xc2n xn yn cap_cmim w=26u l=26u
 
 * TUNING CAPACITORS
-* They bring each source node to about 320 fF, so the tank is 1.5 kohm a side. The folded current
+* They bring each extracted source node to 329 fF, so the tank is 1.5 kohm a side. The folded current
 * swings the node through the tank while no switch conducts, and that swing sets IIP3.
 xctp vss yp cap_cmim w=9u l=16u      ; 216 fF
 xctn vss yn cap_cmim w=9u l=16u
