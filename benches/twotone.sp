@@ -23,11 +23,13 @@ rlon elon loinn 25
 xcifp ifp 0 cap_cmim w=25.8u l=25.8u
 xcifn ifn 0 cap_cmim w=25.8u l=25.8u
 
-* 500 ns after settling holds whole periods of every tone
+* The conversion gain still drifts by about 0.3% over the 100 ns after the gain bench's settling, and
+* that drift puts sidebands 56 dB under each fundamental, as large as the third-order products at this
+* level. The products are therefore read over 500 ns after 200 ns, which holds whole periods of every tone.
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5p 600n 0 5p
+tran 5p 700n 0 5p
 let vif = v(ifp) - v(ifn)
 let vrf = v(rfp) - v(rfn)
 wrdata twotone.dat vif vrf

@@ -1,0 +1,190 @@
+from dataclasses import dataclass
+
+import numpy as np
+
+from .spice import ModelError, Simulator, read_blocks
+
+BOLTZMANN = 1.380649e-23
+
+
+@dataclass
+class Transconductor:
+    bias_v: float
+    supply_ma: float
+    g: np.ndarray  # g[a, b] multiplies vi**a * vo**b, current out of the out port
+
+    @property
+    def gm(self):
+        return -self.g[1, 0]
+
+    @property
+    def go(self):
+        return -self.g[0, 1]
+
+
+@dataclass
+class SwitchUnit:
+    gates: np.ndarray
+    g1: np.ndarray
+    g2: np.ndarray
+    g3: np.ndarray
+    noise: np.ndarray  # A^2/Hz, one-sided, at vds = 0
+    terminal: np.ndarray  # terminal[k, m, n] multiplies vy**m * vi**n, m + n <= 3, current from y into the switch
+
+
+# FITS
+
+def fit_surface(x, y, z, degree=5):
+    """Least-squares c[a, b] of z = sum c[a, b] x**a y**b over a + b <= degree."""
+    scale = max(np.abs(x).max(), np.abs(y).max())
+    terms = [(a, b) for a in range(degree + 1) for b in range(degree + 1 - a)]
+    basis = np.column_stack([(x / scale) ** a * (y / scale) ** b for a, b in terms])
+    solution = np.linalg.lstsq(basis, z, rcond=None)[0]
+    c = np.zeros((degree + 1, degree + 1))
+    for (a, b), value in zip(terms, solution):
+        c[a, b] = value / scale ** (a + b)
+    return c
+
+
+def fit_curve(x, y, degree=5):
+    """Least-squares c[n] of y = sum c[n] x**n."""
+    scale = np.abs(x).max()
+    basis = np.vander(x / scale, degree + 1, increasing=True)
+    return np.linalg.lstsq(basis, y, rcond=None)[0] / scale ** np.arange(degree + 1)
+
+
+# DECKS
+
+def bias_deck(table):
+    return f"""xgm in out vdd 0 fold_gm
+vsup vdd 0 {{vdd}}
+.control
+set wr_vecnames
+set wr_singlescale
+op
+wrdata {table} i(vsup) v(in) v(out)
+.endc"""
+
+
+def grid_deck(table, bias_in, bias_out, span, points):
+    step = 2 * span / (points - 1)
+    return f"""xgm in out vdd 0 fold_gm
+vsup vdd 0 {{vdd}}
+vin in 0 dc {bias_in:.9g}
+vout out 0 dc {bias_out:.9g}
+.control
+set wr_vecnames
+set wr_singlescale
+dc vin {bias_in - span:.9g} {bias_in + span:.9g} {step:.9g} vout {bias_out - span:.9g} {bias_out + span:.9g} {step:.9g}
+wrdata {table} v(in) v(out) i(vout)
+.endc"""
+
+
+def switch_deck(sweep_table, noise_table, terminal_table, gates, span, points, terminal_span, terminal_points):
+    # Switch B (lon at 0 V) stays in the yp current, so its leakage is included in every figure.
+    # At a gate of 0 V it equals switch A, and the unit figures there are twice a unit's own.
+    # With one frequency ngspice makes no integrated-noise plot, so the spectrum is still the
+    # current plot when wrdata runs. Switch D also loads ifp in the terminal sweep, which is why
+    # the current is taken from vyp and never from vifp. The terminal sweep stops half a step past
+    # its last point, so a rounded step neither drops nor adds a point.
+    values = " ".join(f"{gate:.6g}" for gate in gates)
+    step = 2 * terminal_span / (terminal_points - 1)
+    terminal = f"{-terminal_span:.9g} {terminal_span + step / 2:.9g} {step:.9g}"
+    return f"""xq lop lon yp 0 ifp ifn 0 fold_quad
+vlop lop 0 dc 0
+vlon lon 0 dc 0
+vyp yp 0 dc 0 ac 1
+vifp ifp 0 dc 0
+vifn ifn 0 dc 0
+bsense sense 0 v = i(vyp)
+.control
+set wr_vecnames
+set wr_singlescale
+set appendwrite
+foreach gate {values}
+  alter vlop = $gate
+  dc vyp {-span:.9g} {span:.9g} {2 * span / (points - 1):.9g}
+  wrdata {sweep_table} v(yp) v(lop) i(vyp)
+  noise v(sense) vyp lin 1 1e6 1e6
+  wrdata {noise_table} onoise_spectrum
+  dc vyp {terminal} vifp {terminal}
+  wrdata {terminal_table} v(yp) v(ifp) v(lop) i(vyp)
+  destroy all
+end
+.endc"""
+
+
+# BLOCKS
+
+def transconductor(sim, span=0.1, points=21):
+    bias = read_blocks(_run(sim, "gm_bias", bias_deck))[0]
+    supply_ma = -1e3 * float(bias["i(vsup)"][0])
+
+    # The gate leakage through the feedback resistor lifts in a few uV above out. Each port is
+    # held at its own operating point, so the fit has no offset current.
+    bias_in, bias_out = float(bias["v(in)"][0]), float(bias["v(out)"][0])
+    table = read_blocks(_run(sim, "gm_grid", lambda name: grid_deck(name, bias_in, bias_out, span, points)))[0]
+    if len(table["i(vout)"]) != points**2:
+        raise ModelError(f"gm_grid has {len(table['i(vout)'])} points, not {points**2}")
+    c = fit_surface(table["v(in)"] - bias_in, table["v(out)"] - bias_out, table["i(vout)"])
+    return Transconductor(bias_out, supply_ma, c[:4, :4])
+
+
+def switch_unit(sim, gates, span=0.05, points=21, terminal_span=0.01, terminal_points=7):
+    gates = np.asarray(gates, dtype=float)
+    noise_file = sim.path("switch_noise.txt")
+    terminal_file = sim.path("switch_terminal.txt")
+    for path in (noise_file, terminal_file):
+        path.unlink(missing_ok=True)
+    sweeps = read_blocks(_run(sim, "switch_unit", lambda name: switch_deck(
+        name, noise_file.name, terminal_file.name, gates, span, points, terminal_span, terminal_points)))
+    noises = read_blocks(noise_file)
+    grids = read_blocks(terminal_file)
+    if not len(sweeps) == len(noises) == len(grids) == len(gates):
+        raise ModelError(f"switch_unit wrote {len(sweeps)} sweeps, {len(noises)} noise points and "
+                         f"{len(grids)} terminal grids for {len(gates)} gates")
+    if any(len(grid["i(vyp)"]) != terminal_points**2 for grid in grids):
+        raise ModelError(f"a switch_unit terminal grid is not {terminal_points}x{terminal_points}")
+    for tables in (sweeps, grids):
+        if not np.allclose([table["v(lop)"][0] for table in tables], gates, atol=1e-6):
+            raise ModelError("switch_unit did not step the gate")
+
+    # two units of switch A in parallel
+    c = np.array([fit_curve(table["v(yp)"], -table["i(vyp)"]) for table in sweeps]) / 2
+    noise = np.array([table["onoise_spectrum"][0] ** 2 for table in noises]) / 2
+
+    # The third-order terms of the terminal fit drift about in proportion to the span, even
+    # below 10 mV, so the span is kept narrow to give the derivatives at 0 V.
+    terminal = np.array([fit_surface(grid["v(yp)"], grid["v(ifp)"], -grid["i(vyp)"])[:4, :4] for grid in grids]) / 2
+    order = np.add.outer(np.arange(4), np.arange(4))
+    terminal[:, order > 3] = 0
+    return SwitchUnit(gates, c[:, 1], c[:, 2], c[:, 3], noise, terminal)
+
+
+def _run(sim, name, deck):
+    # The switch deck appends to its tables, so old ones are removed first.
+    table = sim.path(f"{name}.txt")
+    table.unlink(missing_ok=True)
+    sim.run(name, deck(table.name))
+    return table
+
+
+# HAND CHECK
+
+if __name__ == "__main__":
+    sim = Simulator()
+    gm = transconductor(sim)
+    print(f"Vb {gm.bias_v:.4f} V, supply {gm.supply_ma:.4f} mA, gm {1e3 * gm.gm:.4f} mS, go {1e3 * gm.go:.4f} mS")
+    for a, b in [(2, 0), (3, 0), (1, 1), (0, 2), (2, 1), (1, 2), (0, 3)]:
+        print(f"g[{a},{b}] {gm.g[a, b]:+.5e} A/V^{a + b}")
+
+    unit = switch_unit(sim, [0.0, 0.3, 0.5, 0.7, 0.9, 1.0])
+    ratio = unit.noise / (4 * BOLTZMANN * (sim.temp + 273.15) * unit.g1)
+    print("gate V   g1 S         g2 A/V^2     g3 A/V^3     noise A^2/Hz  noise/4kTg1")
+    for row in zip(unit.gates, unit.g1, unit.g2, unit.g3, unit.noise, ratio):
+        print("{:5.2f}  {:+.4e}  {:+.4e}  {:+.4e}  {:.4e}    {:.4f}".format(*row))
+
+    terms = [(m, order - m) for order in (1, 2, 3) for m in range(order, -1, -1)]
+    print("gate V " + " ".join(f"a[{m},{n}]".rjust(11) for m, n in terms))
+    for gate, a in zip(unit.gates, unit.terminal):
+        print(f"{gate:5.2f} " + " ".join(f"{a[m, n]:+.4e}" for m, n in terms))

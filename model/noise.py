@@ -1,0 +1,248 @@
+import re
+from dataclasses import dataclass
+
+import numpy as np
+
+from .frozen import Sampled, bands
+from .spice import ModelError, read_raw
+from .switched import I, Y, fourier
+
+BOLTZMANN = 1.380649e-23
+SOURCE_OHMS = 50.0
+SOURCE_KELVIN = 290.0
+
+# Each device's noise comes from .noise with the quad idle and the core's ports held at 0 V, so the output is
+# the short-circuit noise current into a port. The switches are left out there and carried as modulated white
+# sources from their own block run, because their conductance follows the LO phase.
+
+CLASSES = (
+    ("transconductor NMOS", lambda kind, nets: kind == "sg13_lv_nmos" and nets[1] in ("inp", "inn")),
+    ("transconductor PMOS", lambda kind, nets: kind == "sg13_lv_pmos" and nets[1] in ("inp", "inn")),
+    ("quad switches", lambda kind, nets: kind.startswith("sg13_lv") and nets[1] in ("lop", "lon")),
+    ("quad dummies", lambda kind, nets: kind.startswith("sg13_lv") and nets[1] == "vss"),
+    ("feedback resistors", lambda kind, nets: kind == "rppd"),
+    ("input capacitors", lambda kind, nets: kind == "cap_cmim" and {"rfp", "rfn"} & set(nets)),
+    ("folding capacitors", lambda kind, nets: kind == "cap_cmim" and {"xp", "xn"} & set(nets)),
+    ("tuning capacitors", lambda kind, nets: kind == "cap_cmim" and "vss" in nets),
+    ("extracted wiring", lambda kind, nets: kind == "resistor"),
+)
+
+
+def core_devices(netlist_text):
+    """Class of each device of fold_core in the netlist, by its terminal nets, keyed by lower-case instance name."""
+    body = re.search(r"^\.subckt\s+fold_core\b.*?^\.ends", netlist_text, re.M | re.S | re.I)
+    if not body:
+        raise ModelError("the netlist holds no fold_core")
+    devices = {}
+    for line in body.group(0).splitlines()[1:-1]:
+        words = line.split()
+        if not words or words[0][0] in "*+.":
+            continue
+        name = words[0].lower()
+        if name[0] == "x":
+            nets = [word for word in words[1:] if "=" not in word]
+            kind, nets = nets[-1], nets[:-1]
+        elif name[0] == "r":
+            kind, nets = "resistor", words[1:3]
+        else:
+            continue
+        devices[name] = next((label for label, test in CLASSES if test(kind, nets)), "other")
+    return devices
+
+
+def deck(lo, harmonics, idle, half_width=30e6, step=2e6):
+    """Noise at the idle gate: the core's short-circuit current at y, the tank's at y and the load's at i."""
+    lines = ["vdd vdd 0 {vdd}", f"vlop lop 0 dc {idle:.6f}", f"vlon lon 0 dc {idle:.6f}",
+             "xr rfp rfn lop lon yp yn ifp ifn vdd 0 fold_core",
+             "vrf erf 0 dc 0 ac 1", "erfp erfp 0 erf 0 0.5", "erfn erfn 0 erf 0 -0.5",
+             "rrfp erfp rfp 25", "rrfn erfn rfn 25"]
+    lines += [f"v{port} {port} 0 dc 0" for port in ("yp", "yn", "ifp", "ifn")]
+    lines += ["bcore core 0 v = (i(vyp) - i(vyn)) / 2"]
+    lines += ["vtp tp 0 dc 0", "vtn tn 0 dc 0", "xt tp tn 0 fold_tank",
+              "xwtp tp 0 cparasitic c=10f", "xwtn tn 0 cparasitic c=10f", "btank tank 0 v = (i(vtp) - i(vtn)) / 2"]
+    lines += ["vlp lp 0 dc 0", "vln ln 0 dc 0", "xl lp ln 0 fold_load",
+              "xclp lp 0 cap_cmim w=25.8u l=25.8u", "xcln ln 0 cap_cmim w=25.8u l=25.8u",
+              "xwlp lp 0 cparasitic c=10f", "xwln ln 0 cparasitic c=10f", "bload load 0 v = (i(vlp) - i(vln)) / 2"]
+    lines += ["xlb lbp lbn vblob lopb lonb vdd 0 fold_lobuf", "xbb vblob vdd 0 fold_bias",
+              "rlbp lbp 0 25", "rlbn lbn 0 25", "xwlopb lopb 0 cparasitic c=10f", "xwlonb lonb 0 cparasitic c=10f"]
+    control = [".control", "set filetype=ascii"]
+    plot = 1
+    for index, sweep in enumerate(bands(lo, harmonics, half_width, step)):
+        for output in ("core", "tank", "load"):
+            control += [f"noise v({output}) vrf {sweep[3:]} 1", f"setplot noise{plot}", f"write noise_{output}_{index}.raw"]
+            plot += 2
+        if index == 0:
+            control += [f"noise v(lopb) vrf {sweep[3:]} 1", f"setplot noise{plot}", "write noise_lobuf_0.raw"]
+            plot += 2
+    control += [".endc"]
+    return "\n".join(lines + control)
+
+
+COPIES = {"core": ("xr", "rrfp", "rrfn"), "tank": ("xt", "xwtp", "xwtn"), "load": ("xl", "xclp", "xcln", "xwlp", "xwln"),
+          "lobuf": ("xlb", "xbb", "rlbp", "rlbn", "xwlopb", "xwlonb")}
+
+
+def owner(vector):
+    """Top-level instance that a noise vector belongs to: onoise_n.xr.x17.nsg13_lv_nmos gives xr."""
+    parts = vector[len("onoise_"):].split(".")
+    return parts[1] if len(parts) >= 2 else parts[0]
+
+
+def read_sweeps(folder, output, count):
+    """Per-device noise densities squared (A^2/Hz at the port) of one copy over all sweeps, joined."""
+    tables = [read_raw(folder / f"noise_{output}_{index}.raw") for index in range(count)]
+    names = [name for name in tables[0] if name.startswith("onoise_") and name != "onoise_spectrum"]
+    totals = [name for name in names if not any(other != name and name.startswith(other + "_") for other in names)]
+    totals = [name for name in totals if "#" not in name]
+    frequency = np.concatenate([table["frequency"] for table in tables])
+    density = {name: np.concatenate([table[name] for table in tables]) ** 2 for name in totals}
+    spectrum = np.concatenate([table["onoise_spectrum"] for table in tables]) ** 2
+    if not np.allclose(sum(density.values()), spectrum, rtol=1e-3, atol=0):
+        raise ModelError(f"the device densities of {output} do not add up to its spectrum")
+    own = {name: values for name, values in density.items() if owner(name) in COPIES[output]}
+    if np.any(sum(own.values()) < 0.999 * spectrum):
+        raise ModelError(f"devices outside the {output} copy reach its output")
+    return frequency, own
+
+
+def instance(vector):
+    """Instance name inside the copy of fold_core: onoise_n.xr.x17.nsg13_lv_nmos gives x17."""
+    parts = vector[len("onoise_"):].split(".")
+    return parts[2] if len(parts) >= 3 and parts[1] == "xr" else None
+
+
+def group_core(frequency, density, devices):
+    """Densities of the core's devices summed by class; the RF source's own resistors are left out."""
+    groups = {}
+    for vector, values in density.items():
+        if vector in ("onoise_rrfp", "onoise_rrfn"):
+            continue
+        name = instance(vector)
+        if name is None or name not in devices:
+            raise ModelError(f"noise source {vector} is not a device of fold_core")
+        label = devices[name]
+        if label == "quad switches":
+            continue
+        groups[label] = groups.get(label, 0) + values
+    return {label: Sampled(frequency, values) for label, values in groups.items()}
+
+
+def group_outer(frequency, density, label_of):
+    groups = {}
+    for vector, values in density.items():
+        label = label_of(vector)
+        groups[label] = groups.get(label, 0) + values
+    return {label: Sampled(frequency, values) for label, values in groups.items()}
+
+
+def tank_label(vector):
+    return "tank loss"
+
+
+def load_label(vector):
+    return "loads RL" if ".xrp." in vector or ".xrn." in vector else "IF load capacitors"
+
+
+def modulated(transfer, amplitude):
+    """Output density of a white source of unit density whose amplitude follows the LO: sum_q |sum_k H_k M_{k-q}|^2.
+
+    transfer: H_k, the output per unit injection at harmonic k. amplitude: M_m over orders -2K..2K.
+    """
+    harmonics = (len(transfer) - 1) // 2
+    total = 0.0
+    for q in range(-3 * harmonics, 3 * harmonics + 1):
+        folded = 0j
+        for k in range(-harmonics, harmonics + 1):
+            if abs(k - q) <= 2 * harmonics:
+                folded += transfer[k + harmonics] * amplitude[k - q + 2 * harmonics]
+        total += abs(folded) ** 2
+    return total
+
+
+def figure(contributions, signal):
+    """Noise figure in dB from the output densities of every source and of the source's two sidebands."""
+    if signal <= 0:
+        raise ModelError("the source's sidebands carry no output noise")
+    return 10 * np.log10(sum(contributions.values()) / signal)
+
+
+def source_density():
+    """Density of the 50 ohm source's differential EMF at 290 K."""
+    return 4 * BOLTZMANN * SOURCE_KELVIN * SOURCE_OHMS
+
+
+def thermal_current(ohms, kelvin):
+    return 4 * BOLTZMANN * kelvin / ohms
+
+
+def switching_pair(tail_current, slope, period, overlap):
+    """Effective transconductances from a switch gate's noise voltage to the output current, eq. 4.1 and 4.2."""
+    flicker = 4 * tail_current / (slope * period)
+    thermal = np.sqrt(2 / (period * overlap)) * 2 * tail_current / slope
+    return flicker, thermal
+
+
+@dataclass
+class PairTerms:
+    tail: float  # mean current that the quad commutates, A
+    slope: float  # gate slope at the crossing, V/s
+    period: float  # LO period, s
+    overlap: float  # time both switches of a pair conduct, s
+
+
+@dataclass
+class NoiseRun:
+    core: dict
+    tank: dict
+    load: dict
+    gate: Sampled  # noise density at a quad gate, V^2/Hz
+
+
+def run(sim, lo, harmonics, idle):
+    """Every device's noise density at the idle gate, grouped by what it is."""
+    sweeps = bands(lo, harmonics, 30e6, 2e6)
+    for old in sim.folder.glob("noise_*.raw"):
+        old.unlink()
+    sim.run("noise", deck(lo, harmonics, idle))
+    devices = core_devices(sim.netlist.read_text())
+    frequency, density = read_sweeps(sim.folder, "core", len(sweeps))
+    core = group_core(frequency, density, devices)
+    frequency, density = read_sweeps(sim.folder, "tank", len(sweeps))
+    tank = group_outer(frequency, density, tank_label)
+    frequency, density = read_sweeps(sim.folder, "load", len(sweeps))
+    load = group_outer(frequency, density, load_label)
+    gate = read_raw(sim.folder / "noise_lobuf_0.raw")
+    return NoiseRun(core, tank, load, Sampled(gate["frequency"], gate["onoise_spectrum"] ** 2))
+
+
+def contributions(core, noise_run, unit, pair, intermediate, phases):
+    """Output density of the differential IF at one IF frequency from every source, and the source's sidebands."""
+    network = core.networks["dm"]
+    frequency = network.frequencies(intermediate)
+    transfer = network.transfer(intermediate)
+    result = {}
+
+    # STATIONARY SOURCES
+    for groups, port in ((noise_run.core, Y), (noise_run.tank, Y), (noise_run.load, I)):
+        for label, density in groups.items():
+            result[label] = result.get(label, 0) + 4 * float(np.sum(np.abs(transfer[port]) ** 2 * np.real(density(frequency))))
+
+    # SWITCHES, WHITE AND FOLLOWING THE LO
+    orders = np.arange(-2 * network.harmonics, 2 * network.harmonics + 1)
+    lop = fourier(np.sqrt(2 * unit.noise[:phases]), orders)
+    lon = fourier(np.sqrt(2 * unit.noise[phases:2 * phases]), orders)
+    result["quad switches"] = 2 * modulated(transfer[I] - transfer[Y], lop) + 2 * modulated(transfer[Y] + transfer[I], lon)
+
+    # GATE DRIVE, EQ. 4.1 AND 4.2
+    overlap = max(pair.overlap, pair.period / phases)
+    flicker, thermal = switching_pair(pair.tail, pair.slope, pair.period, overlap)
+    gate = 2 * (flicker**2 * float(np.real(noise_run.gate(intermediate))) + thermal**2 * float(np.real(noise_run.gate(1e8))))
+    result["LO drive"] = 4 * abs(transfer[I, network.index(0)]) ** 2 * gate
+
+    # SOURCE
+    short = core.source("r", frequency)
+    source = 4 * np.abs(transfer[Y] * short[0] + transfer[I] * short[1]) ** 2 * source_density()
+    signal = float(source[network.index(1)] + source[network.index(-1)])
+    result["source, both sidebands"] = signal
+    result["source, other harmonics"] = float(np.sum(source)) - signal
+    return result, signal

@@ -1,0 +1,193 @@
+import numpy as np
+import pytest
+
+from model import gates, linearity, noise, offset
+from model.frozen import Sampled, read_phases
+from model.spice import ModelError, Simulator, read_blocks, read_raw
+from model.switched import I, Y, Network, fit_switched, fourier
+
+KELVIN = 300.0
+
+
+def switched_pair(on_share, conductance=1e3, load=1.0, harmonics=24, phases=256, shunt=1e-9):
+    """Half circuit of an ideal double-balanced quad: A ties y to i while on, B ties y to -i in the other half."""
+    theta = (np.arange(phases) + 0.5) / phases
+    a = np.where(theta < on_share, conductance, 0.0)
+    b = np.where((theta >= 0.5) & (theta < 0.5 + on_share), conductance, 0.0)
+    switches = np.zeros((phases, 2, 2))
+    switches[:, 0, 0] = switches[:, 1, 1] = a + b
+    switches[:, 0, 1] = switches[:, 1, 0] = b - a
+    idle = lambda f: np.full((2, 2, len(f)), 1e-9 + 0j)  # noqa: E731
+    outer = lambda f: (np.full(len(f), shunt + 0j), np.full(len(f), 1 / load + 0j))  # noqa: E731
+    return Network(1.0, harmonics, idle, switches, np.zeros_like(switches), outer)
+
+
+def test_ideal_square_windows_give_two_over_pi():
+    network = switched_pair(0.5)
+    injection = np.zeros((2, 2 * network.harmonics + 1), dtype=complex)
+    injection[Y, network.index(1)] = 1.0
+    voltages = network.solve(0.01, injection)
+    assert abs(voltages[I, network.index(0)]) == pytest.approx(2 / np.pi, rel=0.01)
+
+
+def test_shorter_windows_give_less():
+    gains = []
+    for share in (0.5, 0.35):
+        network = switched_pair(share, shunt=1.0)
+        injection = np.zeros((2, 2 * network.harmonics + 1), dtype=complex)
+        injection[Y, network.index(1)] = 1.0
+        gains.append(abs(network.solve(0.01, injection)[I, network.index(0)]))
+    assert gains[1] < 0.97 * gains[0]
+
+
+def test_resistor_gives_four_k_t_r():
+    ohms = 7800.0
+    network = switched_pair(0.5, load=ohms)
+    transfer = network.transfer(1e-3)
+    amplitude = np.zeros(4 * network.harmonics + 1, dtype=complex)
+    amplitude[2 * network.harmonics] = np.sqrt(noise.thermal_current(ohms, KELVIN))
+    density = noise.modulated(transfer[I], amplitude)
+    assert density == pytest.approx(4 * noise.BOLTZMANN * KELVIN * ohms, rel=0.01)
+
+
+def test_modulated_white_source_follows_its_mean_power():
+    transfer = np.zeros(33, dtype=complex)
+    transfer[16] = 3.0
+    orders = np.arange(-32, 33)
+    samples = np.where(np.arange(128) < 32, 2.0, 0.0)
+    density = noise.modulated(transfer, fourier(samples, orders))
+    assert density == pytest.approx(9.0 * np.mean(samples**2), rel=0.05)
+
+
+def test_source_density_is_four_k_t_r_at_290_kelvin():
+    assert noise.source_density() == pytest.approx(4 * 1.380649e-23 * 290 * 50)
+
+
+def test_noise_figure_of_a_noiseless_stage_is_zero_db():
+    assert noise.figure({"source, both sidebands": 2.0}, 2.0) == pytest.approx(0.0)
+    assert noise.figure({"source, both sidebands": 2.0, "load": 2.0}, 2.0) == pytest.approx(10 * np.log10(2))
+    with pytest.raises(ModelError):
+        noise.figure({"load": 1.0}, 0.0)
+
+
+def test_switching_pair_transfer_follows_eq_4_1():
+    flicker, thermal = noise.switching_pair(100e-6, 1e9, 1e-9, 1e-10)
+    assert flicker == pytest.approx(4 * 100e-6 / (1e9 * 1e-9))
+    assert thermal == pytest.approx(np.sqrt(2 / (1e-9 * 1e-10)) * 2 * 100e-6 / 1e9)
+
+
+def test_cubic_gives_its_known_intercept():
+    g1, g3 = 10e-3, -2e-3
+    grid = linearity.Grid(1.0, 100.0, per_period=8)
+    amplitude = 0.01
+    wave = grid.waveform({100.0 + 5: amplitude / 2, 100.0 + 6: amplitude / 2})
+    spectrum = grid.spectrum(g1 * wave + g3 * wave**3)
+    fundamental = 2 * abs(spectrum[grid.bin(105.0)])
+    product = 2 * abs(spectrum[grid.bin(104.0)])
+    intercept = amplitude * np.sqrt(fundamental / product)
+    assert intercept == pytest.approx(linearity.cubic_intercept(g1, g3), rel=1e-3)
+    assert linearity.cubic_intercept(g1, g3) == pytest.approx(np.sqrt(4 / 3 * 5), rel=1e-12)
+
+
+def test_intercept_from_tones():
+    assert linearity.intercept_dbm(-30.0, 1.0, 1e-3) == pytest.approx(0.0)
+    assert linearity.available_dbm(np.sqrt(8 * 50 * 1e-3)) == pytest.approx(0.0)
+    with pytest.raises(ModelError):
+        linearity.intercept_dbm(-30.0, 1.0, 0.0)
+
+
+@pytest.mark.parametrize("low, high", [(-3.0, -5.0), (-5.0, -3.0)])
+def test_worse_product_is_taken_in_either_order(low, high):
+    assert linearity.worse(low, high) == -5.0
+
+
+@pytest.mark.parametrize("model, transistor", [(12.0, 11.2), (11.2, 12.0)])
+def test_gain_error_is_a_magnitude_in_either_order(model, transistor):
+    assert linearity.magnitude_error(model, transistor) == pytest.approx(0.8)
+
+
+def test_fourier_recovers_a_cosine():
+    samples = 3 + 2 * np.cos(2 * np.pi * (np.arange(32) + 0.5) / 32)
+    coefficients = fourier(samples, np.array([-1, 0, 1]))
+    assert coefficients == pytest.approx([1.0, 3.0, 1.0])
+    with pytest.raises(ModelError):
+        fourier(samples, np.array([16]))
+
+
+def test_switched_fit_splits_conductance_and_capacitance():
+    frequency = np.array([-2e9, 1e7, 2e9, 4e9])
+    change = 1e-3 + 2j * np.pi * frequency * 5e-15
+    conductance, capacitance, residual = fit_switched(frequency, change)
+    assert conductance == pytest.approx(1e-3)
+    assert capacitance == pytest.approx(5e-15)
+    assert residual < 1e-9
+
+
+def test_fold_and_window_of_a_square_gate():
+    lo = 1e9
+    time = np.linspace(0, 20e-9, 200001)
+    gate = np.where((time * lo) % 1 < 0.3, 1.0, 0.0)
+    folded = gates.fold(time, gate, lo, 2e-9, 18e-9, 64)
+    assert gates.window(folded, 0.5) == pytest.approx(0.3, abs=0.02)
+    with pytest.raises(ModelError):
+        gates.fold(time, gate, lo, 2e-9, 40e-9, 64)
+
+
+def test_sampled_refuses_gaps_and_conjugates_negative_frequencies():
+    sampled = Sampled(np.array([1e3, 2e3, 1e6, 1.001e6]), np.array([1 + 1j, 1 + 1j, 2 + 2j, 2 + 2j]))
+    assert sampled(-1.0005e6) == pytest.approx(2 - 2j)
+    with pytest.raises(ModelError):
+        sampled(5e5)
+    with pytest.raises(ModelError):
+        sampled(2e6)
+
+
+def test_offset_unit_currents_cancel_when_balanced():
+    ones = np.ones(8)
+    nodes = {"yp": np.sin(np.arange(8)), "yn": np.sin(np.arange(8)), "ifp": 0 * ones, "ifn": 0 * ones}
+    result = offset.currents({"lop": ones, "lon": 2 * ones}, {"lop": ones, "lon": ones}, nodes)
+    assert sum(nominal for nominal, _, _ in result.values()) == pytest.approx(0.0)
+    assert result["A"][1] == pytest.approx(-result["C"][1])
+
+
+def test_garbled_or_missing_outputs_fail(tmp_path):
+    with pytest.raises(ModelError):
+        read_blocks(tmp_path / "absent.dat")
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text(" frequency  i(vyp_y)  i(vyp_y)\n 1e7  0.1  zero\n")
+    with pytest.raises(ModelError):
+        read_blocks(garbled)
+    raw = tmp_path / "cut.raw"
+    raw.write_text("Title: x\nNo. Variables: 2\nNo. Points: 2\nVariables:\n\t0\tfrequency\tfrequency\n"
+                   "\t1\tonoise_spectrum\tvoltage-density\nValues:\n 0\t1e3\n\t1e-9\n")
+    with pytest.raises(ModelError):
+        read_raw(raw)
+    with pytest.raises(ModelError):
+        Simulator(tmp_path / "no_header.spice", tmp_path / "no_netlist.spice", tmp_path)
+    short = tmp_path / "phase0.dat"
+    short.write_text(" frequency  i(vyp_y)  i(vyp_y)\n 1e7  0.1  0.2\n")
+    with pytest.raises(ModelError):
+        read_phases([short], 4, 2, 1e7, 2.4e9)
+
+
+def test_noise_sources_are_classed_by_their_nets():
+    netlist = """.subckt fold_core rfp rfn lop lon yp yn ifp ifn vdd vss
+X0 vdd inp xp vdd sg13_lv_pmos w=7u l=0.3u
+X1 yn lon ifp vss sg13_lv_nmos w=2.5u l=0.13u
+X2 xp yp cap_cmim l=26u w=26u
+X17 xp inp vss vss sg13_lv_nmos w=2.5u l=0.3u
+X16 inn xn vss rppd l=23.11u w=0.5u b=7
+X40 rfp inp cap_cmim l=32u w=32u
+X8 vss vss vss vss sg13_lv_nmos w=2.5u l=0.13u
+.ends fold_core
+"""
+    devices = noise.core_devices(netlist)
+    assert devices["x0"] == "transconductor PMOS"
+    assert devices["x17"] == "transconductor NMOS"
+    assert devices["x1"] == "quad switches"
+    assert devices["x2"] == "folding capacitors"
+    assert devices["x16"] == "feedback resistors"
+    assert devices["x40"] == "input capacitors"
+    assert devices["x8"] == "quad dummies"
+    with pytest.raises(ModelError):
+        noise.core_devices(".subckt fold_gm in out vdd vss\n.ends\n")

@@ -80,3 +80,6 @@ With 12.65 nH a side the tank read Q = 7.60 at 2.44 GHz, because its series bran
 
 ## Flatness deck over its time budget on the extracted core
 With the drawn core in place the flatness deck takes 159 s on one thread at tt, against 79 s on the schematic, because the extracted core simulates each finger as a device and carries about 60 wiring capacitors. Each of its three tones still runs in about 53 s. The deck is left as it is, because a shorter settling time would measure the gain before vblo has settled, and CI stays well inside its time.
+
+## Two-tone products read over a settling gain
+The two-tone bench read its products over 100 to 600 ns. The conversion gain still drifts there (11.91 dB over 100 to 200 ns, 11.94 dB over 200 to 300 ns in the conversion run at tt), and the drift puts sidebands about 56 dB under each fundamental into every bin 2 MHz apart. At -40 dBm a tone the bins of the third- and fifth-order products all read 23 to 41 uV (an IIP3 of -12 dBm that no cubic can give), while an LO-only run reads 0.02 uV there. At -30 dBm the sidebands were as large as the products, which made them 5.6 dB apart (-4.9 and +0.7 dBm at tt). Read over 200 to 700 ns of a 700 ns run, the products are 168 and 165 uV, the fifth-order bins fall to 7 uV, and the intercepts are -3.5 and -3.3 dBm (extracted core, tt). The bench now runs 700 ns and reads from 200 ns.
