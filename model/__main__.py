@@ -22,6 +22,7 @@ NOISE_IF = 1e6
 IF_SWEEP = (1e4, 2e4, 5e4, 1e5, 2e5, 5e5, 1e6, 2e6, 5e6, 1e7)
 SPACING = 2e6
 TONE_EMF = 0.01  # each tone -30 dBm, as in the transistor two-tone run
+COMPRESSION_EMF = 0.0316  # -20 dBm, as the fourth point of the transistor compression run
 LISTED = ("fold_core", "fold_gm", "fold_quad", "fold_tank", "fold_load", "fold_lobuf", "fold_bias")
 
 
@@ -132,7 +133,9 @@ def full(sim):
     volterra = linearity.Volterra(core, transconductor.g, *switches, SPACING, LO)
     first, second = RF - LO, RF - LO + SPACING
     low, high = volterra.intercepts(first, second, TONE_EMF)
+    compressed, small, level = volterra.compressed_gain(RF - LO, COMPRESSION_EMF)
     report["linearity"] = {"iip3_low_dbm": low, "iip3_high_dbm": high, "gm_ms": 1e3 * transconductor.gm,
+                           "gain_compressed_db": compressed, "gain_small_db": small, "compression_level_dbm": level,
                            "go_ms": 1e3 * transconductor.go, "g": transconductor.g.tolist()}
 
     # OFFSET

@@ -138,23 +138,23 @@ class Volterra:
             self.add(result["i"], frequency, ports[1])
         return result
 
-    def products(self, first, second, emf):
-        """Output amplitudes of both fundamentals and both third-order products, and the pin amplitude of a tone."""
-        waves, pins, outputs = {"x": {}, "in": {}, "y": {}, "i": {}}, [], []
-        for base in (first, second):
+    def third_order(self, tones, emf, outputs):
+        """First-order IF outputs (complex, differential) of each tone, their pin amplitudes, and the complex
+        differential IF output of the third-order terms at each base in outputs."""
+        waves, pins, fundamentals = {"x": {}, "in": {}, "y": {}, "i": {}}, [], []
+        for base in tones:
             frequency, ports, inner = self.first_order(base, emf)
             for node in ("x", "in"):
                 self.add(waves[node], frequency, inner[node])
             self.add(waves["y"], frequency, ports[0])
             self.add(waves["i"], frequency, ports[1])
             pins.append(abs(inner["pin"][self.dm.index(1)]) * 2)
-            outputs.append(abs(ports[1][self.dm.index(0)]) * 4)
+            fundamentals.append(ports[1][self.dm.index(0)] * 4)
         vi, vo = self.grid.waveform(waves["in"]), self.grid.waveform(waves["x"])
         vy, vif = self.grid.waveform(waves["y"]), self.grid.waveform(waves["i"])
 
         # SECOND ORDER, COMMON MODE
-        beat = second - first
-        bases = sorted({0.0, beat, 2 * first, first + second, 2 * second})
+        bases = sorted({abs(a - b) for a in tones for b in tones} | {a + b for a in tones for b in tones})
         quadratic = self.grid.spectrum(polynomial(self.g, vi, vo, 2))
         # A switch on lon sees its IF terminal on ifn, which carries -vi
         switched = self.terminal(self.lop, vy, vif, 2) + self.terminal(self.lon, vy, -vif, 2)
@@ -169,16 +169,27 @@ class Volterra:
         transconductor = self.grid.spectrum(cubic + mixed)
         switch_a = self.grid.spectrum(self.terminal(self.lop, vy, vif, 3) + self.crossed(self.lop, vy, vif, vy2, vif2))
         switch_b = self.grid.spectrum(self.terminal(self.lon, vy, -vif, 3) + self.crossed(self.lon, vy, -vif, vy2, vif2))
-        intermodulation = []
-        for base in (2 * first - second, 2 * second - first):
+        results = []
+        for base in outputs:
             network = self.dm
             frequency = network.frequencies(base)
             bins = [self.grid.bin(f) for f in frequency]
             injection = self.core.source("x", frequency) * transconductor[bins]
             injection += np.array([-switch_a[bins] - switch_b[bins], switch_a[bins] - switch_b[bins]])
             ports = network.solve(base, injection)
-            intermodulation.append(abs(ports[1][network.index(0)]) * 4)
-        return pins, outputs, intermodulation
+            results.append(ports[1][network.index(0)] * 4)
+        return pins, fundamentals, results
+
+    def products(self, first, second, emf):
+        """Output amplitudes of both fundamentals and both third-order products, and the pin amplitude of a tone."""
+        pins, fundamentals, products = self.third_order((first, second), emf, (2 * first - second, 2 * second - first))
+        return pins, [abs(value) for value in fundamentals], [abs(value) for value in products]
+
+    def compressed_gain(self, base, emf):
+        """Conversion gain in dB of one tone with its third-order term at the fundamental, and without it."""
+        pins, fundamentals, results = self.third_order((base,), emf, (base,))
+        return (20 * np.log10(abs(fundamentals[0] + results[0]) / pins[0]), 20 * np.log10(abs(fundamentals[0]) / pins[0]),
+                available_dbm(pins[0]))
 
     def intercepts(self, first, second, emf):
         """IIP3 in dBm of the lower and the upper product, each against the fundamental next to it."""
