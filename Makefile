@@ -4,7 +4,7 @@ PYTHON ?= python3
 KLAYOUT ?= klayout
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: conversion test unit signoff pending review tank iip3 compression window rnoise plots iip3-ends crossings layout layout-picture
+.PHONY: conversion test unit signoff pending review tank iip3 compression window rnoise flatness plots iip3-ends crossings layout layout-picture
 
 # main bench at typical
 conversion:
@@ -45,6 +45,9 @@ window:
 
 rnoise:
 	$(SIGNOFF) sim signoff/mixer.toml rnoise --corner tt
+
+flatness:
+	$(SIGNOFF) sim signoff/mixer.toml flatness --corner tt
 
 # shortest bench of each block at the crossings of the ranges, once, outside CI
 crossings:

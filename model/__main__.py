@@ -123,6 +123,7 @@ def full(sim):
             shares = {label: value / total for label, value in contributions.items()}
     report["noise"] = {"nf_dsb_db": nf, "shares": shares, "curve": curve, "tail_ua": 1e6 * tail,
                        "slope_v_per_ns": pair.slope * 1e-9, "overlap_ps": pair.overlap * 1e12,
+                       "gate_noise_nv": 1e9 * float(np.sqrt(np.real(noise_run.gate(NOISE_IF)))),
                        "switch_noise_ratio": float(np.max(unit.noise / (4 * noise.BOLTZMANN * kelvin * np.maximum(unit.g1, 1e-30))))}
     with open(sim.path("nf_if.csv"), "w") as handle:
         handle.write("if_hz,nf_db\n" + "".join(f"{f:.6g},{value:.4f}\n" for f, value in curve))
@@ -148,11 +149,12 @@ def full(sim):
     print(f"expression_db = {expression:.4f}")
     print(f"window_pct = {window:.3f}")
     print(f"nf_dsb_db = {nf:.4f}")
+    print("the noise figure is an estimate from .noise at frozen switch states")
     print(f"iip3_low_dbm = {low:.4f}")
     print(f"iip3_high_dbm = {high:.4f}")
     print(f"iip3_dbm = {linearity.worse(low, high):.4f}")
-    for name, value in report["offset"].items():
-        print(f"offset_{name} = {value:.5f}")
+    for name in ("systematic_mv", "sigma3_mv"):
+        print(f"offset_{name} = {report['offset'][name]:.5f}")
 
 
 def main(argv=None):

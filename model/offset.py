@@ -64,8 +64,12 @@ def estimate(core, unit, transistor, phases, header_text):
     sigma_vt = delvto / np.sqrt(unit_area_um2())
     sigma_mobility = factuo / np.sqrt(unit_area_um2())
 
-    systematic = sum(2 * nominal for nominal, _, _ in per_unit.values()) * transresistance / 2
-    variance = sum(2 * ((per_volt * sigma_vt) ** 2 + (mobility * sigma_mobility) ** 2)
-                   for _, per_volt, mobility in per_unit.values()) * (transresistance / 2) ** 2
-    return {"systematic_mv": 1e3 * systematic, "sigma3_mv": 3e3 * np.sqrt(variance),
-            "sigma_vt_mv": 1e3 * sigma_vt}
+    scale = transresistance / 2
+    systematic = sum(2 * nominal for nominal, _, _ in per_unit.values()) * scale
+    variances = {}
+    for switch, (_, per_volt, mobility) in per_unit.items():
+        variances[f"threshold, switch {switch}"] = 2 * (per_volt * sigma_vt * scale) ** 2
+        variances[f"mobility, switch {switch}"] = 2 * (mobility * sigma_mobility * scale) ** 2
+    variance = sum(variances.values())
+    return {"systematic_mv": 1e3 * systematic, "sigma3_mv": 3e3 * np.sqrt(variance), "sigma_vt_mv": 1e3 * sigma_vt,
+            "variance_shares": {label: value / variance for label, value in variances.items()}}
