@@ -4,7 +4,7 @@ PYTHON ?= python3
 KLAYOUT ?= klayout
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: conversion test unit signoff pending review tank iip3 compression window rnoise flatness plots iip3-ends crossings layout layout-picture
+.PHONY: conversion test unit signoff pending review tank iip3 compression window rnoise flatness model budget plots iip3-ends crossings layout layout-picture
 
 # main bench at typical
 conversion:
@@ -48,6 +48,14 @@ rnoise:
 
 flatness:
 	$(SIGNOFF) sim signoff/mixer.toml flatness --corner tt
+
+# the noise and error model at tt and its ends
+model:
+	$(SIGNOFF) sim signoff/mixer.toml model --corner tt
+
+# doc/error_budget.md from the model runs of the last signoff run of the mixer
+budget:
+	$(PYTHON) doc/budget.py
 
 # shortest bench of each block at the crossings of the ranges, once, outside CI
 crossings:
