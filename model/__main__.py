@@ -96,7 +96,7 @@ def full(sim):
     expression = 20 * np.log10(gain.resonant_tail(*terms))
     window = 50 * (gates.window(transistor["lop"], transistor["threshold"]) + gates.window(transistor["lon"], transistor["threshold"]))
     report["gain"] = {"model_db": model, "transistor_db": transistor["gain_db"], "expression_db": expression,
-                      "gm_kin_ko_ms": 1e3 * terms[0], "rl_ohm": terms[1], "zt_ohm": terms[2], "window_pct": window,
+                      "gm_kin_ms": 1e3 * terms[0], "k_o": terms[1], "rl_ohm": terms[2], "zt_ohm": terms[3], "window_pct": window,
                       "fit_residual": core.residual, "budget_db": gain.error_budget(core, RF - LO)}
 
     # BLOCKS
@@ -107,7 +107,7 @@ def full(sim):
 
     # NOISE
     noise_run = noise.run(sim, LO, HARMONICS, idle)
-    load_ohms = terms[1]
+    load_ohms = terms[2]
     tail = (transistor["levels"]["ifp"] + transistor["levels"]["ifn"]) / load_ohms
     pair = noise.PairTerms(tail, gates.slope(transistor["lop"], LO), 1 / LO,
                            gates.overlap(transistor["lop"], transistor["lon"], transistor["threshold"], 1 / LO))

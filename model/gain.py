@@ -17,19 +17,25 @@ def conversion(core, intermediate, network=None, loading=True):
     return 2 * voltages[1, network.index(0)] / pins
 
 
-def resonant_tail(transconductance, load_ohms, tank_ohms):
-    """G = (2/pi) Gm k_in k_o [RL || (8/pi^2) Zt], with Gm k_in k_o given as one transconductance."""
+def resonant_tail(transconductance, share, load_ohms, tank_ohms):
+    """G = (2/pi) Gm k_in k_o [RL || (8/pi^2) Zt], with Gm k_in given as one transconductance and k_o as share."""
     commutated = 8 / np.pi**2 * tank_ohms
-    return 2 / np.pi * transconductance * load_ohms * commutated / (load_ohms + commutated)
+    return 2 / np.pi * transconductance * share * load_ohms * commutated / (load_ohms + commutated)
 
 
 def expression_terms(core, intermediate):
-    """Gm k_in k_o, RL and Zt as the expression takes them, from the same frozen runs at the RF frequency."""
+    """Gm k_in, k_o, RL and Zt as the expression takes them, from the same frozen runs at the RF frequency.
+
+    Gm k_in is the short-circuit current into the source node per pin volt. k_o is the share of it that the
+    core's own loss at the source node, with the quad idle, leaves to RL || (8/pi^2) Zt."""
     rf = core.lo + intermediate
     transconductance = abs(2 * core.source("r", rf)[0] / core.inner("r", "pin", rf))
     load_ohms = 1 / core.outer["load"](intermediate).real
     tank_ohms = 1 / core.outer["tank"](rf).real
-    return transconductance, load_ohms, tank_ohms
+    own = 1 / core.idle_matrix("y", "i")(np.array([rf]))[0, 0, 0].real
+    commutated = 8 / np.pi**2 * tank_ohms
+    external = load_ohms * commutated / (load_ohms + commutated)
+    return transconductance, own / (own + external), load_ohms, tank_ohms
 
 
 def error_budget(core, intermediate):
