@@ -5,7 +5,7 @@ The plan was reviewed twice before design work, and the first netlist and the re
 were reviewed again before the core was drawn. The table keeps each finding with its failing
 case, its severity, what was done, and the row, bench or make target that covers it. The two
 rows after D15 are cases from a later reading of the plan. R6 to R8 concern the noise and
-error model, which is not written yet.
+error model.
 
 .. list-table::
    :header-rows: 1
@@ -22,13 +22,15 @@ error model, which is not written yet.
      - high
      - The quad is passive: loads to vss, no DC current, each switch a resistor or an open.
        The model must cascade the switch conductance nonlinearity with fold_gm's g3.
-     - row ``iip3`` (model, not built yet); ``make iip3`` two-tone run on transistors
+     - row ``iip3`` (the model cascades fold_gm's surface in its input and output with each
+       switch's surface in both terminals); row ``iip3_transistors`` and ``make iip3-ends``
    * - D2
      - The gain expression counted the tank twice and left out the Cin divider, 8 dB off.
      - high
      - k_in = Cin/(Cin + Cgg) enters the expression, and the tank appears once, as (8/pi^2) Zt
        in parallel with RL.
-     - ``make tank`` prints k_in and the expression; row ``model_agreement`` (not built yet)
+     - ``make tank`` prints k_in and the expression; the model prints it as ``expression_db``;
+       row ``model_agreement``
    * - D3
      - Nothing held the quad current with the LO running (5 to 120 uA over corners).
      - high
@@ -44,9 +46,11 @@ error model, which is not written yet.
    * - D5
      - The switch noise transfer assumed a tail source, missing about 7 in F.
      - high
-     - No DC current in the switches. The model phase-averages the static switch-state noise and
-       applies the flicker transfer with the real mean current.
-     - row ``noise_figure`` (model, not built yet)
+     - No DC current in the switches. The model carries each switch's channel noise, from .noise
+       of a quad unit at the gate voltage of each LO phase, as a white source that follows the LO,
+       and applies eq. 4.1 and 4.2 to the gate noise with the quad's real mean current (0.7 uA at
+       tt).
+     - row ``noise_figure``
    * - D6
      - The resonant capacitance left out the transconductor's output node (about 100 fF), so the
        tank resonated near 2.1 GHz.
@@ -90,10 +94,10 @@ error model, which is not written yet.
      - The gain expression reflected RL into the tank, reading 16.6 dB where a switched-network
        solution gave 8.3 to 10 dB.
      - high
-     - G = (2/pi) Gm k_in k_o [RL || (8/pi^2) Zt] with Zt a side. The model is to solve the
-       switched network over LO harmonics, with this expression as its check.
-     - ``make tank`` prints the expression beside the conversion bench; row ``model_agreement``
-       (not built yet)
+     - G = (2/pi) Gm k_in k_o [RL || (8/pi^2) Zt] with Zt a side. The model solves the
+       switched network over LO harmonics and prints this expression as its check.
+     - ``make tank`` prints the expression beside the conversion bench; the model's
+       ``expression_db``; row ``model_agreement``
    * - D14
      - CMOS edges at the gates fixed the window near 48% whatever vblo was, leaving 10 ps
        between partners.
@@ -120,9 +124,11 @@ error model, which is not written yet.
      - .noise with a switch held on shorts the IF node to the tank (0.09 ohm at 1 MHz), so the
        noise figure would read several dB low.
      - high
-     - Not built yet. The model is to take only each device's noise density from .noise and
-       carry every source, RL and tank loss included, through the solved switched network.
-     - row ``noise_figure`` (model, not built yet)
+     - The model takes only each device's noise density from .noise, with the quad idle and the
+       core's ports held at 0 V, and carries every source, RL and tank loss included, through the
+       solved switched network. The switches are carried as sources that follow the LO.
+     - rows ``noise_figure`` and ``noise_typical``; planted fault
+       ``tests/faults/lo_coupling_width.patch``
    * - R1
      - IIP3 read -10.5 dBm at ff, 1.08 V, -40 C on transistors, and IIP3 plus gain stayed
        near 6 to 6.5 dBm at every end.
@@ -130,7 +136,7 @@ error model, which is not written yet.
      - Halving RL and holding the inverter's output showed that the RF swing on the source
        nodes sets the intercept. A 216 fF MIM on each source node brings it to 329 fF
        (extracted) and the tank to 12.65 nH and 1.5 kohm a side. The gain is 11.9 dB at tt.
-     - row ``iip3_transistors``; ``make iip3-ends``; row ``iip3`` (model, not built yet)
+     - row ``iip3_transistors``; ``make iip3-ends``; row ``iip3``
    * - R2
      - The reference current moved 3 to 5% over the last 10% of the supply, which set most of
        the start-up figure.
@@ -162,18 +168,21 @@ error model, which is not written yet.
      - medium
      - Both stay listed in the mixer's configuration, and the core's schematic entry names
        their files beside its own.
-     - ``lvs`` in ``signoff run signoff/fold_core.toml``; the model (not built yet)
+     - ``lvs`` in ``signoff run signoff/fold_core.toml``; the model's block runs of fold_gm and
+       fold_quad
    * - R7
      - A short buffer transient sees vblo 20 to 30 mV high after the LO starts, 0.3 to 1 dB of
        model gain error.
      - medium
-     - Not built yet. The model is to take lop, lon and the unit threshold from the same
-       conversion run and interval as the transistor gain.
-     - row ``model_agreement`` (not built yet)
+     - The model and agreement benches run the conversion deck themselves and take lop, lon and
+       the unit threshold from that run over 100 to 300 ns, the interval of the transistor gain.
+     - row ``model_agreement``
    * - R8
      - A memoryless cascade gives equal intermodulation products, 0.7 dB optimistic at tt.
      - risk
-     - Not built yet. The model is to carry the second-order terms at the beat and sum
-       frequencies and report the worse product. The two-tone run already prints both.
-     - row ``iip3`` (model, not built yet); ``twotone`` prints ``iip3_low_dbm`` and
-       ``iip3_high_dbm``
+     - The model carries the second-order currents of fold_gm and of the switches through the
+       common-mode network at the beat and sum frequencies and reports the worse product. Most
+       of the 1.4 dB, and of the 5.6 dB seen later at tt, came from the two-tone bench itself,
+       which read its products while the gain was still settling (``doc/failures.md``). Read
+       from 200 ns, the transistor products lie within 0.6 dB of each other at every end.
+     - row ``iip3``; ``twotone`` prints ``iip3_low_dbm`` and ``iip3_high_dbm``

@@ -142,12 +142,20 @@ def test_sampled_refuses_gaps_and_conjugates_negative_frequencies():
         sampled(2e6)
 
 
-def test_offset_unit_currents_cancel_when_balanced():
-    ones = np.ones(8)
-    nodes = {"yp": np.sin(np.arange(8)), "yn": np.sin(np.arange(8)), "ifp": 0 * ones, "ifn": 0 * ones}
-    result = offset.currents({"lop": ones, "lon": 2 * ones}, {"lop": ones, "lon": ones}, nodes)
-    assert sum(nominal for nominal, _, _ in result.values()) == pytest.approx(0.0)
-    assert result["A"][1] == pytest.approx(-result["C"][1])
+def test_offset_current_reaches_the_output_through_the_load():
+    network = switched_pair(0.5, conductance=0.0, load=1000.0, shunt=1e6)
+    current = np.full(64, 1e-3)
+    assert offset.to_output(network, current, "A") == pytest.approx(1.0, rel=1e-3)
+    assert offset.to_output(network, current, "D") == pytest.approx(1.0, rel=1e-3)
+    assert offset.to_output(network, current, "B") == pytest.approx(-1.0, rel=1e-3)
+    assert offset.to_output(network, current, "C") == pytest.approx(-1.0, rel=1e-3)
+
+
+def test_offsets_of_mirrored_switches_cancel():
+    network = switched_pair(0.4, conductance=5.0, load=1000.0, shunt=1.0)
+    waveform = 1e-3 * (1 + np.sin(2 * np.pi * (np.arange(64) + 0.5) / 64))
+    assert offset.to_output(network, waveform, "A") + offset.to_output(network, waveform, "C") == pytest.approx(0.0, abs=1e-12)
+    assert offset.to_output(network, waveform, "B") + offset.to_output(network, waveform, "D") == pytest.approx(0.0, abs=1e-12)
 
 
 def test_garbled_or_missing_outputs_fail(tmp_path):
