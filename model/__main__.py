@@ -153,7 +153,8 @@ def full(sim):
     print(f"iip3_low_dbm = {low:.4f}")
     print(f"iip3_high_dbm = {high:.4f}")
     print(f"iip3_dbm = {linearity.worse(low, high):.4f}")
-    print(f"gain_at_{-level:.0f}dbm_db = {compressed:.4f}")
+    print(f"gain_compressed_db = {compressed:.4f}")
+    print(f"compression_tone_dbm = {level:.3f}")
     for name in ("systematic_mv", "sigma3_mv"):
         print(f"offset_{name} = {report['offset'][name]:.5f}")
 
