@@ -176,7 +176,7 @@ def tank(run):
 
 # DATASHEET PLOTS
 
-def gain_rf(run, root):
+def gain_rf(run):
     figures = run.figures()
     points = sorted((int(match[1]) / 1e3, value) for name, value in figures.items()
                     if (match := re.fullmatch(r"gain_(\d+)mhz_db", name)))
@@ -186,12 +186,7 @@ def gain_rf(run, root):
 
     figure, axis = plt.subplots(figsize=SIZE)
     axis.axvspan(*BAND, color="0.9")
-    model, curve, reason = model_table(root, "gain_rf.csv", ("rf_hz", "gain_db"))
-    if curve is None:
-        print(f"gain_rf: model curve not found, because {reason}. The transistor points are drawn alone.")
-    else:
-        axis.plot(curve[0] / 1e9, curve[1], label=f"model, {model.corner}")
-    axis.plot(frequency, gain, "o", label=f"transistors, spread {np.ptp(gain):.2f} dB")
+    axis.plot(frequency, gain, "o-", label=f"transistors, spread {np.ptp(gain):.2f} dB")
     low, high = axis.get_xlim()
     axis.set_xlim(min(low, BAND[0] - 0.02), max(high, BAND[1] + 0.02))
     low, high = axis.get_ylim()
@@ -214,7 +209,7 @@ def noise_if(root):
     figure, axis = plt.subplots(figsize=SIZE)
     axis.semilogx(frequency[shown], noise[shown], label="estimate from .noise at frozen switch states")
     axis.axhline(15, color="0.5", linestyle="--", label="limit, worst corner and end")
-    axis.axhline(13, color="0.5", linestyle=":", label="typical aim")
+    axis.axhline(13, color="0.5", linestyle=":", label="stretch limit, tt")
     axis.set_xlim(10e3, 10e6)
     axis.set_ylim(0, 20)
     axis.set_xlabel("IF frequency (Hz)")
@@ -312,7 +307,7 @@ def main(argv=None):
     try:
         conversion(runs["conversion"])
         tank(runs["tank"])
-        gain_rf(runs["flatness"], args.build)
+        gain_rf(runs["flatness"])
         noise_if(args.build)
         linearity(runs["compression"], runs["twotone"])
     except MeasureError as error:

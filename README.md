@@ -16,30 +16,30 @@ Two complementary inverters with resistive self-bias turn the RF voltage into cu
 
 ## Results
 
-The rows come from `signoff run signoff/mixer.toml` and `signoff run signoff/fold_core.toml` as `.ci/run` ran them in a clean clone on 2026-12-23. In both configurations fold_core is the netlist extracted from its layout, and the other blocks are schematics with estimated wire loads on the routes between them. The mixer's configuration is of kind models, and signoff labels its rows "met on the schematic" because the blocks around the core are schematics; its run folders hold the extracted core. The mixer ended in SIGNOFF OPEN, because the model's rows are not built, and the core in SIGNOFF PASS.
+The rows come from `signoff run signoff/mixer.toml` and `signoff run signoff/fold_core.toml` as `.ci/run` ran them in a clean clone on 2026-12-23. In both configurations fold_core is the netlist extracted from its layout, and the other blocks are schematics with estimated wire loads on the routes between them. The mixer's configuration is of kind models, and signoff labels its rows "met on the schematic" because the blocks around the core are schematics; its run folders hold the extracted core. Both configurations ended in SIGNOFF PASS.
 
-The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives wcs) and ff_hot (ff, 1.32 V, 125 C, passives bcs). The gain row at every corner also runs each corner at both supply ends and both temperature ends.
+The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives wcs) and ff_hot (ff, 1.32 V, 125 C, passives bcs). The gain, noise figure and IIP3 rows also run each corner at both supply ends and both temperature ends. The noise figure is an estimate: the model takes each device's noise density from .noise at frozen switch states, because ngspice has no periodic noise analysis.
 
-| Row | Limit | tt | Worst | Where | Netlist | Status |
+| Row | Limit | tt | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| gain_typical | at least 9 dB | 11.9 dB | 11.9 dB | tt | extracted core | met |
-| gain_corners | at least 5 dB | 10.1 to 13.5 dB | 8.7 dB | ss_cold, 1.08 V, -40 C | extracted core | met in both configurations |
-| gain_flatness | at most 1.5 dB | 0.22 dB | 0.45 dB | ss_cold | extracted core | met |
-| power | at most 4 mW | 2.15 mW | 2.89 mW | ff_hot at 1.2 V, 27 C | extracted core | met |
-| startup | at most 2 us | 0.49 us | 0.60 us | ss_cold | extracted core | met |
-| stability_transconductor | at least 60 deg | 87.9 deg | 68.3 deg | ss_cold | extracted core | met |
-| stability_lo_buffer | at least 60 deg | 104.9 deg | 87.9 deg | ss_cold | extracted core | met |
-| stability_reference | at most -2 dB | -5.7 dB | -5.5 dB | ff_hot | extracted core | met |
-| reference_live (project) | 3 to 25 uA | 8.30 uA | 5.13 uA | ss_cold | extracted core | met |
-| startup_released (project) | -1.5 to -0.1 V | -0.61 V | -0.51 V | ff_hot | extracted core | met |
-| reference_line (project) | at most 1% | 0.46% | 0.55% | ss_cold | extracted core | met |
-| vblo_line (project) | at most 1% | 0.13% | 0.55% | ff_hot | extracted core | met |
-| iip3_transistors (project) | at least -10 dBm | | -6.9 dBm | ff_hot, 1.08 V, -40 C | extracted core | met |
-| offset (stretch) | within 30 mV, 3 sigma | -0.05 to 0.02 mV | | tt, 20 mismatch samples | extracted core | met |
-| noise_figure | at most 15 dB | | | | | not built: the model is not written |
-| noise_typical (stretch) | at most 13 dB | | | | | not built: the model is not written |
-| iip3 | at least -10 dBm | | | | | not built: the model is not written |
-| model_agreement | at most 1 dB | | | | | not built: the model is not written |
+| gain_typical | at least 9 dB | 11.9 dB | 11.9 dB | tt | transistors, extracted core | met |
+| gain_corners | at least 5 dB | 10.1 to 13.5 dB | 8.7 dB | ss_cold, 1.08 V, -40 C | transistors, extracted core | met in both configurations |
+| gain_flatness | at most 1.5 dB | 0.22 dB | 0.45 dB | ss_cold | transistors, extracted core | met |
+| power | at most 4 mW | 2.15 mW | 2.89 mW | ff_hot at 1.2 V, 27 C | transistors, extracted core | met |
+| noise_figure | at most 15 dB | 9.9 dB | 13.7 dB | ss_cold, 1.08 V, 125 C | model, extracted core (estimate) | met |
+| noise_typical (stretch) | at most 13 dB | 9.9 dB | | tt | model, extracted core (estimate) | met |
+| iip3 | at least -10 dBm | -2.5 dBm | -5.6 dBm | ff_hot, 1.08 V, -40 C | model, extracted core | met |
+| model_agreement | at most 1 dB | 0.06 dB | 0.11 dB | ss_cold | model against transistors | met |
+| startup | at most 2 us | 0.49 us | 0.60 us | ss_cold | transistors, extracted core | met |
+| stability_transconductor | at least 60 deg | 87.9 deg | 68.3 deg | ss_cold | transistors, extracted core | met |
+| stability_lo_buffer | at least 60 deg | 104.9 deg | 87.9 deg | ss_cold | transistors, extracted core | met |
+| stability_reference | at most -2 dB | -5.7 dB | -5.5 dB | ff_hot | transistors, extracted core | met |
+| reference_live (project) | 3 to 25 uA | 8.30 uA | 5.13 uA | ss_cold | transistors, extracted core | met |
+| startup_released (project) | -1.5 to -0.1 V | -0.61 V | -0.51 V | ff_hot | transistors, extracted core | met |
+| reference_line (project) | at most 1% | 0.46% | 0.55% | ss_cold | transistors, extracted core | met |
+| vblo_line (project) | at most 1% | 0.13% | 0.55% | ff_hot | transistors, extracted core | met |
+| iip3_transistors (project) | at least -10 dBm | | -5.9 dBm | ff_hot, 1.08 V, -40 C | transistors, extracted core | met |
+| offset (stretch) | within 30 mV, 3 sigma | -0.05 to 0.02 mV | | tt, 20 mismatch samples | transistors, extracted core | met |
 
 The drawn core passes DRC with no errors and matches its schematic in LVS. It covers 6964 um2 (186 um by 37 um) and carries 196 fF of extracted wiring capacitance. The conversion bench also prints the measured conduction window. It lies between 31.4% (ss_cold, 125 C, 1.08 V) and 39.4% (ff_hot, -40 C, 1.32 V) over the thirteen gain runs, and is 36.6% at tt with 0.05 ps of lop-lon skew.
 
@@ -47,24 +47,50 @@ The drawn core passes DRC with no errors and matches its schematic in LVS. It co
 
 ### IIP3 at every corner and end
 
-`make iip3-ends` runs the two-tone bench (2.410 and 2.412 GHz, -30 dBm each) at every corner and end with the extracted core. The figure is the worse of the two third-order products, and the gain is from the same point of the mixer's gain_corners row.
+`make iip3-ends` runs the two-tone bench (2.410 and 2.412 GHz, -30 dBm each, products read over 200 to 700 ns) at every corner and end with the extracted core. Each figure is the worse of the two third-order products. The model's IIP3 and the gain are from the same point of the mixer's signoff run.
 
-| Corner | Supply | Temperature | IIP3 | Gain |
-|---|---|---|---|---|
-| tt | 1.08 V | -40 C | -4.9 dBm | 10.7 dB |
-| tt | 1.32 V | -40 C | -4.9 dBm | 13.5 dB |
-| tt | 1.08 V | 125 C | -5.5 dBm | 10.1 dB |
-| tt | 1.32 V | 125 C | -4.6 dBm | 12.1 dB |
-| ss | 1.08 V | -40 C | -1.4 dBm | 8.7 dB |
-| ss | 1.32 V | -40 C | -3.3 dBm | 12.8 dB |
-| ss | 1.08 V | 125 C | -4.7 dBm | 9.0 dB |
-| ss | 1.32 V | 125 C | -2.2 dBm | 11.6 dB |
-| ff | 1.08 V | -40 C | -6.9 dBm | 11.4 dB |
-| ff | 1.32 V | -40 C | -6.1 dBm | 13.8 dB |
-| ff | 1.08 V | 125 C | -6.2 dBm | 10.2 dB |
-| ff | 1.32 V | 125 C | -5.4 dBm | 11.9 dB |
+| Corner | Supply | Temperature | IIP3, two-tone | IIP3, model | Model minus two-tone | Gain |
+|---|---|---|---|---|---|---|
+| tt | 1.08 V | -40 C | -3.8 dBm | -3.2 dBm | +0.6 dB | 10.7 dB |
+| tt | 1.32 V | -40 C | -2.0 dBm | -1.8 dBm | +0.2 dB | 13.5 dB |
+| tt | 1.08 V | 125 C | -5.1 dBm | -4.7 dBm | +0.4 dB | 10.1 dB |
+| tt | 1.32 V | 125 C | -3.5 dBm | -2.8 dBm | +0.7 dB | 12.1 dB |
+| ss | 1.08 V | -40 C | -2.3 dBm | -1.4 dBm | +0.9 dB | 8.7 dB |
+| ss | 1.32 V | -40 C | +2.0 dBm | +2.2 dBm | +0.3 dB | 12.8 dB |
+| ss | 1.08 V | 125 C | -4.2 dBm | -3.6 dBm | +0.6 dB | 9.0 dB |
+| ss | 1.32 V | 125 C | -2.8 dBm | -1.9 dBm | +0.9 dB | 11.6 dB |
+| ff | 1.08 V | -40 C | -5.9 dBm | -5.6 dBm | +0.3 dB | 11.4 dB |
+| ff | 1.32 V | -40 C | -4.9 dBm | -4.5 dBm | +0.4 dB | 13.8 dB |
+| ff | 1.08 V | 125 C | -5.5 dBm | -5.5 dBm | 0.0 dB | 10.2 dB |
+| ff | 1.32 V | 125 C | -4.4 dBm | -4.2 dBm | +0.2 dB | 11.9 dB |
 
-At tt, 1.2 V, 27 C the two-tone reads -4.9 dBm (the `make iip3` command). The worst end, ff at 1.08 V and -40 C, stands as the project row iip3_transistors. The first netlist read -10.5 dBm there, and the change is described in `doc/failures.md` (IIP3 at the highest-gain end). The gain now spreads 5.1 dB over the corners and ends, against 3.5 dB before. The tank now sets most of the IF impedance, so the gain follows the transconductance of the self-biased inverters, which follows the supply.
+At tt, 1.2 V, 27 C the two-tone reads -3.5 dBm (`make iip3`) and the model -2.5 dBm. The worst end, ff at 1.08 V and -40 C, stands as the project row iip3_transistors. The first netlist read -10.5 dBm there, and the change is described in `doc/failures.md` (IIP3 at the highest-gain end). The two-tone bench first read its products from 100 ns, while the gain was still settling, and the settling put sidebands as large as the products into their bins. The figures above are read from 200 ns, where the two products lie within 0.6 dB of each other (`doc/failures.md`, two-tone products read over a settling gain). The gain spreads 5.1 dB over the corners and ends. The tank sets most of the IF impedance, so the gain follows the transconductance of the self-biased inverters, which follows the supply.
+
+### Noise and error model
+
+`model/` is a Python package that the mixer's configuration runs as two command benches, `model` and `agreement`, at every corner and end that their rows name. At the corner it is given it makes its own runs, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`:
+
+- the conversion deck itself, which gives the transistor gain and, over the same 100 to 300 ns, the gate waveforms lop and lon folded onto 64 LO phases, the unit threshold, and the source and IF node waveforms;
+- AC runs of the extracted core with the quad held at the gate voltages of each phase and its four ports held at 0 V, which give the core's admittance at the source node y and the IF node i, its short-circuit currents from the RF source and from xp, and the transfer to inp and xp (differential and common mode), together with the tank and the IF load;
+- .noise of the extracted core with the quad idle and its ports held, of the tank, of the load and of the LO buffer, with each device's density attributed by its terminal nets;
+- DC sweeps of fold_gm (its output current against input and output voltage) and of a quad unit (current against both terminal voltages, and its channel noise, at the gate voltage of each phase), from the schematic blocks.
+
+It solves the half circuit (ports y and i) as a periodically switched network over the LO harmonics up to the eighth. The conversion gain is the IF output of that solution, and the resonant-tail expression (2/pi) Gm k_in k_o [RL || (8/pi^2) Zt] is printed beside it (`expression_db`, 9.8 dB at tt against 12.0 dB, because the windows are 37% and not 50%). The noise figure carries every device's density from the frequencies around each LO harmonic to the IF through the solution, the switches as white sources that follow the LO, and the gate noise through eq. 4.1 and 4.2 of Low Flicker Noise Current-Folded Mixer (section 4.2) with the quad's real mean current (0.7 uA at tt). IIP3 is a third-order Volterra solution on the same network: fold_gm's surface in its input and output, each switch's surface in both terminals, and the second-order currents of both carried through the common-mode network at the beat and sum frequencies before they mix again. The offset carries each quad unit's threshold and mobility mismatch, with the kit's coefficients, to the IF as a change of its rectified current.
+
+| Comparison at tt | Model | Transistors | Run |
+|---|---|---|---|
+| conversion gain, -40 dBm | 11.99 dB | 11.93 dB | same conversion run (agreement bench) |
+| gain at -20.2 dBm | 11.86 dB | 11.74 dB | `make compression` (fourth level) |
+| IIP3, worse product | -2.5 dBm | -3.5 dBm | `make iip3` |
+| IIP3 at the worst end, ff 1.08 V -40 C | -5.6 dBm | -5.9 dBm | `make iip3-ends` |
+| IF offset, mean | +0.008 mV | -0.016 mV | offset row, 20 mismatch samples |
+| IF offset, 3 sigma | 0.039 mV | 0.033 mV | offset row, 20 mismatch samples |
+
+The model's gain lies within 0.2 dB of the transistors at all 13 points of the model bench (largest +0.19 dB at ff, 1.08 V, -40 C), and its IIP3 within 1 dB of the two-tone at each end, always on the optimistic side by 0.0 to 0.9 dB, and by 1.0 dB at tt. A single check of the offset's sensitivity, one finger of a switch A unit moved by 10 mV of threshold in an LO-only run at tt, changed the output by -1.8 uV where the model predicts -4.4 uV. Both offsets are under 0.2% of the 30 mV limit.
+
+The noise figure is 9.9 dB at tt (estimate) and 7.0 to 13.7 dB over the corners and ends, highest at ss_cold with 1.08 V and 125 C. The transconductor's channel noise is three quarters of the output noise at tt. The noise figure stays within 0.001 dB from 10 kHz to 10 MHz IF, so the flicker corner lies below 10 kHz: C2 blocks the transconductor's flicker noise, the tank shorts it at the IF, and the switches carry 0.7 uA. `doc/error_budget.md` gives each source's share of the noise figure, of the offset and of the gain error at tt and at the worst end (`make budget`, from the signoff run).
+
+![DSB noise figure against IF frequency at tt, model](doc/noise_if.png)
 
 ### Crossings
 
@@ -92,13 +118,15 @@ These are make targets, run once at tt outside CI with `signoff sim`, each on th
 
 | Target | What it shows | Result |
 |---|---|---|
-| `make iip3` | two tones at 2.410 and 2.412 GHz, -30 dBm each | IIP3 -4.9 dBm from the 14 MHz product and +0.7 dBm from the 8 MHz product |
+| `make iip3` | two tones at 2.410 and 2.412 GHz, -30 dBm each | IIP3 -3.5 dBm from the 8 MHz product and -3.3 dBm from the 14 MHz product |
 | `make compression` | gain from -40 to -5 dBm available | 11.9 dB small-signal, 1 dB compression at -14.7 dBm |
 | `make tank` | resonance of the source node with the quad idle, and the resonant-tail gain expression | 2.440 GHz, 329 fF a side, tank Q 7.50, Zt 1.49 kohm, k_in 0.77, Gm 7.96 mS, k_o 0.71, RL 7.78 kohm: (2/pi) Gm k_in k_o [RL ∥ (8/pi^2) Zt] gives 9.2 dB against 11.9 dB from the conversion bench |
 | `make window` | conduction window and lop-lon skew | 36.6% and 0.05 ps |
 | `make rnoise` | .noise of an rppd load against 4kTR at 1 MHz | ratio 1.000 for 7.78 kohm (schematic of fold_load) |
+| `make flatness` | gain at 2.40, 2.44 and 2.48 GHz, LO tracking | 11.94, 12.10 and 12.16 dB |
+| `make model` | the model at tt and its four ends | as the model rows of the signoff run |
 
-The expression reads 2.7 dB under the transistors. It assumes 50% windows and a square commutation, while the quad conducts for 36.6% of the period with rounded edges. The model is to solve the switched network over the LO harmonics, with this expression as its check.
+The expression reads 2.7 dB under the transistors. It assumes 50% windows and a square commutation, while the quad conducts for 36.6% of the period with rounded edges. The model solves the switched network over the LO harmonics and prints its own reading of the expression (9.8 dB), with Gm k_in taken as the short-circuit current into the source node.
 
 ![Gate drive and IF output at tt](doc/conversion.png)
 
@@ -132,9 +160,11 @@ make conversion    # main bench at tt: prints gain_db and window_pct
 make test          # unit tests, the pending list, the layout, and signoff run on every configuration
 ```
 
-`signoff` is the project's sign-off, and its last line is its verdict. Only SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, a clean run of the mixer ends in SIGNOFF OPEN.
+`signoff` is the project's sign-off, and its last line is its verdict. Only SIGNOFF PASS is signed off. While a row of the specification stands in `signoff/pending`, a clean run of the mixer ends in SIGNOFF OPEN.
 
-Bench times with the extracted core, on one thread each. Timed at tt with the machine nearly idle: conversion 78 s and flatness 159 s (three tones of 53 s). Timed within the full mixer run with every core busy: power 27 s, twotone 135 s (ff_hot, 1.08 V, -40 C), offset about 20 s a sample, and startup, stability and linesense 1 to 2 s. The flatness deck is over the 2 minute aim for one deck (see `doc/failures.md`). Compression takes 8.5 minutes (seven levels), `make iip3-ends` 5.7 minutes and `make crossings` 7.6 minutes on 8 cores. `.ci/run` took 585 s on 8 cores in a clean clone, of which the core's rows took 160 s and the mixer's 407 s.
+After a signoff run of the mixer, `make budget` writes `doc/error_budget.md` from its model runs. `make plots` draws the curves of `doc/` from the runs of `make conversion tank compression iip3 flatness model`. The datasheet is `doc/datasheet.md`.
+
+Bench times with the extracted core, on one thread each. Timed at tt with the machine nearly idle: conversion 78 s, flatness 159 s (three tones of 53 s) and the model about 85 s, of which its own conversion run is 70 s. Timed within the full mixer run with every core busy: conversion 74 to 88 s, model 98 to 117 s, agreement 90 to 97 s, power 27 s, twotone 194 s (ff_hot, 1.08 V, -40 C), offset about 20 s a sample, and startup, stability and linesense 1 to 2 s. The flatness and twotone decks are over the 2 minute aim for one deck (see `doc/failures.md`). Compression takes 8.5 minutes (seven levels), `make iip3-ends` about 7 minutes and `make crossings` 7.6 minutes on 8 cores. A `signoff run signoff/mixer.toml` took 16.7 minutes on 8 cores, of which the rows took 710 s and the two planted faults 292 s. CI_TIME_SENTENCE
 
 ## Verification
 
@@ -143,9 +173,15 @@ Bench times with the extracted core, on one thread each. Timed at tt with the ma
 - The stability bench measures each loop closed, at its own bias. A unit AC current goes into the loop's gate node and then its output node, the two runs give the impedance matrix, and its inverse gives the return ratio of the transconductance (the self-bias loops) or the loop product (the reference).
 - The start-up bench ramps the supply from 0 V with every node discharged, in 1 us and 20 us, and prints the worse time. It fails the run (1000 us) when the final reference current lies outside 3 to 25 uA or the start-up device still conducts at the end, so a reference that never starts, or a start-up that never lets go, cannot pass on flat end values. The project's own rows reference_live and startup_released hold the same two checks as figures.
 - The linesense bench starts the supply from 0 V, rests at vdd, steps to 0.9 vdd and rests again, and prints how far the settled reference current and vblo moved.
-- Planted faults: `tests/faults/startup_gate.patch` ties the start-up device's gate to vdd, and the start-up row catches it. `tests/faults/quad_gate_swap.patch` puts quad unit a1's gate on lon in the layout script, and the core's LVS catches it.
+- `model/` is the noise and error model (see Noise and error model above). `tests/test_model.py` checks it on cases with known answers: an ideal switched network with 50% square windows gives 2/pi, a resistor at the IF node gives 4kTR, a cubic with a known g3 gives its known intercept, a modulated white source gives its mean power, the worse product and the gain error's magnitude are taken in either order, and missing, cut or garbled simulation output fails. `tests/test_model_blocks.py` checks the fits of the block runs on synthetic tables with known coefficients.
+- Planted faults: `tests/faults/startup_gate.patch` ties the start-up device's gate to vdd, and the start-up row catches it. `tests/faults/quad_gate_swap.patch` puts quad unit a1's gate on lon in the layout script, and the core's LVS catches it. `tests/faults/lo_coupling_width.patch` retypes the width of the LO buffer's output capacitors as 1 um, so the window falls to 8% and the model's noise figure row catches it (up to 22.6 dB, at ss_cold with 1.08 V and 125 C, in the faults check of the signoff run).
 - `make crossings` runs each block's shortest bench at the crossings of the ranges (`review/crossings.toml`), outside CI.
 
 ## Open items
 
-`signoff/pending` lists what is not met or not built, and `make test` prints it. The noise and error model, the model's rows, the model fault and the datasheet are still to come. The design review findings and their coverage are in `doc/design_review.rst`, and the failures met on the way are in `doc/failures.md`.
+`signoff/pending` lists what is not met or not built, and `make test` prints it. It is empty: every row, cell and fault of the specification is built and met. The design review findings and their coverage are in `doc/design_review.rst`, and the failures met on the way are in `doc/failures.md`.
+
+- The gain spreads 5.1 dB over the corners and ends, because the self-biased transconductor follows the supply. A supply-independent bias would be an architecture change.
+- The tuning capacitors make the resonance follow the MIM corner by about 3.5% either way.
+- The model's IIP3 is 0.0 to 1.0 dB optimistic against the two-tone runs, and its offset sensitivity to one unit's threshold reads 2.4 times the transistors' in the one check made.
+- The flatness deck takes 159 s on one thread, over the 2 minute aim for one deck.

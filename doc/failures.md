@@ -83,3 +83,12 @@ With the drawn core in place the flatness deck takes 159 s on one thread at tt, 
 
 ## Two-tone products read over a settling gain
 The two-tone bench read its products over 100 to 600 ns. The conversion gain still drifts there (11.91 dB over 100 to 200 ns, 11.94 dB over 200 to 300 ns in the conversion run at tt), and the drift puts sidebands about 56 dB under each fundamental into every bin 2 MHz apart. At -40 dBm a tone the bins of the third- and fifth-order products all read 23 to 41 uV (an IIP3 of -12 dBm that no cubic can give), while an LO-only run reads 0.02 uV there. At -30 dBm the sidebands were as large as the products, which made them 5.6 dB apart (-4.9 and +0.7 dBm at tt). Read over 200 to 700 ns of a 700 ns run, the products are 168 and 165 uV, the fifth-order bins fall to 7 uV, and the intercepts are -3.5 and -3.3 dBm (extracted core, tt). The bench now runs 700 ns and reads from 200 ns.
+
+## Model IIP3 with the switch as a function of vds alone
+The model's first IIP3 took each switch's nonlinearity from a sweep of vds with the IF terminal at 0 V, as g2 vds^2 + g3 vds^3. It read 0.0 dBm at tt, about 3.5 dB above the two-tone run once that was read after settling. A sweep of both terminals showed that the switch has almost no vds^2 term: its second-order current is the common mode of its terminals modulating its conductance, through the body and the source voltage. The model now takes each switch's current as a surface in both terminal voltages (fitted over 10 mV, because wider fits bend the third-order terms), and reads -2.5 dBm at tt against -3.5 dBm, and within 1 dB at every end.
+
+## Model offset from the DC part alone
+The model's first offset estimate multiplied each unit's change of DC current by the network's DC transresistance. It gave 0.15 mV at 3 sigma, against 0.033 mV from the 20 mismatch samples. The change of a unit's current g(t) v_ds(t) also has components at every LO harmonic, and the switches commutate those to the IF output as they do a signal. Carried through the solved network at every harmonic, the estimate is 0.039 mV at 3 sigma (tt).
+
+## Two-tone deck over its time budget
+Reading the products from 200 ns makes the two-tone deck 700 ns long. It took 194 s on one thread within the full mixer run with every core busy (ff_hot, 1.08 V, -40 C), over the 2 minute aim for one deck, against 135 s for the 600 ns deck. It runs once in CI, at the worst end, so it is left at that length.
