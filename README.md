@@ -77,16 +77,16 @@ At tt, 1.2 V, 27 C the two-tone reads -3.5 dBm (`make iip3`) and the model -2.5 
 
 It solves the half circuit (ports y and i) as a periodically switched network over the LO harmonics up to the eighth. The conversion gain is the IF output of that solution, and the resonant-tail expression (2/pi) Gm k_in k_o [RL || (8/pi^2) Zt] is printed beside it (`expression_db`, 9.8 dB at tt against 12.0 dB, because the windows are 37% and not 50%). The noise figure carries every device's density from the frequencies around each LO harmonic to the IF through the solution, the switches as white sources that follow the LO, and the gate noise through eq. 4.1 and 4.2 of Low Flicker Noise Current-Folded Mixer (section 4.2) with the quad's real mean current (0.7 uA at tt). IIP3 is a third-order Volterra solution on the same network: fold_gm's surface in its input and output, each switch's surface in both terminals, and the second-order currents of both carried through the common-mode network at the beat and sum frequencies before they mix again. The offset carries each quad unit's threshold and mobility mismatch, with the kit's coefficients, to the IF as a change of its rectified current.
 
-| Comparison at tt | Model | Transistors | Run |
+| Comparison | Model | Transistors | Run |
 |---|---|---|---|
-| conversion gain, -40 dBm | 11.99 dB | 11.93 dB | same conversion run (agreement bench) |
-| gain at -20.2 dBm | 11.86 dB | 11.74 dB | `make compression` (fourth level) |
-| IIP3, worse product | -2.5 dBm | -3.5 dBm | `make iip3` |
+| conversion gain at tt, -40 dBm | 11.99 dB | 11.93 dB | same conversion run (agreement bench) |
+| gain at tt, -20.2 dBm | 11.86 dB | 11.74 dB | `make compression` (fourth level) |
+| IIP3 at tt, worse product | -2.5 dBm | -3.5 dBm | `make iip3` |
 | IIP3 at the worst end, ff 1.08 V -40 C | -5.6 dBm | -5.9 dBm | `make iip3-ends` |
-| IF offset, mean | +0.008 mV | -0.016 mV | offset row, 20 mismatch samples |
-| IF offset, 3 sigma | 0.039 mV | 0.033 mV | offset row, 20 mismatch samples |
+| IF offset at tt, mean | +0.008 mV | -0.016 mV | offset row, 20 mismatch samples |
+| IF offset at tt, 3 sigma | 0.039 mV | 0.033 mV | offset row, 20 mismatch samples |
 
-The model's gain lies within 0.2 dB of the transistors at all 13 points of the model bench (largest +0.19 dB at ff, 1.08 V, -40 C), and its IIP3 within 1 dB of the two-tone at each end, always on the optimistic side by 0.0 to 0.9 dB, and by 1.0 dB at tt. A single check of the offset's sensitivity, one finger of a switch A unit moved by 10 mV of threshold in an LO-only run at tt, changed the output by -1.8 uV where the model predicts -4.4 uV. Both offsets are under 0.2% of the 30 mV limit.
+The model's gain lies within 0.2 dB of the transistors at all 13 points of the model bench (largest +0.19 dB at ff, 1.08 V, -40 C), and its IIP3 within 1 dB of the two-tone at each end, always on the optimistic side by 0.0 to 0.9 dB, and by 1.0 dB at tt. The offset's sensitivity was checked once by hand: the offset deck at tt, with the gate of one finger of a switch A unit driven 10 mV below lop, moved the output by -1.8 uV where the model predicts -4.4 uV. Both offsets are under 0.2% of the 30 mV limit.
 
 The noise figure is 9.9 dB at tt (estimate) and 7.0 to 13.7 dB over the corners and ends, highest at ss_cold with 1.08 V and 125 C. The transconductor's channel noise is three quarters of the output noise at tt. The noise figure stays within 0.001 dB from 10 kHz to 10 MHz IF, so the flicker corner lies below 10 kHz: C2 blocks the transconductor's flicker noise, the tank shorts it at the IF, and the switches carry 0.7 uA. `doc/error_budget.md` gives each source's share of the noise figure, of the offset and of the gain error at tt and at the worst end (`make budget`, from the signoff run).
 
@@ -183,5 +183,5 @@ Bench times with the extracted core, on one thread each. Timed at tt with the ma
 
 - The gain spreads 5.1 dB over the corners and ends, because the self-biased transconductor follows the supply. A supply-independent bias would be an architecture change.
 - The tuning capacitors make the resonance follow the MIM corner by about 3.5% either way.
-- The model's IIP3 is 0.0 to 1.0 dB optimistic against the two-tone runs, and its offset sensitivity to one unit's threshold reads 2.4 times the transistors' in the one check made.
+- The model's IIP3 is 0.0 to 1.0 dB optimistic against the two-tone runs, and its offset sensitivity to one unit's threshold reads about 2.5 times the transistors' in the one check made.
 - The flatness deck takes 159 s on one thread, over the 2 minute aim for one deck.
