@@ -36,28 +36,28 @@ def noise_table(reports):
     return "\n".join(lines)
 
 
-def offset_table(reports):
-    labels = list(reports[0]["offset"]["variance_shares"])
-    lines = ["| Source | " + " | ".join(where(r) for r in reports) + " |", "|---|" + "---|" * len(reports)]
-    for label in labels:
-        lines.append(f"| {label} | " + " | ".join(f"{100 * r['offset']['variance_shares'][label]:.1f}% of the variance"
-                                                  for r in reports) + " |")
-    lines.append("| mismatch, 3 sigma | " + " | ".join(f"{r['offset']['sigma3_mv']:.3f} mV" for r in reports) + " |")
-    lines.append("| LO self-mixing of the balanced quad | " + " | ".join(
-        f"{r['offset']['systematic_mv']:+.4f} mV" for r in reports) + " |")
+def table(head, reports, rows):
+    """Markdown table with one column per report; rows are (label, formatter of a report)."""
+    lines = [f"| {head} | " + " | ".join(where(r) for r in reports) + " |", "|---|" + "---|" * len(reports)]
+    lines += [f"| {label} | " + " | ".join(cell(r) for r in reports) + " |" for label, cell in rows]
     return "\n".join(lines)
+
+
+def offset_table(reports):
+    shares = [(label, lambda r, label=label: f"{100 * r['offset']['variance_shares'][label]:.1f}% of the variance")
+              for label in reports[0]["offset"]["variance_shares"]]
+    return table("Source", reports, shares + [
+        ("mismatch, 3 sigma", lambda r: f"{r['offset']['sigma3_mv']:.3f} mV"),
+        ("LO self-mixing of the balanced quad", lambda r: f"{r['offset']['systematic_mv']:+.4f} mV")])
 
 
 def gain_table(reports):
-    labels = list(reports[0]["gain"]["budget_db"])
-    lines = ["| Part of the solution | " + " | ".join(where(r) for r in reports) + " |", "|---|" + "---|" * len(reports)]
-    for label in labels:
-        lines.append(f"| {label} | " + " | ".join(f"{r['gain']['budget_db'][label]:+.3f} dB" for r in reports) + " |")
-    lines.append("| model gain | " + " | ".join(f"{r['gain']['model_db']:.3f} dB" for r in reports) + " |")
-    lines.append("| transistor gain, same run | " + " | ".join(f"{r['gain']['transistor_db']:.3f} dB" for r in reports) + " |")
-    lines.append("| model minus transistors | " + " | ".join(
-        f"{r['gain']['model_db'] - r['gain']['transistor_db']:+.3f} dB" for r in reports) + " |")
-    return "\n".join(lines)
+    parts = [(label, lambda r, label=label: f"{r['gain']['budget_db'][label]:+.3f} dB")
+             for label in reports[0]["gain"]["budget_db"]]
+    return table("Part of the solution", reports, parts + [
+        ("model gain", lambda r: f"{r['gain']['model_db']:.3f} dB"),
+        ("transistor gain, same run", lambda r: f"{r['gain']['transistor_db']:.3f} dB"),
+        ("model minus transistors", lambda r: f"{r['gain']['model_db'] - r['gain']['transistor_db']:+.3f} dB")])
 
 
 def main(argv=None):

@@ -15,15 +15,21 @@ def load_table(path):
         raise MeasureError(f"cannot read {path}: {error}") from error
     if not header or not rows:
         raise MeasureError(f"{path} holds no data")
+    data = number_array(rows, len(header), path)
+    return {name: data[:, column] for column, name in enumerate(header)}
+
+
+def number_array(rows, width, path):
+    """Rows of words as a finite array of the given width; anything else fails."""
     try:
         data = np.array(rows, dtype=float)
     except ValueError as error:
         raise MeasureError(f"{path} has a line that is not numbers") from error
-    if data.ndim != 2 or data.shape[1] != len(header):
-        raise MeasureError(f"{path}: {len(header)} names but rows of another width")
+    if data.ndim != 2 or data.shape[1] != width:
+        raise MeasureError(f"{path}: {width} names but rows of another width")
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path} holds nan or inf")
-    return {name: data[:, column] for column, name in enumerate(header)}
+    return data
 
 
 def whole_periods(start, stop, frequency):

@@ -1,6 +1,7 @@
 import numpy as np
 
 from .spice import ModelError, read_blocks
+from .switched import Network, fit_switched
 
 # The extracted core is held at each LO phase by DC sources on lop and lon, with its four ports held at 0 V
 # by voltage sources. Port currents then give its admittance, and the RF source and a current into xp its
@@ -167,8 +168,6 @@ class Core:
     """The frozen core and its outer networks, ready for the switched solver in each mode."""
 
     def __init__(self, idle_path, phase_paths, phases, lo, harmonics, base):
-        from .switched import fit_switched
-
         frequency, table = read_idle(idle_path)
         self.frequency = frequency
         self.lo, self.harmonics, self.base = lo, harmonics, base
@@ -200,8 +199,6 @@ class Core:
 
     def network(self, kind, harmonics=None, every=1, charge=True):
         """The switched network of one mode; fewer harmonics or every n-th phase for the error budget."""
-        from .switched import Network
-
         idle, conductance, capacitance = self.switched[kind]
         tank, load = ("tank", "load") if kind == "dm" else ("tankc", "loadc")
 

@@ -1,19 +1,17 @@
 import numpy as np
 
+from measure.waveform import MeasureError, uniform, whole_periods
+
 from .spice import ModelError
 
 
 def fold(time, values, lo, start, stop, count):
     """Mean of a waveform in each of count equal phase bins of the LO period, over whole periods from start."""
-    periods = np.floor((stop - start) * lo + 1e-9)
-    if periods < 1:
-        raise ModelError("the span holds no whole LO period")
-    stop = start + periods / lo
-    if time[0] > start + 1e-15 or time[-1] < stop - 1e-15:
-        raise ModelError("the waveform does not cover the span")
-    samples = int(periods * count * 8)
-    grid = start + (np.arange(samples) + 0.5) * (stop - start) / samples
-    sampled = np.interp(grid, time, values)
+    try:
+        start, stop = whole_periods(start, stop, lo)
+        grid, sampled = uniform(time, values, start, stop, count * 8, lo)
+    except MeasureError as error:
+        raise ModelError(str(error)) from error
     phase = np.floor(((grid * lo) % 1.0) * count).astype(int) % count
     sums = np.bincount(phase, weights=sampled, minlength=count)
     hits = np.bincount(phase, minlength=count)

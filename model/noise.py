@@ -50,7 +50,10 @@ def core_devices(netlist_text):
     return devices
 
 
-def deck(lo, harmonics, idle, half_width=30e6, step=2e6):
+HALF_WIDTH, STEP = 30e6, 2e6  # swept band around each LO harmonic
+
+
+def deck(lo, harmonics, idle, half_width=HALF_WIDTH, step=STEP):
     """Noise at the idle gate: the core's short-circuit current at y, the tank's at y and the load's at i."""
     lines = ["vdd vdd 0 {vdd}", f"vlop lop 0 dc {idle:.6f}", f"vlon lon 0 dc {idle:.6f}",
              "xr rfp rfn lop lon yp yn ifp ifn vdd 0 fold_core",
@@ -200,7 +203,7 @@ class NoiseRun:
 
 def run(sim, lo, harmonics, idle):
     """Every device's noise density at the idle gate, grouped by what it is."""
-    sweeps = bands(lo, harmonics, 30e6, 2e6)
+    sweeps = bands(lo, harmonics, HALF_WIDTH, STEP)
     for old in sim.folder.glob("noise_*.raw"):
         old.unlink()
     sim.run("noise", deck(lo, harmonics, idle))

@@ -5,6 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
+from measure.waveform import MeasureError, number_array
+
 
 class ModelError(RuntimeError):
     pass
@@ -81,13 +83,9 @@ def read_blocks(path):
 
 def columns(names, rows, path):
     try:
-        data = np.array(rows, dtype=float)
-    except ValueError as error:
-        raise ModelError(f"{path} has a line that is not numbers") from error
-    if data.ndim != 2 or data.shape[1] != len(names):
-        raise ModelError(f"{path}: {len(names)} names but rows of another width")
-    if not np.all(np.isfinite(data)):
-        raise ModelError(f"{path} holds nan or inf")
+        data = number_array(rows, len(names), path)
+    except MeasureError as error:
+        raise ModelError(str(error)) from error
     table, index = {}, 0
     while index < len(names):
         name = names[index]
