@@ -12,7 +12,7 @@ rsourcen sourcen loinn 25
 
 * BUFFER AND GATE BIAS
 xlobuf loinp loinn vblo lop lon vdd vss fold_lobuf
-xbias vblo vdd vss fold_bias
+xbias vblo nbias vdd vss fold_bias
 
 * QUAD GATE LOAD
 xquad1p 0 lop 0 vss sg13_lv_nmos w=5u l=0.13u ng=2

@@ -19,12 +19,12 @@ igm1 0 xdut.xcore.inp dc 0 ac 0
 igm2 0 xdut.xcore.xp dc 0 ac 0
 ilobuf1 0 xdut.xlobuf.inp dc 0 ac 0
 ilobuf2 0 xdut.xlobuf.midp dc 0 ac 0
-iref1 0 xdut.xbias.ngate dc 0 ac 0
+iref1 0 xdut.nbias dc 0 ac 0
 iref2 0 xdut.xbias.pgate dc 0 ac 0
 
 * The reference can also rest at zero current, so its live state is seeded, and its
 * loop is written out only when Iref is in the live range (3 to 25 uA).
-.nodeset v(xdut.xbias.ngate)=0.37 v(xdut.xbias.pgate)={vdd-0.6} v(xdut.xbias.nsrc)=0.12
+.nodeset v(xdut.nbias)=0.37 v(xdut.xbias.pgate)={vdd-0.6} v(xdut.xbias.nsrc)=0.12
 
 .control
 set wr_singlescale
@@ -76,8 +76,8 @@ if $iref gt 3e-6
   if $iref lt 25e-6
     alter @iref1[acmag] = 1
     ac dec 40 1k 20g
-    let v1r = real(v(xdut.xbias.ngate))
-    let v1i = imag(v(xdut.xbias.ngate))
+    let v1r = real(v(xdut.nbias))
+    let v1i = imag(v(xdut.nbias))
     let v2r = real(v(xdut.xbias.pgate))
     let v2i = imag(v(xdut.xbias.pgate))
     wrdata ref_1.dat v1r v1i v2r v2i
@@ -85,8 +85,8 @@ if $iref gt 3e-6
 
     alter @iref2[acmag] = 1
     ac dec 40 1k 20g
-    let v1r = real(v(xdut.xbias.ngate))
-    let v1i = imag(v(xdut.xbias.ngate))
+    let v1r = real(v(xdut.nbias))
+    let v1i = imag(v(xdut.nbias))
     let v2r = real(v(xdut.xbias.pgate))
     let v2i = imag(v(xdut.xbias.pgate))
     wrdata ref_2.dat v1r v1i v2r v2i

@@ -1,23 +1,24 @@
-.subckt fold_bias vblo vdd vss
+.subckt fold_bias vblo nbias vdd vss
 
 * BETA MULTIPLIER
+* nbias, the gate of xndiode, is a port so that the I/Q divider's tails can copy xndiode.
 * The kit's NMOS keeps an output conductance near 0.35/V of its current at any length, so
 * lengthening xnbig cannot stop Iref following the supply. xncas holds xnbig's drain instead, and
-* its gate sits one xrcas drop above ngate, which keeps both saturated at each corner's vdd and 0.9 vdd.
-xndiode ngate ngate vss vss sg13_lv_nmos w=4u l=2u ng=1 ; two squares keep 5 to 15 uA in moderate inversion, long for matching
-xnbig ndrain ngate nsrc vss sg13_lv_nmos w=32u l=2u ng=8 ; eight xndiode units, loop gain -5.5 to -5.7 dB
+* its gate sits one xrcas drop above nbias, which keeps both saturated at each corner's vdd and 0.9 vdd.
+xndiode nbias nbias vss vss sg13_lv_nmos w=4u l=2u ng=1 ; two squares keep 5 to 15 uA in moderate inversion, long for matching
+xnbig ndrain nbias nsrc vss sg13_lv_nmos w=32u l=2u ng=8 ; eight xndiode units, loop gain -5.5 to -5.7 dB
 xncas pgate ncas ndrain vss sg13_lv_nmos w=32u l=4u ng=4 ; 0.13 to 0.26 V left across xnbig, 0.18 to 0.35 V across xncas
-xrcas ncas ngate vss rppd w=0.5u l=45u b=0 ; 23 kohm, 0.19 V at tt
+xrcas ncas nbias vss rppd w=0.5u l=45u b=0 ; 23 kohm, 0.19 V at tt
 xrsrc nsrc vss vss rppd w=1u l=52u b=0 ; 13.4 kohm sets 8.3 uA at tt
 xpdiode pgate pgate vdd vdd sg13_lv_pmos w=24u l=6u ng=3 ; W/L 4 for Vsg 0.56 to 0.58 V, 6 um long for a 0.3 % mirror error over 10 % of vdd
 xpmirror ncas pgate vdd vdd sg13_lv_pmos w=24u l=6u ng=3 ; matches xpdiode
 
 * START-UP
-* xstart pulls pgate into ngate while kick is high. xsense takes kick low once one eighth
+* xstart pulls pgate into nbias while kick is high. xsense takes kick low once one eighth
 * of Iref beats the pull-up, which at full supply is 33 to 67 % of the final Iref.
 xpullup kick vss vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 ; 0.45 to 0.65 uA, minimum width and long
-xsense kick ngate vss vss sg13_lv_nmos w=1u l=4u ng=1 ; Iref/8, 1 um wide to avoid the narrow-width threshold shift
-xstart pgate kick ngate vss sg13_lv_nmos w=1u l=1u ng=1 ; short and 1 um wide for a strong kick
+xsense kick nbias vss vss sg13_lv_nmos w=1u l=4u ng=1 ; Iref/8, 1 um wide to avoid the narrow-width threshold shift
+xstart pgate kick nbias vss sg13_lv_nmos w=1u l=1u ng=1 ; short and 1 um wide for a strong kick
 
 * QUAD REPLICA
 * vblo = 2/3*(Vgs(xreplica) - Iref*xrdrop). The ratio alone lets the offset below the quad

@@ -3,7 +3,7 @@ xcore rfp rfn lop lon yp yn ifp ifn vdd vss fold_core
 xtank yp yn vss fold_tank
 xload ifp ifn vss fold_load
 xlobuf loinp loinn vblo lop lon vdd vss fold_lobuf
-xbias vblo vdd vss fold_bias
+xbias vblo nbias vdd vss fold_bias
 
 * ESTIMATED WIRE LOADS
 * The routes outside the drawn core. Its own wiring comes from the extraction.

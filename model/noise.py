@@ -66,7 +66,7 @@ def deck(lo, harmonics, idle, half_width=HALF_WIDTH, step=STEP):
     lines += ["vlp lp 0 dc 0", "vln ln 0 dc 0", "xl lp ln 0 fold_load",
               "xclp lp 0 cap_cmim w=25.8u l=25.8u", "xcln ln 0 cap_cmim w=25.8u l=25.8u",
               "xwlp lp 0 cparasitic c=10f", "xwln ln 0 cparasitic c=10f", "bload load 0 v = (i(vlp) - i(vln)) / 2"]
-    lines += ["xlb lbp lbn vblob lopb lonb vdd 0 fold_lobuf", "xbb vblob vdd 0 fold_bias",
+    lines += ["xlb lbp lbn vblob lopb lonb vdd 0 fold_lobuf", "xbb vblob nbiasb vdd 0 fold_bias",
               "rlbp lbp 0 25", "rlbn lbn 0 25", "xwlopb lopb 0 cparasitic c=10f", "xwlonb lonb 0 cparasitic c=10f"]
     control = [".control", "set filetype=ascii"]
     plot = 1
