@@ -4,65 +4,69 @@ PYTHON ?= python3
 KLAYOUT ?= klayout
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: conversion test unit signoff pending review tank iip3 compression window rnoise flatness model budget plots iip3-ends crossings layout layout-picture
+.PHONY: conversion test unit signoff pending review tank iip3 compression window rnoise flatness model budget plots iip3-ends crossings layout layout-picture python-packages plot-packages
+
+# Every target that simulates draws the layouts and installs the Python packages of the
+# post-processing first, so that each works alone in a fresh clone.
+SIMULATE := layout python-packages
 
 # main bench at typical
-conversion:
+conversion: $(SIMULATE)
 	$(SIGNOFF) sim signoff/mixer.toml conversion --corner tt
 
 # what CI runs
 test: unit pending signoff
 
-unit:
+unit: python-packages
 	$(PYTHON) -m pytest -q tests
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-signoff: layout
+signoff: $(SIMULATE)
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 # review runs, once at typical, outside CI
 review: tank iip3 compression window rnoise
 
-tank:
+tank: $(SIMULATE)
 	$(SIGNOFF) sim signoff/mixer.toml tank --corner tt
 
-iip3:
+iip3: $(SIMULATE)
 	$(SIGNOFF) sim signoff/mixer.toml twotone --corner tt --at vdd=1.2 --at temp=27
 
 # two-tone at every corner and end, outside CI
-iip3-ends:
+iip3-ends: $(SIMULATE)
 	$(SIGNOFF) sim signoff/mixer.toml twotone --corner tt,ss_cold,ff_hot \
 		--at vdd=1.08,1.32 --at temp=-40,125 -j 6 --out build/iip3-ends
 
-compression:
+compression: $(SIMULATE)
 	$(SIGNOFF) sim signoff/mixer.toml compression --corner tt
 
-window:
+window: $(SIMULATE)
 	$(SIGNOFF) sim signoff/mixer.toml conversion --corner tt
 
-rnoise:
+rnoise: $(SIMULATE)
 	$(SIGNOFF) sim signoff/mixer.toml rnoise --corner tt
 
-flatness:
+flatness: $(SIMULATE)
 	$(SIGNOFF) sim signoff/mixer.toml flatness --corner tt
 
 # the noise and error model at tt and its ends
-model:
+model: $(SIMULATE)
 	$(SIGNOFF) sim signoff/mixer.toml model --corner tt
 
 # doc/error_budget.md from the model runs of the last signoff run of the mixer
-budget:
+budget: python-packages
 	$(PYTHON) doc/budget.py
 
 # shortest bench of each block at the crossings of the ranges, once, outside CI
-crossings:
+crossings: $(SIMULATE)
 	$(SIGNOFF) sim review/crossings.toml stability startup lobuf tank conversion \
 		--corner ss_cold_bcs,ss_cold_wcs,ff_lowv_hot_bcs,ff_lowv_hot_wcs -j 4 --out build/crossings
 
-plots:
+plots: plot-packages
 	$(PYTHON) doc/plots.py
 
 # drawn core, from the kit's PCells
@@ -73,3 +77,11 @@ layout:
 layout-picture:
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -rd picture=doc/layout.png -r layout/fold_core.py
+
+python-packages:
+	@$(PYTHON) -c "import numpy, pytest" 2> /dev/null || \
+		$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest
+
+plot-packages: python-packages
+	@$(PYTHON) -c "import matplotlib" 2> /dev/null || \
+		$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check matplotlib
