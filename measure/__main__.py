@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from . import linearity, loop, tank, waveform
+from . import linearity, loop, quadrature, tank, waveform
 from .waveform import MeasureError
 
 
@@ -137,6 +137,60 @@ def tank_check(args):
     print(f"plan_gain_db = {20 * np.log10(gain):.3f}")
 
 
+def iq_pair(data, rf, lo, start, stop):
+    time = column(data, "time")
+    return quadrature.channel_phasors(time, column(data, "vi"), column(data, "vq"), column(data, "vrf"),
+                                      rf, lo, start, stop)
+
+
+def iq_conversion(args):
+    data = table(args.file)
+    figures = quadrature.quadrature_figures(*iq_pair(data, args.rf, args.lo, args.start, args.stop))
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    time = column(data, "time")
+    gates = {name: column(data, name) for name in quadrature.GATES}
+    threshold = column(data, "vth")
+    gaps = quadrature.gaps(time, gates, threshold, args.lo, args.start, args.stop)
+    shares = quadrature.windows(time, gates, threshold, args.lo, args.start, args.stop)
+    print(f"gap_ps = {gaps.min() * 1e12:.3f}")
+    print(f"gap_mean_ps = {gaps.mean() * 1e12:.3f}")
+    print(f"window_min_pct = {100 * min(shares.values()):.3f}")
+    print(f"window_max_pct = {100 * max(shares.values()):.3f}")
+
+
+def iq_flatness(args):
+    gains = []
+    for index, rf in enumerate(args.rf):
+        pair = iq_pair(table(f"{args.stem}{index + 1}.dat"), rf, rf - args.intermediate, args.start, args.stop)
+        gain = quadrature.quadrature_figures(*pair)["gain_db"]
+        gains.append(gain)
+        print(f"gain_{rf / 1e6:.0f}mhz_db = {gain:.4f}")
+    print(f"spread_db = {max(gains) - min(gains):.4f}")
+
+
+def iq_image(args):
+    wanted = iq_pair(table(args.wanted), args.rf, args.lo, args.start, args.stop)
+    image = iq_pair(table(args.image), 2 * args.lo - args.rf, args.lo, args.start, args.stop)
+    print(f"irr_db = {quadrature.quadrature_figures(*wanted)['irr_db']:.4f}")
+    print(f"image_gain_i_db = {20 * np.log10(abs(image[0])):.4f}")
+    print(f"image_gain_q_db = {20 * np.log10(abs(image[1])):.4f}")
+    print(f"irr_direct_db = {quadrature.direct_rejection_db(wanted, image):.4f}")
+
+
+def second_order(args):
+    data = table(args.file)
+    time = column(data, "time")
+    intercepts = []
+    for name in args.output:
+        level, intercept = quadrature.second_order(time, column(data, name), column(data, "vrf"), args.rf,
+                                                   args.lo, args.start, args.stop)
+        intercepts.append(intercept)
+        print(f"iip2_{name}_dbm = {intercept:.3f}")
+    print(f"tone_dbm = {level:.3f}")
+    print(f"iip2_dbm = {min(intercepts):.3f}")
+
+
 def two_port(stem):
     first, second = table(f"{stem}_1.dat"), table(f"{stem}_2.dat")
     frequency = column(first, "frequency")
@@ -200,6 +254,25 @@ def main(argv=None):
     loops = kind("stability", stability, [])
     loops.add_argument("--amplifier", nargs="*", default=[])
     loops.add_argument("--reference", nargs="*", default=[])
+
+    iq = kind("iq", iq_conversion, [span, local])
+    iq.add_argument("--file", default="iq_conversion.dat")
+    iq.add_argument("--rf", type=float, required=True)
+
+    iq_three = kind("iq-flatness", iq_flatness, [span])
+    iq_three.add_argument("--stem", default="iq_flatness")
+    iq_three.add_argument("--rf", type=float, nargs="+", required=True)
+    iq_three.add_argument("--intermediate", type=float, required=True)
+
+    mirror = kind("iq-image", iq_image, [span, local])
+    mirror.add_argument("--wanted", default="iq_wanted.dat")
+    mirror.add_argument("--image", default="iq_image.dat")
+    mirror.add_argument("--rf", type=float, required=True)
+
+    beat = kind("iip2", second_order, [span, local])
+    beat.add_argument("--file", default="twotone.dat")
+    beat.add_argument("--rf", type=float, nargs=2, required=True)
+    beat.add_argument("--output", nargs="+", default=["vif"])
 
     resonant = kind("tank", tank_check, [])
     resonant.add_argument("--centre", type=float, default=2.44e9)

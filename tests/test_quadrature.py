@@ -1,0 +1,182 @@
+import numpy as np
+import pytest
+
+from measure import quadrature
+from measure.__main__ import main
+from measure.waveform import MeasureError
+
+from test_measure import write_table
+
+RF, LO = 2.41e9, 2.40e9
+
+
+def figures_from(capsys):
+    out = capsys.readouterr().out
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines() if " = " in line}
+
+
+# PHASORS AND IMAGE REJECTION
+
+def iq_table(gain_i, gain_error, phase_error_deg, rf=RF, lead=False, step=4e-12, stop=300e-9):
+    """I and Q as a mixer with the given gain and errors gives them; Q lags I unless lead is set."""
+    time = np.arange(0, stop + step / 2, step)
+    rf_amplitude = 6.3e-3
+    intermediate = 2 * np.pi * 10e6 * time
+    turn = np.radians(90.0 + phase_error_deg)
+    vi = rf_amplitude * gain_i * np.cos(intermediate + 0.4)
+    vq = rf_amplitude * gain_i * (1 + gain_error) * np.cos(intermediate + 0.4 + (turn if lead else -turn))
+    vrf = rf_amplitude * np.sin(2 * np.pi * rf * time)
+    return {"time": time, "vi": vi, "vq": vq, "vrf": vrf}
+
+
+def test_irr_formula_at_known_points():
+    assert quadrature.image_rejection_db(0.01, 0.0) == pytest.approx(20 * np.log10(2.01 / 0.01), abs=1e-9)
+    assert quadrature.image_rejection_db(0.0, 1.0) == pytest.approx(20 * np.log10(1 / np.tan(np.radians(0.5))), abs=1e-9)
+    assert quadrature.image_rejection_db(0.0, 1.0) == pytest.approx(41.18, abs=0.01)
+
+
+def test_irr_formula_equals_the_phasor_ratio():
+    for error, phase in ((0.03, 2.0), (-0.02, -3.5), (0.1, 10.0)):
+        inphase = 1.0
+        quadrature_phasor = (1 + error) * np.exp(-1j * np.radians(90 + phase))
+        ratio = abs(inphase + 1j * quadrature_phasor) / abs(inphase - 1j * quadrature_phasor)
+        assert quadrature.image_rejection_db(error, phase) == pytest.approx(20 * np.log10(ratio), abs=1e-9)
+
+
+def test_known_pair_gives_its_gains_and_errors():
+    data = iq_table(4.0, 0.02, 1.5)
+    pair = quadrature.channel_phasors(data["time"], data["vi"], data["vq"], data["vrf"], RF, LO, 100e-9, 300e-9)
+    figures = quadrature.quadrature_figures(*pair)
+    assert figures["gain_i_db"] == pytest.approx(20 * np.log10(4.0), abs=0.01)
+    assert figures["gain_q_db"] == pytest.approx(20 * np.log10(4.08), abs=0.01)
+    assert figures["gain_error_db"] == pytest.approx(20 * np.log10(1.02), abs=0.005)
+    assert figures["phase_error_deg"] == pytest.approx(1.5, abs=0.05)
+    assert figures["irr_db"] == pytest.approx(quadrature.image_rejection_db(0.02, 1.5), abs=0.1)
+
+
+def test_q_leading_i_fails_the_rejection():
+    data = iq_table(4.0, 0.01, 0.0, lead=True)
+    pair = quadrature.channel_phasors(data["time"], data["vi"], data["vq"], data["vrf"], RF, LO, 100e-9, 300e-9)
+    figures = quadrature.quadrature_figures(*pair)
+    assert abs(figures["phase_error_deg"]) == pytest.approx(180.0, abs=0.1)
+    assert figures["irr_db"] < -40
+
+
+def test_worse_channel_in_both_orders():
+    weak_q = quadrature.quadrature_figures(2.0, 1.0j * -1.0)
+    weak_i = quadrature.quadrature_figures(1.0, 2.0 * -1.0j)
+    assert weak_q["gain_db"] == pytest.approx(0.0, abs=1e-9)
+    assert weak_i["gain_db"] == pytest.approx(0.0, abs=1e-9)
+    assert weak_q["gain_i_db"] == pytest.approx(6.0206, abs=1e-3)
+    assert weak_i["gain_q_db"] == pytest.approx(6.0206, abs=1e-3)
+
+
+def test_direct_rejection_of_a_known_image():
+    wanted = (1.0, -1.0j)
+    image = (1.0, 1.05j)
+    expected = 20 * np.log10(abs(1 + 1j * -1j) / abs(1 + 1j * 1.05j))
+    assert quadrature.direct_rejection_db(wanted, image) == pytest.approx(expected, abs=1e-9)
+    assert quadrature.direct_rejection_db(wanted, image) == pytest.approx(20 * np.log10(2 / 0.05), abs=1e-9)
+
+
+def test_direct_rejection_needs_an_image_tone():
+    with pytest.raises(MeasureError):
+        quadrature.direct_rejection_db((1.0, -1.0j), (0.0, 0.0))
+
+
+# GATE GAPS
+
+def quarter_gates(gaps_ps, lo=2.4e9, edge=20e-12, step=0.5e-12, stop=20e-9):
+    """Trapezoid gates a quarter period apart; gate k falls gaps_ps[k] before gate k+1 rises."""
+    period = 1 / lo
+    time = np.arange(0, stop, step)
+    gates = {}
+    starts = np.array([0.0, 0.25, 0.5, 0.75]) * period + 1e-9
+    for index, name in enumerate(quadrature.GATES):
+        rise = starts[index]
+        fall = starts[(index + 1) % 4] + (period if index == 3 else 0) - gaps_ps[index] * 1e-12
+        phase = (time - rise + edge) % period - edge
+        width = fall - rise
+        up = np.clip(phase / edge + 0.5, 0, 1)
+        down = np.clip((width - phase) / edge + 0.5, 0, 1)
+        gates[name] = 1.2 * np.minimum(up, down)
+    return time, gates, np.full_like(time, 0.6)
+
+
+def test_gap_of_known_gates():
+    time, gates, threshold = quarter_gates([10, 10, 10, 10])
+    found = quadrature.gaps(time, gates, threshold, 2.4e9, 5e-9, 15e-9)
+    assert found.min() == pytest.approx(10e-12, abs=0.3e-12)
+    assert found.max() == pytest.approx(10e-12, abs=0.3e-12)
+
+
+def test_smallest_gap_wherever_it_is():
+    for narrow in range(4):
+        spacing = [12, 12, 12, 12]
+        spacing[narrow] = 4
+        time, gates, threshold = quarter_gates(spacing)
+        assert quadrature.gaps(time, gates, threshold, 2.4e9, 5e-9, 15e-9).min() == pytest.approx(4e-12, abs=0.3e-12)
+
+
+def test_overlap_is_a_negative_gap():
+    time, gates, threshold = quarter_gates([10, -6, 10, 10])
+    assert quadrature.gaps(time, gates, threshold, 2.4e9, 5e-9, 15e-9).min() == pytest.approx(-6e-12, abs=0.3e-12)
+
+
+def test_gate_that_never_switches_fails():
+    time, gates, threshold = quarter_gates([10, 10, 10, 10])
+    gates["lo90"] = np.zeros_like(time)
+    with pytest.raises(MeasureError):
+        quadrature.gaps(time, gates, threshold, 2.4e9, 5e-9, 15e-9)
+
+
+# SECOND ORDER
+
+def test_iip2_of_a_known_beat():
+    step = 4e-12
+    time = np.arange(0, 700e-9 + step / 2, step)
+    tone = 0.02  # -30 dBm available: 20 mV differential EMF a tone into 50 ohm
+    vrf = tone * (np.cos(2 * np.pi * 2.410e9 * time) + np.cos(2 * np.pi * 2.412e9 * time))
+    output = 0.05 * np.cos(2 * np.pi * 10e6 * time) + 0.05e-3 * np.cos(2 * np.pi * 2e6 * time)
+    level, intercept = quadrature.second_order(time, output, vrf, (2.410e9, 2.412e9), 2.40e9, 200e-9, 700e-9)
+    assert level == pytest.approx(-30.0, abs=0.01)
+    assert intercept == pytest.approx(-30 + 60, abs=0.05)
+
+
+# COMMAND LINE
+
+def test_iq_command_prints_every_figure(tmp_path, monkeypatch, capsys):
+    data = iq_table(4.0, -0.01, -2.0)
+    time, gates, threshold = quarter_gates([7, 9, 11, 13], stop=300e-9, step=4e-12, edge=30e-12)
+    data.update({name: np.interp(data["time"], time, values) for name, values in gates.items()})
+    data["vth"] = np.full_like(data["time"], 0.6)
+    write_table(tmp_path / "iq_conversion.dat", data)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(["iq", "--rf", "2.41e9", "--lo", "2.40e9", "--start", "100e-9", "--stop", "300e-9"]) == 0
+    figures = figures_from(capsys)
+    assert figures["gain_db"] == pytest.approx(20 * np.log10(3.96), abs=0.01)
+    assert figures["phase_error_deg"] == pytest.approx(-2.0, abs=0.05)
+    assert figures["irr_db"] == pytest.approx(quadrature.image_rejection_db(-0.01, -2.0), abs=0.1)
+    assert figures["gap_ps"] == pytest.approx(7.0, abs=0.5)
+
+
+def test_iq_command_fails_on_missing_and_garbled_tables(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    arguments = ["iq", "--rf", "2.41e9", "--lo", "2.40e9", "--start", "100e-9", "--stop", "300e-9"]
+    assert main(arguments) == 1
+    (tmp_path / "iq_conversion.dat").write_text("time vi vq vrf lo0 lo90 lo180 lo270 vth\n0 1 2 3 4 5 6 x 8\n")
+    assert main(arguments) == 1
+    data = iq_table(4.0, 0.0, 0.0)
+    write_table(tmp_path / "iq_conversion.dat", data)
+    assert main(arguments) == 1
+
+
+def test_iq_flatness_takes_the_worse_channel(tmp_path, monkeypatch, capsys):
+    for index, (rf, gain_i, error) in enumerate(((2.40e9, 4.0, -0.5), (2.44e9, 4.0, 0.0), (2.48e9, 3.0, 0.2))):
+        write_table(tmp_path / f"iq_flatness{index + 1}.dat", iq_table(gain_i, error, 0.0, rf=rf))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(["iq-flatness", "--rf", "2.40e9", "2.44e9", "2.48e9", "--intermediate", "10e6",
+                 "--start", "100e-9", "--stop", "300e-9"]) == 0
+    figures = figures_from(capsys)
+    assert figures["gain_2400mhz_db"] == pytest.approx(20 * np.log10(2.0), abs=0.01)
+    assert figures["spread_db"] == pytest.approx(20 * np.log10(4.0 / 2.0), abs=0.02)
