@@ -4,7 +4,7 @@ PYTHON ?= python3
 KLAYOUT ?= klayout
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: conversion test unit signoff pending review tank iip3 compression window rnoise flatness model budget plots iip3-ends crossings layout layout-picture python-packages plot-packages
+.PHONY: conversion test unit signoff pending review tank iip3 compression window rnoise flatness model budget plots iip3-ends iip2 crossings layout layout-picture python-packages plot-packages
 
 # Every target that simulates draws the layouts and installs the Python packages of the
 # post-processing first, so that each works alone in a fresh clone.
@@ -40,6 +40,10 @@ iip3: $(SIMULATE)
 iip3-ends: $(SIMULATE)
 	$(SIGNOFF) sim signoff/mixer.toml twotone --corner tt,ss_cold,ff_hot \
 		--at vdd=1.08,1.32 --at temp=-40,125 -j 6 --out build/iip3-ends
+
+# IIP2 from the 2 MHz beat of the two-tone run, 20 mismatch samples at tt, outside CI
+iip2: $(SIMULATE)
+	$(SIGNOFF) sim review/iip2.toml iip2 --corner tt --samples 20 -j 6 --out build/iip2
 
 compression: $(SIMULATE)
 	$(SIGNOFF) sim signoff/mixer.toml compression --corner tt

@@ -186,3 +186,56 @@ error model.
        which read its products while the gain was still settling (``doc/failures.md``). Read
        from 200 ns, the transistor products lie within 0.6 dB of each other at every end.
      - row ``iip3``; ``twotone`` prints ``iip3_low_dbm`` and ``iip3_high_dbm``
+   * - R9
+     - The model fed eq. 4.1 only the LO buffer's noise. Each switch carries the quad's mean
+       current (0.7 uA at tt), so its own gate-referred flicker was missing.
+     - low
+     - The model adds each switch's gate-referred flicker density, from .noise of a quad unit
+       at the quad's mean current, to eq. 4.1, and the error budget lists every flicker
+       source's share at 10 kHz.
+     - rows ``noise_figure`` and ``noise_typical``; ``tests/test_model.py``;
+       ``doc/error_budget.md``
+   * - R10
+     - Direct conversion needs IIP2, and no row or record gave it (37.8 to 60.3 dBm over six
+       mismatch samples at tt).
+     - risk
+     - The two-tone deck's 2 MHz beat gives IIP2 over 20 mismatch samples at tt, for the
+       single mixer and for the I/Q pair. The model does not compute IIP2 yet.
+     - ``make iip2`` and ``make iq-iip2`` (``review/iip2.toml``, ``review/iq.toml``)
+   * - R11
+     - The plan routed lo90 the wrong way, so Q would have led I for RF above the LO and every
+       image-rejection row would read about -46 dB.
+     - high
+     - lo90 connects yp to ifqn and lo270 yp to ifqp, so Q lags I. The I/Q measure has
+       known-answer tests in both orders, and a swapped sign fails.
+     - rows ``iq_image_rejection`` and ``iq_image_rejection_mismatch``;
+       ``tests/test_quadrature.py``; planted fault ``tests/faults/octet_quadrature_swap.patch``;
+       ``make iq-image`` (RF at the image, 2.39 GHz)
+   * - R12
+     - Full-width switches and squarers put the I/Q pair at about 3.5 mW at tt and 4.4 mW at ff.
+     - high
+     - Each switch is half the single quad's width, the CML divider needs no squarer, and the
+       power bench gives each block its own supply.
+     - row ``iq_power``
+   * - R13
+     - A clocked CMOS latch cannot pass data in 101 ps at ss, 1.08 V, 125 C.
+     - high
+     - CML latches with rppd loads and tails copied from the reference, clocked by the
+       AC-coupled 2 x LO sine, and CMOS restorers after them.
+     - ``benches/divider.sp`` at ss, 1.08 V, 125 C and -40 C; row ``iq_divider``
+   * - R14
+     - A start-up transient with the 4.8 GHz LO and the RF running would take CI past 30
+       minutes.
+     - medium
+     - The start-up bench splits into a slow ramp with LO and RF quiet and a 30 ns ramp with
+       the LO running, and the conversion runs keep to the plan's budget.
+     - row ``iq_startup``; CI time in the README
+   * - R15
+     - Drawing fold_bias and fold_lobuf would lose the device vectors that the startup,
+       linesense and stability benches read.
+     - high
+     - The I/Q benches read nets only, and fold_bias brings nbias out as a port, where the
+       stability bench now injects its current. The single mixer's startup, linesense and
+       stability benches still read device vectors of fold_bias, and are to be rewritten
+       before it is drawn.
+     - not covered yet: the single mixer's startup, linesense and stability benches

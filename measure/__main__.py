@@ -206,11 +206,15 @@ def two_port(stem):
 
 
 def stability(args):
+    margins = []
     for stem in args.amplifier:
         frequency, admittance = two_port(stem)
         ratio = loop.device_return_ratio(*admittance)
+        margins.append(loop.phase_margin(frequency, ratio))
         print(f"{stem}_dc_loop_db = {20 * np.log10(abs(ratio[0])):.3f}")
-        print(f"{stem}_pm_deg = {loop.phase_margin(frequency, ratio):.3f}")
+        print(f"{stem}_pm_deg = {margins[-1]:.3f}")
+    if margins:
+        print(f"worst_pm_deg = {min(margins):.3f}")
     for stem in args.reference:
         frequency, admittance = two_port(stem)
         ratio = loop.loop_product(*admittance)

@@ -251,3 +251,20 @@ def test_stability_command_on_a_known_inverter(tmp_path, monkeypatch, capsys):
     assert float(printed["gm_pm_deg"]) == pytest.approx(loop.phase_margin(frequency, ratio), abs=0.01)
     (tmp_path / "gm_2.dat").unlink()
     assert main(["stability", "--amplifier", "gm"]) == 1
+
+
+def test_worst_margin_of_two_loops_in_either_order(tmp_path, monkeypatch, capsys):
+    frequency = np.logspace(3, 10, 701)
+    margins = {}
+    for stem, cout in (("fast", 100e-15), ("slow", 600e-15)):
+        y11, y12, y21, y22, _, _ = self_biased_inverter(frequency, cout=cout)
+        z11, z12, z21, z22 = as_impedance(y11, y12, y21, y22)
+        for run, (first, second) in ((1, (z11, z21)), (2, (z12, z22))):
+            write_table(tmp_path / f"{stem}_{run}.dat", {
+                "frequency": frequency, "v1r": first.real, "v1i": first.imag, "v2r": second.real, "v2i": second.imag})
+        margins[stem] = loop.phase_margin(frequency, loop.device_return_ratio(y11, y12, y21, y22))
+    assert margins["slow"] < margins["fast"] - 5
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for order in (["fast", "slow"], ["slow", "fast"]):
+        assert main(["stability", "--amplifier", *order]) == 0
+        assert float(read_printed(capsys)["worst_pm_deg"]) == pytest.approx(margins["slow"], abs=0.01)
