@@ -19,6 +19,8 @@ START, STOP = 100e-9, 300e-9
 HARMONICS = 8
 PHASES = 64
 NOISE_IF = 1e6
+FLICKER_IF = 1e4
+CORNER_RISE_DB = 0.1
 IF_SWEEP = (1e4, 2e4, 5e4, 1e5, 2e5, 5e5, 1e6, 2e6, 5e6, 1e7)
 SPACING = 2e6
 TONE_EMF = 0.01  # each tone -30 dBm, as in the transistor two-tone run
@@ -111,20 +113,29 @@ def full(sim):
     tail = (transistor["levels"]["ifp"] + transistor["levels"]["ifn"]) / load_ohms
     pair = noise.PairTerms(tail, gates.slope(transistor["lop"], LO), 1 / LO,
                            gates.overlap(transistor["lop"], transistor["lon"], transistor["threshold"], 1 / LO))
-    shares = {}
+
+    # The unit sits at the crest of its gate drive, where its gate-referred flicker is highest.
+    crest = float(max(transistor["lop"].max(), transistor["lon"].max()))
+    unit_flicker = blocks.unit_flicker(sim, crest, abs(tail))
+    shares, flicker_shares = {}, {}
     curve = []
     for intermediate in IF_SWEEP:
-        contributions, signal = noise.contributions(core, noise_run, unit, pair, intermediate, PHASES)
+        contributions, signal = noise.contributions(core, noise_run, unit, unit_flicker, pair, intermediate, PHASES)
         figure = noise.figure(contributions, signal)
         curve.append((intermediate, figure))
+        total = sum(contributions.values())
         if intermediate == NOISE_IF:
             nf = figure
-            total = sum(contributions.values())
             shares = {label: value / total for label, value in contributions.items()}
+        if intermediate == FLICKER_IF:
+            parts = noise.flicker_parts(core, noise_run, unit_flicker, pair, intermediate, PHASES)
+            flicker_shares = {label: value / total for label, value in parts.items()}
     report["noise"] = {"nf_dsb_db": nf, "shares": shares, "curve": curve, "tail_ua": 1e6 * tail,
                        "slope_v_per_ns": pair.slope * 1e-9, "overlap_ps": pair.overlap * 1e12,
                        "gate_noise_nv": 1e9 * float(np.sqrt(np.real(noise_run.gate(NOISE_IF)))),
-                       "switch_noise_ratio": float(np.max(unit.noise / (4 * noise.BOLTZMANN * kelvin * np.maximum(unit.g1, 1e-30))))}
+                       "switch_noise_ratio": float(np.max(unit.noise / (4 * noise.BOLTZMANN * kelvin * np.maximum(unit.g1, 1e-30)))),
+                       "flicker_if_hz": FLICKER_IF, "flicker_shares": flicker_shares, "flicker_corner_hz": noise.flicker_corner(curve, CORNER_RISE_DB),
+                       "unit_gate_v": crest, "unit_flicker_nv": {f"{f:g}": 1e9 * float(np.sqrt(unit_flicker(f))) for f in (FLICKER_IF, NOISE_IF)}}
     with open(sim.path("nf_if.csv"), "w") as handle:
         handle.write("if_hz,nf_db\n" + "".join(f"{f:.6g},{value:.4f}\n" for f, value in curve))
 

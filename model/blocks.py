@@ -1,8 +1,9 @@
+import re
 from dataclasses import dataclass
 
 import numpy as np
 
-from .spice import ModelError, Simulator, read_blocks
+from .spice import ModelError, Simulator, read_blocks, read_raw
 
 BOLTZMANN = 1.380649e-23
 
@@ -30,6 +31,20 @@ class SwitchUnit:
     g3: np.ndarray
     noise: np.ndarray  # A^2/Hz, one-sided, at vds = 0
     terminal: np.ndarray  # terminal[k, m, n] multiplies vy**m * vi**n, m + n <= 3, current from y into the switch
+
+
+@dataclass
+class UnitFlicker:
+    gate: float  # V
+    current: float  # A, into the drain
+    frequency: np.ndarray
+    density: np.ndarray  # gate-referred 1/f part, V^2/Hz
+
+    def __call__(self, frequency):
+        frequency = np.asarray(frequency, dtype=float)
+        if np.any(frequency < self.frequency[0] * (1 - 1e-9)) or np.any(frequency > self.frequency[-1] * (1 + 1e-9)):
+            raise ModelError(f"the unit's flicker was swept from {self.frequency[0]:.3g} to {self.frequency[-1]:.3g} Hz")
+        return np.exp(np.interp(np.log(frequency), np.log(self.frequency), np.log(self.density)))
 
 
 # FITS
@@ -114,6 +129,54 @@ end
 .endc"""
 
 
+def flicker_deck(unit, gate, current, raw, sweep):
+    # The ideal current source leaves the drain unloaded, so inoise is the unit's own gate-referred noise at
+    # exactly the mean current, whatever vds that takes.
+    return f"""xunit drain gate 0 0 {unit}
+vgate gate 0 dc {gate:.6f} ac 1
+ibias 0 drain dc {current:.6g}
+.control
+set filetype=ascii
+noise v(drain) vgate {sweep} 1
+setplot noise1
+write {raw}
+.endc"""
+
+
+# READERS
+
+FLICKER = re.compile(r"_flicker(#\d+)?$")
+
+
+def quad_unit(netlist_text):
+    """Model and sizes of fold_quad's first switch unit, as written after its four nets."""
+    body = re.search(r"^\.subckt\s+fold_quad\b.*?^\.ends", netlist_text, re.M | re.S | re.I)
+    if not body:
+        raise ModelError("the netlist holds no fold_quad")
+    for line in body.group(0).splitlines()[1:-1]:
+        words = line.split(";")[0].split()
+        if len(words) >= 6 and words[0][0] in "xX" and words[2] in ("lop", "lon"):
+            return " ".join(words[5:])
+    raise ModelError("fold_quad has no unit on lop or lon")
+
+
+def read_flicker(path):
+    """Frequency and gate-referred 1/f density of the unit from its .noise output."""
+    table = read_raw(path)
+    if "inoise_spectrum" not in table or "onoise_spectrum" not in table:
+        raise ModelError(f"{path} holds no noise spectrum")
+    parts = [values for name, values in table.items() if FLICKER.search(name)]
+    if not parts:
+        raise ModelError(f"{path} holds no flicker source")
+    if np.any(table["inoise_spectrum"] <= 0) or np.any(table["onoise_spectrum"] <= 0):
+        raise ModelError(f"{path} has a gate with no gain to the drain")
+    gain = table["onoise_spectrum"] / table["inoise_spectrum"]
+    density = sum(part**2 for part in parts) / gain**2
+    if np.any(density <= 0):
+        raise ModelError(f"{path} gives the unit no flicker")
+    return table["frequency"], density
+
+
 # BLOCKS
 
 def transconductor(sim, span=0.1, points=21):
@@ -159,6 +222,15 @@ def switch_unit(sim, gates, span=0.05, points=21, terminal_span=0.01, terminal_p
     order = np.add.outer(np.arange(4), np.arange(4))
     terminal[:, order > 3] = 0
     return SwitchUnit(gates, c[:, 1], c[:, 2], c[:, 3], noise, terminal)
+
+
+def unit_flicker(sim, gate, current, sweep="dec 10 1e3 1e7"):
+    raw = sim.path("unit_flicker.raw")
+    raw.unlink(missing_ok=True)
+    unit = quad_unit(sim.netlist.read_text())
+    sim.run("unit_flicker", flicker_deck(unit, gate, current, raw.name, sweep))
+    frequency, density = read_flicker(raw)
+    return UnitFlicker(gate, current, frequency, density)
 
 
 def _run(sim, name, deck):

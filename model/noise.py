@@ -1,5 +1,5 @@
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 
@@ -10,6 +10,7 @@ from .switched import I, Y, fourier
 BOLTZMANN = 1.380649e-23
 SOURCE_OHMS = 50.0
 SOURCE_KELVIN = 290.0
+SWITCHES, UNITS_PER_SWITCH = 4, 2
 
 # Each device's noise comes from .noise with the quad idle and the core's ports held at 0 V, so the output is
 # the short-circuit noise current into a port. The switches are left out there and carried as modulated white
@@ -91,21 +92,32 @@ def owner(vector):
     return parts[1] if len(parts) >= 2 else parts[0]
 
 
+# ngspice names a device's sources by the first word of their labels, in the order of the whole labels. The
+# rppd model's "body 1/f noise" therefore comes as body and its "body thermal noise" as body#2.
+FLICKER = re.compile(r"^(flicker(#\d+)?|1overf|body)$")
+
+
 def read_sweeps(folder, output, count):
-    """Per-device noise densities squared (A^2/Hz at the port) of one copy over all sweeps, joined."""
+    """Per-device noise densities squared (A^2/Hz at the port) of one copy over all sweeps, joined, and their 1/f parts."""
     tables = [read_raw(folder / f"noise_{output}_{index}.raw") for index in range(count)]
     names = [name for name in tables[0] if name.startswith("onoise_") and name != "onoise_spectrum"]
     totals = [name for name in names if not any(other != name and name.startswith(other + "_") for other in names)]
     totals = [name for name in totals if "#" not in name]
     frequency = np.concatenate([table["frequency"] for table in tables])
-    density = {name: np.concatenate([table[name] for table in tables]) ** 2 for name in totals}
+
+    def joined(name):
+        return np.concatenate([table[name] for table in tables]) ** 2
+    density = {name: joined(name) for name in totals}
     spectrum = np.concatenate([table["onoise_spectrum"] for table in tables]) ** 2
     if not np.allclose(sum(density.values()), spectrum, rtol=1e-3, atol=0):
         raise ModelError(f"the device densities of {output} do not add up to its spectrum")
     own = {name: values for name, values in density.items() if owner(name) in COPIES[output]}
     if np.any(sum(own.values()) < 0.999 * spectrum):
         raise ModelError(f"devices outside the {output} copy reach its output")
-    return frequency, own
+    flicker = {name: sum((joined(source) for source in names
+                         if source.startswith(name + "_") and FLICKER.match(source[len(name) + 1:])), np.zeros_like(frequency))
+               for name in own}
+    return frequency, own, flicker
 
 
 def instance(vector):
@@ -169,6 +181,21 @@ def figure(contributions, signal):
     return 10 * np.log10(sum(contributions.values()) / signal)
 
 
+def flicker_corner(curve, rise):
+    """IF at which the noise figure, coming down from the lowest IF, falls to within rise dB of its floor.
+
+    None when it is within rise dB already at the lowest IF of the sweep.
+    """
+    frequency = np.log([point[0] for point in curve])
+    figure = np.array([point[1] for point in curve])
+    level = figure.min() + rise
+    if figure[0] <= level:
+        return None
+    below = int(np.argmax(figure <= level))
+    share = (figure[below - 1] - level) / (figure[below - 1] - figure[below])
+    return float(np.exp(frequency[below - 1] + share * (frequency[below] - frequency[below - 1])))
+
+
 def source_density():
     """Density of the 50 ohm source's differential EMF at 290 K."""
     return 4 * BOLTZMANN * SOURCE_KELVIN * SOURCE_OHMS
@@ -185,6 +212,20 @@ def switching_pair(tail_current, slope, period, overlap):
     return flicker, thermal
 
 
+def switch_flicker(transfer, pair, density):
+    """Output density of the switches' own gate-referred flicker through eq. 4.1.
+
+    transfer: output per unit current injected at the IF port at the IF. density: one unit's gate-referred 1/f
+    density at the IF, V^2/Hz.
+    """
+    gain = 4 * pair.tail / (pair.slope * pair.period)
+    per_switch = density / UNITS_PER_SWITCH
+
+    # The four switches' noise is independent, so it adds in power. A pair's differential current enters the
+    # half circuit as half its value, which cancels the 4 that takes the half circuit to the differential IF.
+    return abs(transfer) ** 2 * SWITCHES * gain**2 * per_switch
+
+
 @dataclass
 class PairTerms:
     tail: float  # mean current that the quad commutates, A
@@ -199,6 +240,7 @@ class NoiseRun:
     tank: dict
     load: dict
     gate: Sampled  # noise density at a quad gate, V^2/Hz
+    flicker: dict = field(default_factory=dict)  # 1/f parts of core, tank and load, grouped as they are
 
 
 def run(sim, lo, harmonics, idle):
@@ -208,27 +250,65 @@ def run(sim, lo, harmonics, idle):
         old.unlink()
     sim.run("noise", deck(lo, harmonics, idle))
     devices = core_devices(sim.netlist.read_text())
-    frequency, density = read_sweeps(sim.folder, "core", len(sweeps))
-    core = group_core(frequency, density, devices)
-    frequency, density = read_sweeps(sim.folder, "tank", len(sweeps))
-    tank = group_outer(frequency, density, tank_label)
-    frequency, density = read_sweeps(sim.folder, "load", len(sweeps))
-    load = group_outer(frequency, density, load_label)
+    frequency, density, flicker = read_sweeps(sim.folder, "core", len(sweeps))
+    core, core_flicker = group_core(frequency, density, devices), group_core(frequency, flicker, devices)
+    frequency, density, flicker = read_sweeps(sim.folder, "tank", len(sweeps))
+    tank, tank_flicker = group_outer(frequency, density, tank_label), group_outer(frequency, flicker, tank_label)
+    frequency, density, flicker = read_sweeps(sim.folder, "load", len(sweeps))
+    load, load_flicker = group_outer(frequency, density, load_label), group_outer(frequency, flicker, load_label)
     gate = read_raw(sim.folder / "noise_lobuf_0.raw")
-    return NoiseRun(core, tank, load, Sampled(gate["frequency"], gate["onoise_spectrum"] ** 2))
+    return NoiseRun(core, tank, load, Sampled(gate["frequency"], gate["onoise_spectrum"] ** 2),
+                    {"core": core_flicker, "tank": tank_flicker, "load": load_flicker})
 
 
-def contributions(core, noise_run, unit, pair, intermediate, phases):
+def stationary(transfer, frequency, groups):
+    """Output density of each class of sources that stay put, from (densities by class, port) pairs."""
+    result = {}
+    for densities, port in groups:
+        for label, density in densities.items():
+            result[label] = result.get(label, 0) + 4 * float(np.sum(np.abs(transfer[port]) ** 2 * np.real(density(frequency))))
+    return result
+
+
+def gate_drive(transfer, pair, noise_run, intermediate, phases):
+    """Output density of the LO buffer's noise at the quad gates, its eq. 4.1 part and its eq. 4.2 part."""
+    overlap = max(pair.overlap, pair.period / phases)
+    flicker, thermal = switching_pair(pair.tail, pair.slope, pair.period, overlap)
+    slow = 2 * flicker**2 * float(np.real(noise_run.gate(intermediate)))
+    fast = 2 * thermal**2 * float(np.real(noise_run.gate(1e8)))
+    return 4 * abs(transfer) ** 2 * slow, 4 * abs(transfer) ** 2 * fast
+
+
+def flicker_parts(core, noise_run, unit_flicker, pair, intermediate, phases):
+    """Output density of every 1/f source at one IF: the classes' own 1/f parts and both eq. 4.1 terms."""
+    network = core.networks["dm"]
+    transfer = network.transfer(intermediate)
+    frequency = network.frequencies(intermediate)
+    result = {}
+
+    # The 1/f tail that the device models give around the LO harmonics does not change with the IF, so it is
+    # kept apart from the part that reaches the IF directly.
+    for densities, port in ((noise_run.flicker["core"], Y), (noise_run.flicker["tank"], Y), (noise_run.flicker["load"], I)):
+        for label, density in densities.items():
+            values = 4 * np.abs(transfer[port]) ** 2 * np.real(density(frequency))
+            direct = float(values[network.index(0)])
+            for part, value in ((f"{label}, at the IF", direct), (f"{label}, around the LO harmonics", float(np.sum(values)) - direct)):
+                if value > 0:
+                    result[part] = result.get(part, 0) + value
+
+    result["LO drive, eq. 4.1"], _ = gate_drive(transfer[I, network.index(0)], pair, noise_run, intermediate, phases)
+    result["quad switch flicker"] = switch_flicker(transfer[I, network.index(0)], pair, unit_flicker(intermediate))
+    return result
+
+
+def contributions(core, noise_run, unit, unit_flicker, pair, intermediate, phases):
     """Output density of the differential IF at one IF frequency from every source, and the source's sidebands."""
     network = core.networks["dm"]
     frequency = network.frequencies(intermediate)
     transfer = network.transfer(intermediate)
-    result = {}
 
     # STATIONARY SOURCES
-    for groups, port in ((noise_run.core, Y), (noise_run.tank, Y), (noise_run.load, I)):
-        for label, density in groups.items():
-            result[label] = result.get(label, 0) + 4 * float(np.sum(np.abs(transfer[port]) ** 2 * np.real(density(frequency))))
+    result = stationary(transfer, frequency, ((noise_run.core, Y), (noise_run.tank, Y), (noise_run.load, I)))
 
     # SWITCHES, WHITE AND FOLLOWING THE LO
     orders = np.arange(-2 * network.harmonics, 2 * network.harmonics + 1)
@@ -237,10 +317,10 @@ def contributions(core, noise_run, unit, pair, intermediate, phases):
     result["quad switches"] = 2 * modulated(transfer[I] - transfer[Y], lop) + 2 * modulated(transfer[Y] + transfer[I], lon)
 
     # GATE DRIVE, EQ. 4.1 AND 4.2
-    overlap = max(pair.overlap, pair.period / phases)
-    flicker, thermal = switching_pair(pair.tail, pair.slope, pair.period, overlap)
-    gate = 2 * (flicker**2 * float(np.real(noise_run.gate(intermediate))) + thermal**2 * float(np.real(noise_run.gate(1e8))))
-    result["LO drive"] = 4 * abs(transfer[I, network.index(0)]) ** 2 * gate
+    result["LO drive"] = sum(gate_drive(transfer[I, network.index(0)], pair, noise_run, intermediate, phases))
+
+    # SWITCH FLICKER, EQ. 4.1
+    result["quad switch flicker"] = switch_flicker(transfer[I, network.index(0)], pair, unit_flicker(intermediate))
 
     # SOURCE
     short = core.source("r", frequency)

@@ -1,12 +1,26 @@
 import numpy as np
 import pytest
 
-from model import gates, linearity, noise, offset
+from model import blocks, gates, linearity, noise, offset
+from model.blocks import UnitFlicker, quad_unit, read_flicker
 from model.frozen import Sampled, read_phases
 from model.spice import ModelError, Simulator, read_blocks, read_raw
 from model.switched import I, Y, Network, fit_switched, fourier
 
 KELVIN = 300.0
+
+
+def write_raw(path, columns):
+    """ASCII raw file of real vectors as ngspice writes it; repeated names are allowed."""
+    names = [name for name, _ in columns]
+    points = len(columns[0][1])
+    lines = ["Title: noise", f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for row in range(points):
+        lines.append(f" {row}\t{columns[0][1][row]:.15e}")
+        lines += [f"\t{values[row]:.15e}" for _, values in columns[1:]]
+    path.write_text("\n".join(lines) + "\n")
 
 
 def switched_pair(on_share, conductance=1e3, load=1.0, harmonics=24, phases=256, shunt=1e-9):
@@ -199,3 +213,127 @@ X8 vss vss vss vss sg13_lv_nmos w=2.5u l=0.13u
     assert devices["x8"] == "quad dummies"
     with pytest.raises(ModelError):
         noise.core_devices(".subckt fold_gm in out vdd vss\n.ends\n")
+
+
+# SWITCH FLICKER
+
+def test_switch_flicker_follows_eq_4_1_at_the_mean_current():
+    unit = UnitFlicker(0.8, 1e-6, np.array([1e3, 1e5, 1e7]), np.array([1e-13, 1e-15, 1e-17]))  # 1e-10 V^2 / f
+    pair = noise.PairTerms(1e-6, 1e10, 1e-9, 0.0)
+
+    # eq. 4.1 gives 4 uA / (10 V/ns * 1 ns) = 0.4 uA/V. Four switches of two units each, 1 kohm at the IF:
+    # 4 * (0.4 uA/V)^2 * (1 kohm)^2 * (1e-14 V^2/Hz / 2) = 3.2e-21 V^2/Hz at 10 kHz.
+    assert noise.switch_flicker(1000.0, pair, unit(1e4)) == pytest.approx(3.2e-21, rel=1e-9, abs=0)
+    assert noise.switch_flicker(1000j, pair, unit(1e6)) == pytest.approx(3.2e-23, rel=1e-9, abs=0)
+    doubled = noise.PairTerms(2e-6, 1e10, 1e-9, 0.0)
+    assert noise.switch_flicker(1000.0, doubled, unit(1e4)) == pytest.approx(12.8e-21, rel=1e-9, abs=0)
+    with pytest.raises(ModelError):
+        unit(1e8)
+
+
+def test_unit_flicker_is_referred_to_the_gate(tmp_path):
+    frequency = np.array([1e3, 1e4, 1e5, 1e6])
+    gain = 1e-3
+    channel, edge = np.sqrt(0.75e-10 / frequency) * gain, np.sqrt(0.25e-10 / frequency) * gain
+    white = np.full(4, 3e-6 * gain)
+    output = np.sqrt(channel**2 + edge**2 + white**2)
+    write_raw(tmp_path / "unit.raw", [("frequency", frequency), ("inoise_spectrum", output / gain),
+                                     ("onoise_n.xunit.nsg13_lv_nmos", output),
+                                     ("onoise_n.xunit.nsg13_lv_nmos_flicker", channel),
+                                     ("onoise_n.xunit.nsg13_lv_nmos_flicker", edge),
+                                     ("onoise_n.xunit.nsg13_lv_nmos_idid", white),
+                                     ("onoise_spectrum", output)])
+    read_frequency, density = read_flicker(tmp_path / "unit.raw")
+    np.testing.assert_allclose(read_frequency, frequency)
+    np.testing.assert_allclose(density, 1e-10 / frequency, rtol=1e-9)
+    unit = UnitFlicker(0.8, 1e-6, read_frequency, density)
+    assert unit(2e4) == pytest.approx(5e-15, rel=1e-9, abs=0)
+
+
+def test_missing_or_garbled_unit_noise_fails(tmp_path):
+    frequency = np.array([1e3, 1e4])
+    with pytest.raises(ModelError):
+        read_flicker(tmp_path / "absent.raw")
+    write_raw(tmp_path / "white.raw", [("frequency", frequency), ("inoise_spectrum", np.ones(2)),
+                                      ("onoise_n.xunit.nsg13_lv_nmos_idid", np.ones(2)), ("onoise_spectrum", np.ones(2))])
+    with pytest.raises(ModelError):
+        read_flicker(tmp_path / "white.raw")
+    write_raw(tmp_path / "dead.raw", [("frequency", frequency), ("inoise_spectrum", np.zeros(2)),
+                                     ("onoise_n.xunit.nsg13_lv_nmos_flicker", np.ones(2)), ("onoise_spectrum", np.ones(2))])
+    with pytest.raises(ModelError):
+        read_flicker(tmp_path / "dead.raw")
+    garbled = tmp_path / "garbled.raw"
+    write_raw(garbled, [("frequency", frequency), ("inoise_spectrum", np.ones(2)),
+                        ("onoise_n.xunit.nsg13_lv_nmos_flicker", np.ones(2)), ("onoise_spectrum", np.ones(2))])
+    garbled.write_text(garbled.read_text().replace("1.000000000000000e+00", "nan", 1))
+    with pytest.raises(ModelError):
+        read_flicker(garbled)
+
+
+class SilentSimulator:
+    """Runs nothing, so the unit's noise file is never written."""
+
+    def __init__(self, folder, netlist):
+        self.folder, self.netlist = folder, netlist
+
+    def path(self, name):
+        return self.folder / name
+
+    def run(self, name, body):
+        return ""
+
+
+def test_unit_run_without_output_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt fold_quad lop lon yp yn ifp ifn vss\n"
+                       "xa1 yp lop ifp vss sg13_lv_nmos w=5u l=0.13u ng=2\n"
+                       "xdum1 vss vss vss vss sg13_lv_nmos w=5u l=0.13u ng=2\n.ends fold_quad\n")
+    assert quad_unit(netlist.read_text()) == "sg13_lv_nmos w=5u l=0.13u ng=2"
+    (tmp_path / "unit_flicker.raw").write_text("left from an earlier run")
+    with pytest.raises(ModelError):
+        blocks.unit_flicker(SilentSimulator(tmp_path, netlist), 0.8, 0.7e-6)
+    with pytest.raises(ModelError):
+        quad_unit(".subckt fold_gm in out vdd vss\n.ends\n")
+
+
+def test_flicker_parts_are_read_by_source_name(tmp_path):
+    frequency = np.array([1e3, 1e4])
+    fall = np.array([1e-9, 1e-10])
+    flat = np.array([2e-10, 2e-10])
+    total = np.sqrt(2 * fall**2 + 2 * flat**2)
+    write_raw(tmp_path / "noise_core_0.raw", [
+        ("frequency", frequency), ("inoise_spectrum", total),
+        ("onoise_n.xr.x1.nsg13_lv_nmos", np.sqrt(fall**2 + flat**2)),
+        ("onoise_n.xr.x1.nsg13_lv_nmos_flicker", fall * 0.6), ("onoise_n.xr.x1.nsg13_lv_nmos_flicker", fall * 0.8),
+        ("onoise_n.xr.x1.nsg13_lv_nmos_idid", flat),
+        ("onoise_n.xr.x2.nr1", np.sqrt(fall**2 + flat**2)),
+        ("onoise_n.xr.x2.nr1_body", fall), ("onoise_n.xr.x2.nr1_body", flat),
+        ("onoise_spectrum", total)])
+    _, density, flicker = noise.read_sweeps(tmp_path, "core", 1)
+    np.testing.assert_allclose(flicker["onoise_n.xr.x1.nsg13_lv_nmos"], fall**2, rtol=1e-12)
+    np.testing.assert_allclose(flicker["onoise_n.xr.x2.nr1"], fall**2, rtol=1e-12)
+    np.testing.assert_allclose(density["onoise_n.xr.x2.nr1"], fall**2 + flat**2, rtol=1e-12)
+
+
+def test_flicker_corner_is_where_the_figure_meets_its_floor():
+    curve = [(1e4, 10.4), (1e5, 10.05), (1e6, 10.0), (1e7, 10.01)]
+    assert noise.flicker_corner(curve, 0.1) == pytest.approx(10 ** (4 + 6 / 7), rel=1e-9)
+    assert noise.flicker_corner([(1e4, 10.05), (1e6, 10.0)], 0.1) is None
+
+
+def test_flicker_parts_keep_the_if_apart_from_the_lo_harmonics():
+    network = switched_pair(0.5, load=1000.0)
+    grid = np.geomspace(1e-3, 1e9, 3000)
+    flicker = Sampled(grid, 1e-20 / grid)
+    noise_run = noise.NoiseRun({}, {}, {}, Sampled(grid, np.full(grid.size, 1e-16)),
+                               {"core": {}, "tank": {}, "load": {"loads RL": flicker}})
+    unit = UnitFlicker(0.8, 1e-6, grid, 1e-10 / grid)
+    pair = noise.PairTerms(1e-6, 1e10, 1e-9, 0.0)
+    core = type("Core", (), {"networks": {"dm": network}})()
+    parts = noise.flicker_parts(core, noise_run, unit, pair, 0.01, 64)
+
+    transfer = network.transfer(0.01)
+    direct = abs(transfer[I, network.index(0)]) ** 2
+    assert parts["loads RL, at the IF"] == pytest.approx(4 * direct * 1e-18, rel=1e-3, abs=0)
+    assert parts["quad switch flicker"] == pytest.approx(noise.switch_flicker(transfer[I, network.index(0)], pair, 1e-8), rel=1e-3, abs=0)
+    assert 0 < parts["loads RL, around the LO harmonics"] < parts["loads RL, at the IF"]
