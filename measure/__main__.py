@@ -79,15 +79,17 @@ def twotone(args):
     def amplitude(name, frequency):
         return abs(waveform.tone(time, column(data, name), frequency, args.start, args.stop))
 
-    source = amplitude("vrf", first)
-    input_dbm = linearity.available_dbm(source)
-    intercepts = []
-    for fundamental, product in ((low, low - spacing), (high, high + spacing)):
-        intercepts.append(linearity.intercept_dbm(input_dbm, amplitude("vif", fundamental), amplitude("vif", product)))
+    input_dbm = linearity.available_dbm(amplitude("vrf", first))
     print(f"tone_dbm = {input_dbm:.3f}")
-    print(f"iip3_low_dbm = {intercepts[0]:.3f}")
-    print(f"iip3_high_dbm = {intercepts[1]:.3f}")
-    print(f"iip3_dbm = {min(intercepts):.3f}")
+    worst = []
+    for name in args.output:
+        intercepts = [linearity.intercept_dbm(input_dbm, amplitude(name, fundamental), amplitude(name, product))
+                      for fundamental, product in ((low, low - spacing), (high, high + spacing))]
+        prefix = "" if args.output == ["vif"] else f"{name}_"
+        print(f"{prefix}iip3_low_dbm = {intercepts[0]:.3f}")
+        print(f"{prefix}iip3_high_dbm = {intercepts[1]:.3f}")
+        worst.append(min(intercepts))
+    print(f"iip3_dbm = {min(worst):.3f}")
 
 
 def compression(args):
@@ -249,6 +251,7 @@ def main(argv=None):
     pair = kind("twotone", twotone, [span, local])
     pair.add_argument("--file", default="twotone.dat")
     pair.add_argument("--rf", type=float, nargs=2, required=True)
+    pair.add_argument("--output", nargs="+", default=["vif"])
 
     sweep = kind("compression", compression, [span, local])
     sweep.add_argument("--stem", default="compression")

@@ -268,3 +268,20 @@ def test_worst_margin_of_two_loops_in_either_order(tmp_path, monkeypatch, capsys
     for order in (["fast", "slow"], ["slow", "fast"]):
         assert main(["stability", "--amplifier", *order]) == 0
         assert float(read_printed(capsys)["worst_pm_deg"]) == pytest.approx(margins["slow"], abs=0.01)
+
+
+def test_twotone_picks_the_worse_channel_in_either_order(tmp_path, monkeypatch, capsys):
+    time = np.arange(0, 601e-9, 2e-12)
+    vrf = 0.02 * (np.cos(2 * np.pi * 2.410e9 * time) + np.cos(2 * np.pi * 2.412e9 * time))
+    fundamentals = 0.05 * (np.cos(2 * np.pi * 10e6 * time) + np.cos(2 * np.pi * 12e6 * time))
+    products = np.cos(2 * np.pi * 8e6 * time) + np.cos(2 * np.pi * 14e6 * time)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for first, second in ((1e-5, 4e-5), (4e-5, 1e-5)):
+        write_table(tmp_path / "twotone.dat", {"time": time, "vi": fundamentals + first * products,
+                                               "vq": fundamentals + second * products, "vrf": vrf})
+        assert main(["twotone", "--rf", "2.410e9", "2.412e9", "--lo", "2.40e9", "--start", "100e-9",
+                     "--stop", "600e-9", "--output", "vi", "vq"]) == 0
+        printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+        tone = linearity.available_dbm(0.02)
+        assert float(printed["iip3_dbm"]) == pytest.approx(tone + 20 * np.log10(0.05 / 4e-5) / 2, abs=0.05)
+        assert float(printed["vi_iip3_low_dbm"]) == pytest.approx(tone + 20 * np.log10(0.05 / first) / 2, abs=0.05)
