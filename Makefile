@@ -4,7 +4,7 @@ PYTHON ?= python3
 KLAYOUT ?= klayout
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: conversion test unit signoff pending review tank iip3 compression window rnoise flatness model budget plots iip3-ends iip2 crossings layout layout-picture python-packages plot-packages
+.PHONY: conversion test unit signoff pending review tank iip3 compression window rnoise flatness model budget plots iip3-ends iip2 iq iq-image iq-iip3 iq-iip2 crossings layout layout-picture python-packages plot-packages
 
 # Every target that simulates draws the layouts and installs the Python packages of the
 # post-processing first, so that each works alone in a fresh clone.
@@ -27,6 +27,10 @@ pending:
 signoff: $(SIMULATE)
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
+# the I/Q pair's conversion bench at typical
+iq: $(SIMULATE)
+	$(SIGNOFF) sim signoff/iq.toml iq_conversion --corner tt
+
 # review runs, once at typical, outside CI
 review: tank iip3 compression window rnoise
 
@@ -44,6 +48,19 @@ iip3-ends: $(SIMULATE)
 # IIP2 from the 2 MHz beat of the two-tone run, 20 mismatch samples at tt, outside CI
 iip2: $(SIMULATE)
 	$(SIGNOFF) sim review/iip2.toml iip2 --corner tt --samples 20 -j 6 --out build/iip2
+
+# the I/Q pair's review runs, outside CI: RF at the image, the two-tone intercepts at tt and at the
+# highest-gain end, and IIP2 over 20 mismatch samples at tt
+iq-image: $(SIMULATE)
+	$(SIGNOFF) sim review/iq.toml iq_image --corner tt --at vdd=1.2 --at temp=27
+
+iq-iip3: $(SIMULATE)
+	$(SIGNOFF) sim review/iq.toml iq_twotone --corner tt --at vdd=1.2 --at temp=27 --out build/iq-iip3-tt
+	$(SIGNOFF) sim review/iq.toml iq_twotone --corner $(IQ_WORST_CORNER) --at vdd=$(IQ_WORST_VDD) \
+		--at temp=$(IQ_WORST_TEMP) --out build/iq-iip3-worst
+
+iq-iip2: $(SIMULATE)
+	$(SIGNOFF) sim review/iq.toml iq_iip2 --corner tt --samples 20 -j 6 --out build/iq-iip2
 
 compression: $(SIMULATE)
 	$(SIGNOFF) sim signoff/mixer.toml compression --corner tt

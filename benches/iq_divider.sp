@@ -27,8 +27,8 @@ xloadqb qb 0 cparasitic c=15f
 .ic v(xdut.masterp)={vdd-0.1} v(xdut.mastern)={vdd-0.15}
 
 * The points are 4.0 and 6.0 GHz at 0 dBm, then 4.80 and 4.96 GHz at -6 dBm. A point passes with the output at half the input within 1 %, both duty cycles at 50 +- 5 %
-* and q rising 90 +- 10 degrees after i. Six output periods are read after 12 ns, when the
-* coupling networks (3 to 4 ns) have settled. A measure that finds no edge is left at zero,
+* and q rising 90 +- 10 degrees after i. Six output periods are read after 8 ns, when the
+* divider has settled (about 5 ns from the start of the LO). A measure that finds no edge is left at zero,
 * which fails its point.
 .control
 save v(i) v(q) v(vdd)
@@ -42,7 +42,7 @@ foreach frequency 4.0e9 6.0e9 4.80e9 4.96e9
     alterparam alo2 = 0.316
   end
   reset
-  tran 1p 18n 0 2p
+  tran 1p 14n 0 2p
   let half = 0.5 * v(vdd)[0]
 
   * EDGES
@@ -51,8 +51,8 @@ foreach frequency 4.0e9 6.0e9 4.80e9 4.96e9
   let ifall = 0
   let qrise = 0
   let qfall = 0
-  meas tran irise when v(i)=$&half rise=1 td=12n
-  meas tran irise6 when v(i)=$&half rise=7 td=12n
+  meas tran irise when v(i)=$&half rise=1 td=8n
+  meas tran irise6 when v(i)=$&half rise=7 td=8n
   meas tran ifall when v(i)=$&half fall=1 td=$&irise
   meas tran qrise when v(q)=$&half rise=1 td=$&irise
   meas tran qfall when v(q)=$&half fall=1 td=$&qrise

@@ -1,0 +1,68 @@
+Divide-by-two with rail restorers, 2 x LO at 4.80 GHz and 0 dBm
+.param flo2=4.80g alo2=0.316
+
+* SUPPLIES
+* The divider has its own source so that its power is read apart from the reference.
+vdd vdd 0 {vdd}
+vdiv vdddiv 0 {vdd}
+
+* 2 X LO SOURCE
+vlop elop 0 dc 0 sin(0 {alo2} {flo2})
+vlon elon 0 dc 0 sin(0 {-alo2} {flo2})
+rlop elop lo2p 25
+rlon elon lo2n 25
+
+* REFERENCE AND DIVIDER
+xbias vblo nbias vdd 0 fold_bias
+xdut lo2p lo2n nbias i ib q qb vdddiv 0 fold_div
+
+* NEXT STAGE
+xloadi i 0 cparasitic c=15f
+xloadib ib 0 cparasitic c=15f
+xloadq q 0 cparasitic c=15f
+xloadqb qb 0 cparasitic c=15f
+
+* The reference can also rest at zero current, so its live state is seeded. The divider's operating
+* point is balanced and metastable, so one master output starts 50 mV above the other.
+.nodeset v(nbias)=0.37 v(xbias.pgate)={vdd-0.6} v(xbias.nsrc)=0.12
+.ic v(xdut.masterp)={vdd-0.1} v(xdut.mastern)={vdd-0.15}
+
+.control
+save v(i) v(q) v(vdd) i(vdiv)
+tran 1p 30n 0 2p
+let half = 0.5 * v(vdd)[0]
+
+* EDGES
+* Eight output periods after 20 ns, timed from the first rise of i
+meas tran irise when v(i)=$&half rise=1 td=20n
+meas tran irise8 when v(i)=$&half rise=9 td=20n
+meas tran ifall when v(i)=$&half fall=1 td=$&irise
+meas tran qrise when v(q)=$&half rise=1 td=$&irise
+meas tran qfall when v(q)=$&half fall=1 td=$&qrise
+let period = (irise8 - irise) / 8
+let fout_ghz = 1e-9 / period
+let duty_i_pct = 100 * (ifall - irise) / period
+let duty_q_pct = 100 * (qfall - qrise) / period
+let q_after_i_deg = 360 * (qrise - irise) / period
+echo "fout_ghz = $&fout_ghz"
+echo "duty_i_pct = $&duty_i_pct"
+echo "duty_q_pct = $&duty_q_pct"
+echo "q_after_i_deg = $&q_after_i_deg"
+
+* SUPPLY AT THE CORNER
+let supply = -i(vdiv) * v(vdd)
+meas tran watts avg supply from=20n to=30n
+let divider_mw = watts * 1000
+echo "divider_mw = $&divider_mw"
+
+* SUPPLY AT 1.2 V, 27 C
+alter vdd dc=1.2
+alter vdiv dc=1.2
+option temp=27
+tran 1p 20n 0 2p
+let supply = -i(vdiv) * 1.2
+meas tran watts_nominal avg supply from=10n to=20n
+let divider_nominal_mw = watts_nominal * 1000
+echo "divider_nominal_mw = $&divider_nominal_mw"
+.endc
+.end

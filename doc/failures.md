@@ -92,3 +92,12 @@ The model's first offset estimate multiplied each unit's change of DC current by
 
 ## Two-tone deck over its time budget
 Reading the products from 200 ns makes the two-tone deck 700 ns long. It took 194 s on one thread within the full mixer run with every core busy (ff_hot, 1.08 V, -40 C), over the 2 minute aim for one deck, against 135 s for the 600 ns deck. It runs once in CI, at the worst end, so it is left at that length.
+
+## Divider restorers dead at ss_cold
+The first divider restored each CML output with an AC-coupled self-biased inverter of 1.5 um and 3 um. It divided at tt, ff_hot and at ss, 1.08 V, 125 C, but not at ss_cold: with both thresholds raised by the cold, an inverter at its trip point on 1.08 V runs in weak inversion, and so small a device has no gain left at 2.4 GHz. A mirror-load sense amplifier in its place had too little current at ss_cold to swing the next inverter, and its wider pairs loaded the latches until they stopped regenerating. The latches themselves needed 12 um rppd loads (3.2 kohm) to regenerate at ss_cold.
+
+## Gate skew spread over the whole chain
+The first fold_lo25 skewed every stage (weak pull-downs in the NOR and the inverter, a weak driver pull-up) so that consecutive gates would cross under the switch threshold. The skew narrowed each internal pulse, so the 104 ps pulse died in the chain at ss_cold and no gate reached the threshold (0.51 V). At ff_hot the threshold is only about 0.23 vdd, and the same skew left the gates overlapping by 9 ps. A skew made by sizing follows the speed of the corner, while the skew the gap needs follows the threshold.
+
+## Start-up deck held its supply at zero
+The I/Q start-up deck's second part meant to start from a live operating point, but its supply source still read 0 V at time zero, so the operating point was solved with no supply. The supply source now starts at a share of vdd given by a parameter, 0 for the ramps and 1 for the LO part.
