@@ -75,7 +75,7 @@ At tt, 1.2 V, 27 C the two-tone reads -3.5 dBm (`make iip3`) and the model -2.5 
 - .noise of the extracted core with the quad idle and its ports held, of the tank, of the load and of the LO buffer, with each device's density attributed by its terminal nets;
 - DC sweeps of fold_gm (its output current against input and output voltage) and of a quad unit (current against both terminal voltages, and its channel noise, at the gate voltage of each phase), from the schematic blocks.
 
-It solves the half circuit (ports y and i) as a periodically switched network over the LO harmonics up to the eighth. The conversion gain is the IF output of that solution, and the resonant-tail expression (2/pi) Gm k_in k_o [RL || (8/pi^2) Zt] is printed beside it (`expression_db`, 9.8 dB at tt against 12.0 dB, because the windows are 37% and not 50%). The noise figure carries every device's density from the frequencies around each LO harmonic to the IF through the solution, the switches as white sources that follow the LO, and the gate noise through eq. 4.1 and 4.2 of Low Flicker Noise Current-Folded Mixer (section 4.2) with the quad's real mean current (0.7 uA at tt). IIP3 is a third-order Volterra solution on the same network: fold_gm's surface in its input and output, each switch's surface in both terminals, and the second-order currents of both carried through the common-mode network at the beat and sum frequencies before they mix again. The offset carries each quad unit's threshold and mobility mismatch, with the kit's coefficients, to the IF as a change of its rectified current.
+It solves the half circuit (ports y and i) as a periodically switched network over the LO harmonics up to the eighth. The conversion gain is the IF output of that solution, and the resonant-tail expression (2/pi) Gm k_in k_o [RL || (8/pi^2) Zt] is printed beside it (`expression_db`, 9.8 dB at tt against 12.0 dB, because the windows are 37% and not 50%). The noise figure carries every device's density from the frequencies around each LO harmonic to the IF through the solution, the switches as white sources that follow the LO, and the gate noise through eq. 4.1 and 4.2 of Low Flicker Noise Current-Folded Mixer (section 4.2) with the quad's real mean current (0.7 uA at tt). Beside the LO buffer's noise, eq. 4.1 carries each switch's own gate-referred flicker, from .noise of one quad unit at that mean current (138 nV/rtHz at 10 kHz at tt). IIP3 is a third-order Volterra solution on the same network: fold_gm's surface in its input and output, each switch's surface in both terminals, and the second-order currents of both carried through the common-mode network at the beat and sum frequencies before they mix again. The offset carries each quad unit's threshold and mobility mismatch, with the kit's coefficients, to the IF as a change of its rectified current.
 
 | Comparison | Model | Transistors | Run |
 |---|---|---|---|
@@ -88,7 +88,7 @@ It solves the half circuit (ports y and i) as a periodically switched network ov
 
 The model's gain lies within 0.2 dB of the transistors at all 13 points of the model bench (largest +0.19 dB at ff, 1.08 V, -40 C), and its IIP3 within 1 dB of the two-tone at each end, always on the optimistic side by 0.0 to 0.9 dB, and by 1.0 dB at tt. The offset's sensitivity was checked once by hand: the offset deck at tt, with the gate of one finger of a switch A unit driven 10 mV below lop, moved the output by -1.8 uV where the model predicts -4.4 uV. Both offsets are under 0.2% of the 30 mV limit.
 
-The noise figure is 9.9 dB at tt (estimate) and 7.0 to 13.7 dB over the corners and ends, highest at ss_cold with 1.08 V and 125 C. The transconductor's channel noise is three quarters of the output noise at tt. The noise figure stays within 0.001 dB from 10 kHz to 10 MHz IF, so the flicker corner lies below 10 kHz: C2 blocks the transconductor's flicker noise, the tank shorts it at the IF, and the switches carry 0.7 uA. `doc/error_budget.md` gives each source's share of the noise figure, of the offset and of the gain error at tt and at the worst end (`make budget`, from the signoff run).
+The noise figure is 9.9 dB at tt (estimate) and 7.0 to 13.7 dB over the corners and ends, highest at ss_cold with 1.08 V and 125 C. The transconductor's channel noise is three quarters of the output noise at tt. The noise figure stays within 0.001 dB from 10 kHz to 10 MHz IF, so the flicker corner lies below 10 kHz: C2 blocks the transconductor's flicker noise, the tank shorts it at the IF, and the switches carry 0.7 uA. At 10 kHz every flicker source the model carries together makes under 0.3% of the output noise at tt and at the worst end (`doc/error_budget.md`, from `signoff sim signoff/mixer.toml model` at the three corners and their ends, run in the work tree). `doc/error_budget.md` gives each source's share of the noise figure, of the offset and of the gain error at tt and at the worst end (`make budget`, from the signoff run).
 
 ![DSB noise figure against IF frequency at tt, model](doc/noise_if.png)
 
@@ -132,6 +132,66 @@ The expression reads 2.7 dB under the transistors. It assumes 50% windows and a 
 
 ![Source node and tank impedance at tt](doc/tank.png)
 
+## The I/Q pair
+
+fold_iq is the quadrature version for the receivers that need I and Q. One transconductor pair and one tank serve eight switches, two for each quarter of the LO period, so each source node is tied to exactly one IF node at a time. A CML divide-by-two, clocked by a 0 dBm 2 x LO sine, gives i, ib, q and qb at 2.4 GHz, and fold_lo25 turns them into four 25% gates (lo0 = i.qb, lo90 = i.q, lo180 = ib.q, lo270 = ib.qb). lo90 connects yp to ifqn and lo270 yp to ifqp, so Q lags I by 90 degrees for RF above the LO. The switches' sources and drains sit at 0 V, so the gates swing rail to rail with no vblo. The divider's tails copy the reference through fold_bias's nbias port, which the single mixer leaves open.
+
+```
+ rfp,rfn ──Cin──[fold_gm]── xp,xn ──C2── yp,yn ──[fold_octet: 8 switches x 2 units]── ifip,ifin ── RL, next stage
+                                          │  Ct                  ▲                     ifqp,ifqn ── RL, next stage
+                                   fold_tank (12.65 nH)          │ lo0 lo90 lo180 lo270 (25%, rail to rail)
+ lo2p,lo2n (2 x LO, 0 dBm) ──[fold_div: two CML latches, sense restorers]── i ib q qb ──[fold_lo25]
+                                          ▲ tails from fold_bias (nbias)
+ |<────────── fold_core_iq: Cin, fold_gm, C2, Ct, fold_octet ──────────>|
+```
+
+| Cell | Contents | Ports |
+|---|---|---|
+| fold_octet | eight switches of two 2.5 um / 0.13 um units each, four row-end dummies | lo0 lo90 lo180 lo270 yp yn ifip ifin ifqp ifqn vss |
+| fold_core_iq | Cin, two fold_gm, C2, Ct (about 223 fF), fold_octet, estimated wire loads on xp, xn, yp, yn (20 fF) | rfp rfn lo0 lo90 lo180 lo270 yp yn ifip ifin ifqp ifqn vdd vss |
+| fold_div | clock bias from 2 Iref, two CML latches clocked through their tails, four sense-amplifier restorers | lo2p lo2n nbias i ib q qb vdd vss |
+| fold_lo25 | four input inverters, four NAND gates with skewed drivers | i ib q qb lo0 lo90 lo180 lo270 vdd vss |
+| fold_iq | the blocks above, fold_tank, two fold_load, fold_bias, estimated wire loads | rfp rfn lo2p lo2n ifip ifin ifqp ifqn vdd vss |
+
+The I/Q pair is on schematics: no block of it is drawn yet, and the source node is estimated at the single core's extracted 329 fF. The plan names the divider's bias port ibias; it carries a gate voltage, so it is called nbias.
+
+### Results of the I/Q pair
+
+The rows come from `signoff run signoff/iq.toml` (kind models, project rows), run in the work tree on 2026-12-23, every block a schematic. The configuration ends in SIGNOFF OPEN: five rows are missed and stand in `signoff/pending`.
+
+| Row | Limit | tt | Worst | Where | Status |
+|---|---|---|---|---|---|
+| iq_gain_typical | at least 9 dB | 11.86 dB (I), 11.87 dB (Q) | | tt | met |
+| iq_gain_corners | at least 5 dB | 9.3 to 14.0 dB | 6.0 dB | ss_cold, 1.08 V, -40 C | met |
+| iq_flatness | at most 1.5 dB | 0.21 dB | 8.28 dB | ss_cold | missed |
+| iq_image_rejection | at least 40 dB | 64.0 dB | 47.4 dB | ss_cold, 1.08 V, -40 C | met |
+| iq_image_rejection_mismatch | at least 30 dB in each of 20 samples | 21.8 to 48.9 dB | 21.8 dB | tt, sample 2 | missed (7 of 20) |
+| iq_gap | at least 3 ps | 17.3 ps | -12.4 ps | ss_cold, 1.08 V, -40 C | missed |
+| iq_power | at most 4 mW | 4.24 mW | 5.10 mW | ff at 1.2 V, 27 C | missed |
+| iq_divider | 1 | 1 | 0 | ss_cold | missed |
+| iq_startup | at most 2 us | 1.74 us | 1.74 us | tt and ss_cold | met |
+| iq_stability | at least 60 deg | 87.7 deg | 67.9 deg | ss_cold | met |
+
+At tt the gain error is 0.004 dB and the phase error -0.07 degrees. The windows are 20.8% at tt. The gap falls under 3 ps at 1.08 V and 125 C on every corner (2.95, -1.0 and 1.9 ps at tt, ss and ff) and is -12.4 ps at ss_cold, where the divider's 45.6% duty widens the windows. Under mismatch the windows spread from 17.9 to 21.7%, which sets the image rejection of the worst samples. Start-up is the 20 us ramp's figure, since the divider's tail currents follow the supply; the 1 us ramp settles in 0.63 to 0.79 us.
+
+The power bench gives each block its own supply in a copy of fold_iq and prints the shares beside the whole pair's total (they agree to 0.01 uW):
+
+| Block | tt | ss | ff |
+|---|---|---|---|
+| transconductor pair | 1.29 mW | 0.85 mW | 1.86 mW |
+| divider and restorers | 1.45 mW | 1.28 mW | 1.64 mW |
+| gates and drivers | 1.47 mW | 1.34 mW | 1.56 mW |
+| reference | 0.03 mW | 0.03 mW | 0.04 mW |
+| total | 4.24 mW | 3.50 mW | 5.10 mW |
+
+The divider and gates take twice the plan's 0.9 and 0.6 mW. Cheaper cuts of either failed at ss_cold (`doc/failures.md`): a 104 ps pulse at 1.08 V and -40 C needs a strong gate chain, and the restorers need their tail current to swing an inverter there. We kept the cut that makes the pair work at every corner and end, and left the power row open.
+
+The divider-only deck `benches/divider.sp` divides in the right order at 4.80 GHz with 0 dBm at tt, ss_cold, ff_hot and ss, 1.08 V, 125 C (duty 52.6, 45.6, 52.6 and 46.3%, q 90.0 degrees after i). The iq_divider row also asks for 6.0 GHz and for -6 dBm, which fail at ss_cold.
+
+### Review runs of the I/Q pair
+
+REVIEW_TABLE
+
 ## Blocks
 
 One block a file in `cells/`, each a hand-written SPICE subcircuit on the kit's devices.
@@ -143,7 +203,7 @@ One block a file in `cells/`, each a hand-written SPICE subcircuit on the kit's 
 | fold_core | Cin (1.5 pF), two fold_gm, C2 (1 pF), tuning capacitors Ct (216 fF), fold_quad | rfp rfn lop lon yp yn ifp ifn vdd vss |
 | fold_load | two 7.8 kohm rppd loads to vss | ifp ifn vss |
 | fold_lobuf | per phase: input MIM, self-biased inverter, skewed inverter, series rppd, output MIM, rppd bias from vblo | loinp loinn vblo lop lon vdd vss |
-| fold_bias | beta-multiplier reference with a cascoded large device and start-up, quad-unit replica and divider for vblo, 1 pF filter | vblo vdd vss |
+| fold_bias | beta-multiplier reference with a cascoded large device and start-up, quad-unit replica and divider for vblo, 1 pF filter; nbias (the gate of its diode device) brings the reference out for the I/Q divider | vblo nbias vdd vss |
 | fold_tank | lumped symmetric inductor, 12.65 nH a side, k 0.5, grounded centre tap, oxide and substrate network, Q 7.5 at 2.44 GHz | yp yn ct |
 | fold_mixer | the blocks above and the estimated wire loads of the routes between them | rfp rfn loinp loinn ifp ifn vdd vss |
 
@@ -153,14 +213,16 @@ The kit has inductor PCells for layout but no ngspice model of an inductor, so t
 
 ## Running
 
-Tools the project needs: the `signoff` sign-off command, ngspice, KLayout, the IHP SG13G2 kit under `PDK_ROOT`, GNU make, and Python 3 with NumPy and pytest (matplotlib for `make plots`). `.ci/run` installs the Python packages and make, and stops when a tool or the kit is missing.
+Tools the project needs: the `signoff` sign-off command, ngspice, KLayout, the IHP SG13G2 kit under `PDK_ROOT`, GNU make, and Python 3 with NumPy and pytest (matplotlib for `make plots`). `.ci/run` installs make and pip, and stops when a tool or the kit is missing; the make targets install the Python packages.
 
 ```
 make conversion    # main bench at tt: prints gain_db and window_pct
 make test          # unit tests, the pending list, the layout, and signoff run on every configuration
 ```
 
-`signoff` is the project's sign-off, and its last line is its verdict. Only SIGNOFF PASS is signed off. While a row of the specification stands in `signoff/pending`, a clean run of the mixer ends in SIGNOFF OPEN.
+Each target that simulates draws the layout and installs NumPy and pytest first, so either command works alone in a fresh clone. `make iq` runs the I/Q pair's conversion bench at tt.
+
+`signoff` is the project's sign-off, and its last line is its verdict. Only SIGNOFF PASS is signed off. While a row stands in `signoff/pending`, a clean run of its configuration ends in SIGNOFF OPEN, as the I/Q pair's does today.
 
 After a signoff run of the mixer, `make budget` writes `doc/error_budget.md` from its model runs. `make plots` draws the curves of `doc/` from the runs of `make conversion tank compression iip3 flatness model`. The datasheet is `doc/datasheet.md`.
 
@@ -176,10 +238,13 @@ Bench times with the extracted core, on one thread each. Timed at tt with the ma
 - `model/` is the noise and error model (see Noise and error model above). `tests/test_model.py` checks it on cases with known answers: an ideal switched network with 50% square windows gives 2/pi, a resistor at the IF node gives 4kTR, a cubic with a known g3 gives its known intercept, a modulated white source gives its mean power, the worse product and the gain error's magnitude are taken in either order, and missing, cut or garbled simulation output fails. `tests/test_model_blocks.py` checks the fits of the block runs on synthetic tables with known coefficients.
 - Planted faults: `tests/faults/startup_gate.patch` ties the start-up device's gate to vdd, and the start-up row catches it. `tests/faults/quad_gate_swap.patch` puts quad unit a1's gate on lon in the layout script, and the core's LVS catches it. `tests/faults/lo_coupling_width.patch` retypes the width of the LO buffer's output capacitors as 1 um, so the window falls to 8% and the model's noise figure row catches it (up to 22.6 dB, at ss_cold with 1.08 V and 125 C, in the faults check of the signoff run).
 - `make crossings` runs each block's shortest bench at the crossings of the ranges (`review/crossings.toml`), outside CI.
+- The I/Q pair's benches are `iq_conversion`, `iq_flatness`, `iq_power`, `iq_divider`, `iq_startup` and `iq_stability`, with `divider` and `lo25` as block benches. They read nets only. `measure/quadrature.py` turns the I and Q tones into each channel's gain, the gain and phase errors and the image rejection, IRR = (1 + 2(1+e)cos p + (1+e)^2) / (1 - 2(1+e)cos p + (1+e)^2), and reads the gap between consecutive gates at a switch unit's threshold. `tests/test_quadrature.py` checks it on synthetic pairs of known gain and phase error, with Q leading I (a swapped sign must read far under 0 dB), the worse channel and the smallest gap picked in either order, an overlap read as a negative gap, and missing or garbled tables.
+- `iq_startup` ramps the supply in 1 us and 20 us with the LO and RF quiet and reads the reference current (the drop on its source resistor) and each latch's tail current (the drops on its loads) to 1%, then starts from the operating point, ramps the LO in over 30 ns, and fails the run unless the divider divides with q a quarter period after i.
+- Planted fault of the I/Q pair: `tests/faults/octet_quadrature_swap.patch` swaps lo90 and lo270 at every switch of the octet, so Q leads I, and the iq_image_rejection row catches it.
 
 ## Open items
 
-`signoff/pending` lists what is not met or not built, and `make test` prints it. It is empty: every row, cell and fault of the specification is built and met. The design review findings and their coverage are in `doc/design_review.rst`, and the failures met on the way are in `doc/failures.md`.
+`signoff/pending` lists what is not met or not built, and `make test` prints it. Every row, cell and fault of the specification is built and met for the single mixer. The I/Q pair's missed rows stand there with their best figures (power, the divider at ss_cold, flatness at ss_cold, the gate gap, and image rejection under mismatch), and so does the model's IIP2, which is not written yet. The design review findings and their coverage are in `doc/design_review.rst`, and the failures met on the way are in `doc/failures.md`.
 
 - The gain spreads 5.1 dB over the corners and ends, because the self-biased transconductor follows the supply. A supply-independent bias would be an architecture change.
 - The tuning capacitors make the resonance follow the MIM corner by about 3.5% either way.

@@ -101,3 +101,12 @@ The first fold_lo25 skewed every stage (weak pull-downs in the NOR and the inver
 
 ## Start-up deck held its supply at zero
 The I/Q start-up deck's second part meant to start from a live operating point, but its supply source still read 0 V at time zero, so the operating point was solved with no supply. The supply source now starts at a share of vdd given by a parameter, 0 for the ramps and 1 for the LO part.
+
+## Gate interlocks that cost the window
+A series PMOS in each driver's pull-up, gated by the previous gate, made every gate wait until the one before it had fallen. The gap then became the time the stack takes to charge about 45 fF to threshold, about 30 ps at tt and 75 ps at ss_cold, which left no window at ss_cold. A ring of NORs glitched at each handoff, and a lead input delayed through an rppd slowed its edge so much that the ss_cold pulse died. The cell keeps a strong symmetric front end and puts all the skew in the driver.
+
+## Divider duty moves the gate windows
+On the gate generator's own bench, with ideal 50% inputs, the chosen sizes gave positive gaps at ss_cold. Inside fold_iq the divider's outputs have 45.6% duty at ss_cold and 52.6% at tt and ff_hot, and a gate made from the inverted outputs is open for 75% minus that duty less its skew, so the windows widen to about 27% at ss_cold and the gates overlap there. Gates built on the rising edges alone (i AND NOT q, and so on), which are a quarter period apart whatever the duty, were tried with three sizings each of two forms, and either died at ss_cold or overlapped by 17 to 27 ps at tt and ff_hot.
+
+## Divider power over its share
+Three divider cuts were measured at 1.2 V and 27 C: the first (self-biased restorers) took 1.45 mW at ff but did not divide at ss_cold, the second (tails clocked directly, sense-amplifier restorers) 1.41 mW at tt and 1.56 mW at ff, and a third pass with shared sense stages, smaller tails and lower latch current gave no cut that still divided at ss_cold within 50 +- 5% duty. The latches need about 0.65 mW to regenerate at ss_cold, and the sense tails and inverters about 0.7 mW to restore the edges there.
