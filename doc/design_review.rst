@@ -227,8 +227,10 @@ error model.
      - A start-up transient with the 4.8 GHz LO and the RF running would take CI past 30
        minutes.
      - medium
-     - The start-up bench splits into a slow ramp with LO and RF quiet and a 30 ns ramp with
-       the LO running, and the conversion runs keep to the plan's budget.
+     - The start-up bench splits into supply ramps with LO and RF quiet, and a run from the
+       operating point in which the LO ramps in over 30 ns, so no part holds a 4.8 GHz LO for
+       microseconds. The I/Q configuration took about 12 minutes on 8 cores, its planted fault
+       included.
      - row ``iq_startup``; CI time in the README
    * - R15
      - Drawing fold_bias and fold_lobuf would lose the device vectors that the startup,
