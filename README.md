@@ -190,7 +190,16 @@ The divider-only deck `benches/divider.sp` divides in the right order at 4.80 GH
 
 ### Review runs of the I/Q pair
 
-REVIEW_TABLE
+These are make targets, run once outside CI with `signoff sim` on the schematic of the I/Q pair, in the work tree on 2026-12-23. The IIP2 rows are review figures against the 50 dBm a direct-conversion receiver usually asks; the specification sets no IIP2 limit.
+
+| Target | What it shows | Result |
+|---|---|---|
+| `make iq-image` | RF at 2.41 GHz and at its image, 2.39 GHz, each read as I + jQ | image response 11.79 dB (I) and 11.78 dB (Q), image rejection 63.9 dB read directly against 64.1 dB from the gain and phase errors |
+| `make iq-iip3` | two tones at 2.410 and 2.412 GHz, -30 dBm each, worse product of I and Q | -4.5 dBm at tt; -2.7 dBm at ff_hot, 1.32 V, -40 C, the highest-gain end (14.4 dB). At tt the high-side products read far better than the low-side ones (+15.5 and +2.5 dBm), which we have not explained |
+| `make iq-iip2` | the 2 MHz beat of the same tones, 20 mismatch samples at tt | 28.4 to 33.2 dBm, every sample under 50 dBm |
+| `make iip2` | the same for the single mixer (extracted core) | 37.8 to 78.1 dBm, 11 of 20 samples under 50 dBm |
+
+The I/Q pair's IIP2 sits about 10 dB under the single mixer's worst samples. We have not yet found which mismatch sets it; the divider's and gates' window spread (17.9 to 21.7% under mismatch) is the first suspect.
 
 ## Blocks
 
