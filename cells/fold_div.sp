@@ -40,61 +40,8 @@ xloadsp vdd slavep vss rppd w=1u l=12u b=0
 xloadsn vdd slaven vss rppd w=1u l=12u b=0
 
 * RESTORERS
-* Each restorer senses the latch pair differentially, so its edges fall at the crossings of the
-* latch outputs. A self-biased inverter cannot do this here: at ss_cold it idles at 5 uA, twelve
-* times less than at tt, and has no gain left at 2.4 GHz. The sense tails copy xndiode instead.
-* The weak cross-coupled pair ties each drive node to its complement.
-
-* RESTORER I
-xtaili taili nbias vss vss sg13_lv_nmos w=32u l=2u ng=8 ; 8 xndiode units, 41 uA at ss_cold slews amp to the inverter threshold
-xpairpi mirrori masterp taili vss sg13_lv_nmos w=2u l=0.13u ng=1 ; gates on the latch outputs directly, the tail keeps 0.15 V at ss_cold
-xpairni ampi mastern taili vss sg13_lv_nmos w=2u l=0.13u ng=1
-xdiodei mirrori mirrori vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; 2 um so that amp reaches the threshold at ss_cold
-xmirrori ampi mirrori vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xn2i drivei ampi vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; weak pull-down puts the threshold near the middle of the amp swing
-xp2i drivei ampi vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xnxi drivei driveib vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum size, pulls the complementary edges together
-xpxi drivei driveib vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
-xn3i i drivei vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; drives the 15 fF of the next stage
-xp3i i drivei vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-
-* RESTORER IB
-xtailib tailib nbias vss vss sg13_lv_nmos w=32u l=2u ng=8
-xpairpib mirrorib mastern tailib vss sg13_lv_nmos w=2u l=0.13u ng=1
-xpairnib ampib masterp tailib vss sg13_lv_nmos w=2u l=0.13u ng=1
-xdiodeib mirrorib mirrorib vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xmirrorib ampib mirrorib vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xn2ib driveib ampib vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1
-xp2ib driveib ampib vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xnxib driveib drivei vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-xpxib driveib drivei vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
-xn3ib ib driveib vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xp3ib ib driveib vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-
-* RESTORER Q
-xtailq tailq nbias vss vss sg13_lv_nmos w=32u l=2u ng=8
-xpairpq mirrorq slavep tailq vss sg13_lv_nmos w=2u l=0.13u ng=1
-xpairnq ampq slaven tailq vss sg13_lv_nmos w=2u l=0.13u ng=1
-xdiodeq mirrorq mirrorq vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xmirrorq ampq mirrorq vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xn2q driveq ampq vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1
-xp2q driveq ampq vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xnxq driveq driveqb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-xpxq driveq driveqb vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
-xn3q q driveq vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xp3q q driveq vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-
-* RESTORER QB
-xtailqb tailqb nbias vss vss sg13_lv_nmos w=32u l=2u ng=8
-xpairpqb mirrorqb slaven tailqb vss sg13_lv_nmos w=2u l=0.13u ng=1
-xpairnqb ampqb slavep tailqb vss sg13_lv_nmos w=2u l=0.13u ng=1
-xdiodeqb mirrorqb mirrorqb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xmirrorqb ampqb mirrorqb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xn2qb driveqb ampqb vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1
-xp2qb driveqb ampqb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xnxqb driveqb driveq vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-xpxqb driveqb driveq vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
-xn3qb qb driveqb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xp3qb qb driveqb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* Each restorer senses one latch pair differentially, so its edges fall at the pair's crossings.
+xrestorei masterp mastern nbias i ib vdd vss fold_restore
+xrestoreq slavep slaven nbias q qb vdd vss fold_restore
 
 .ends fold_div
