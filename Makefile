@@ -4,7 +4,7 @@ PYTHON ?= python3
 KLAYOUT ?= klayout
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: conversion test unit signoff pending review tank iip3 compression window rnoise flatness model budget plots iip3-ends iip2 iq iq-image iq-iip3 iq-iip2 crossings layout layout-picture python-packages plot-packages
+.PHONY: conversion test unit signoff pending review tank iip3 compression window rnoise flatness model budget plots iip3-ends iip2 iq iq-image iq-iip3 iq-iip2 lo-windows crossings layout layout-picture python-packages plot-packages
 
 # Every target that simulates draws the layouts and installs the Python packages of the
 # post-processing first, so that each works alone in a fresh clone.
@@ -66,6 +66,13 @@ iq-iip3: $(SIMULATE)
 
 iq-iip2: $(SIMULATE)
 	$(SIGNOFF) sim review/iq.toml iq_iip2 --corner tt --samples 20 -j 6 --out build/iq-iip2
+
+# the LO path's windows over 20 mismatch samples at tt, its own bench and the gate generator's,
+# against the matching budget of each width and centre, outside CI
+lo-windows: $(SIMULATE)
+	$(SIGNOFF) sim signoff/iq.toml lo_windows --corner tt --samples 20 -j 4 --out build/lo-windows
+	$(SIGNOFF) sim signoff/iq.toml lo25 --corner tt --samples 20 -j 4 --out build/lo-windows-lo25
+	$(PYTHON) -m measure window-spread build/lo-windows build/lo-windows-lo25
 
 compression: $(SIMULATE)
 	$(SIGNOFF) sim signoff/mixer.toml compression --corner tt

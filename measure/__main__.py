@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from . import linearity, loop, quadrature, tank, waveform
+from . import linearity, loop, quadrature, spread, tank, waveform
 from .waveform import MeasureError
 
 
@@ -161,6 +161,47 @@ def iq_conversion(args):
     print(f"window_max_pct = {100 * max(shares.values()):.3f}")
 
 
+def gate_windows(args):
+    data = table(args.file)
+    time = column(data, "time")
+    gates = {name: column(data, name) for name in quadrature.GATES}
+    threshold = column(data, "vth")
+    widths, errors = quadrature.gate_windows(time, gates, threshold, args.lo, args.start, args.stop)
+    for name, width in widths.items():
+        print(f"width_{name}_ps = {width * 1e12:.3f}")
+    for name, error in errors.items():
+        print(f"centre_{name}_ps = {error * 1e12:.3f}")
+    shares = [100 * width * args.lo for width in widths.values()]
+    print(f"window_min_pct = {min(shares):.3f}")
+    print(f"window_max_pct = {max(shares):.3f}")
+
+    # A swapped gate order leaves no gap to read, so the centres are printed first.
+    gaps = quadrature.gaps(time, gates, threshold, args.lo, args.start, args.stop)
+    print(f"gap_ps = {gaps.min() * 1e12:.3f}")
+
+
+def window_spread(args):
+    over = 0
+    for path in args.folder:
+        for (bench, corner), samples in spread.sample_runs(path).items():
+            print(f"{bench} at {corner}, {len(samples)} samples")
+            print(f"{'figure':<18} {'mean':>9} {'sigma':>7} {'low':>9} {'high':>9} {'budget':>7}")
+            for name, values in spread.window_figures(samples).items():
+                figures = spread.spread(values)
+                budget = spread.BUDGET_PS[spread.kind_of(name)]
+                verdict = "" if figures["sigma"] <= budget else "  over"
+                over += bool(verdict)
+                print(f"{name:<18} {figures['mean']:9.3f} {figures['sigma']:7.3f} {figures['low']:9.3f} "
+                      f"{figures['high']:9.3f} {budget:7.1f}{verdict}")
+    print(f"over_budget = {over}")
+
+
+def iq_phasors(args):
+    figures = quadrature.quadrature_figures(*iq_pair(table(args.file), args.rf, args.lo, args.start, args.stop))
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+
+
 def iq_flatness(args):
     gains = []
     for index, rf in enumerate(args.rf):
@@ -265,6 +306,16 @@ def main(argv=None):
     iq = kind("iq", iq_conversion, [span, local])
     iq.add_argument("--file", default="iq_conversion.dat")
     iq.add_argument("--rf", type=float, required=True)
+
+    lo_path = kind("windows", gate_windows, [span, local])
+    lo_path.add_argument("--file", default="lo.dat")
+
+    spreads = kind("window-spread", window_spread, [])
+    spreads.add_argument("folder", nargs="+")
+
+    quick = kind("iq-phasors", iq_phasors, [span, local])
+    quick.add_argument("--file", default="iq_quick.dat")
+    quick.add_argument("--rf", type=float, required=True)
 
     iq_three = kind("iq-flatness", iq_flatness, [span])
     iq_three.add_argument("--stem", default="iq_flatness")

@@ -115,3 +115,50 @@ def second_order(time, output, source, tones, lo, start, stop):
     fundamental = abs(waveform.tone(time, output, abs(first - lo), start, stop))
     product = abs(waveform.tone(time, output, abs(second - first), start, stop))
     return input_dbm, second_order_intercept_dbm(input_dbm, fundamental, product)
+
+
+def pulses(time, gate, level, start, stop):
+    """Rising and falling crossings of each whole pulse above the level inside the span."""
+    rises = crossings(time, gate, level, rising=True)
+    falls = crossings(time, gate, level, rising=False)
+    rises = rises[(rises >= start) & (rises <= stop)]
+    found = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if len(later) and later[0] <= stop:
+            found.append((rise, later[0]))
+    return np.array(found).reshape(-1, 2)
+
+
+def circular_mean(times, period):
+    """Mean place of a set of times within one period."""
+    phase = np.angle(np.mean(np.exp(2j * np.pi * np.asarray(times) / period)))
+    return phase / (2 * np.pi) * period
+
+
+def wrap_time(offset, period):
+    return (offset + period / 2) % period - period / 2
+
+
+def gate_windows(time, gates, threshold, lo, start, stop):
+    """Mean width of each gate's pulses and each centre's error from its quarter-period place after lo0.
+
+    Every gate must give one pulse a period, give or take one at the span's ends.
+    """
+    start, stop = waveform.whole_periods(start, stop, lo)
+    span = (time >= start) & (time <= stop)
+    if not np.any(span):
+        raise MeasureError("no samples in the span")
+    level = float(np.mean(threshold[span]))
+    period = 1 / lo
+    periods = round((stop - start) * lo)
+    widths, centres = {}, {}
+    for name in GATES:
+        found = pulses(time, gates[name], level, start, stop)
+        if len(found) < max(periods - 1, 1) or len(found) > periods + 1:
+            raise MeasureError(f"{name} gives {len(found)} pulses in {periods} periods")
+        widths[name] = float(np.mean(found[:, 1] - found[:, 0]))
+        centres[name] = circular_mean(found.mean(axis=1), period)
+    errors = {name: wrap_time(centres[name] - centres["lo0"] - index * period / 4, period)
+              for index, name in enumerate(GATES) if index > 0}
+    return widths, errors

@@ -285,3 +285,60 @@ def test_twotone_picks_the_worse_channel_in_either_order(tmp_path, monkeypatch, 
         tone = linearity.available_dbm(0.02)
         assert float(printed["iip3_dbm"]) == pytest.approx(tone + 20 * np.log10(0.05 / 4e-5) / 2, abs=0.05)
         assert float(printed["vi_iip3_low_dbm"]) == pytest.approx(tone + 20 * np.log10(0.05 / first) / 2, abs=0.05)
+
+
+# WINDOW SPREAD OVER SAMPLES
+
+def sample_folder(root, bench, values):
+    """A signoff sim --out folder whose samples printed the given figures, one dict a sample."""
+    for number, figures in enumerate(values, start=1):
+        run = root / "spec" / bench / f"tt_sample_{number}"
+        run.mkdir(parents=True)
+        (run / "run.log").write_text("No. of Data Rows : 10508\n")
+        (run / "post.log").write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
+    return root
+
+
+def spread_table(capsys):
+    rows = {}
+    for line in capsys.readouterr().out.splitlines():
+        words = line.split()
+        if words and words[0].startswith(("width_", "centre_")):
+            rows[words[0]] = [float(word) for word in words[1:6]] + [words[6:] == ["over"]]
+    return rows
+
+
+def test_window_spread_of_known_samples(tmp_path, capsys):
+    widths = [86.0, 87.0, 88.0, 89.0]
+    centres = [0.1, -0.1, 0.1, -0.1]
+    sample_folder(tmp_path, "lo_windows", [{"width_lo0_ps": width, "centre_lo90_ps": centre, "gap_ps": 17.0}
+                                           for width, centre in zip(widths, centres)])
+    assert main(["window-spread", str(tmp_path)]) == 0
+    rows = spread_table(capsys)
+    assert rows["width_lo0_ps"][:4] == pytest.approx([87.5, np.std(widths, ddof=1), 86.0, 89.0], abs=1e-3)
+    assert rows["width_lo0_ps"][4] == 0.8 and rows["width_lo0_ps"][5]
+    assert rows["centre_lo90_ps"][:2] == pytest.approx([0.0, np.std(centres, ddof=1)], abs=1e-3)
+    assert rows["centre_lo90_ps"][4] == 0.6 and not rows["centre_lo90_ps"][5]
+    assert "gap_ps" not in rows
+
+
+def test_window_spread_of_two_folders(tmp_path, capsys):
+    sample_folder(tmp_path / "a", "lo_windows", [{"width_lo0_ps": 86.0}, {"width_lo0_ps": 86.2}])
+    sample_folder(tmp_path / "b", "lo25", [{"width_lo0_ps": 80.0}, {"width_lo0_ps": 84.0}])
+    assert main(["window-spread", str(tmp_path / "a"), str(tmp_path / "b")]) == 0
+    out = capsys.readouterr().out
+    assert "lo_windows at tt, 2 samples" in out and "lo25 at tt, 2 samples" in out
+    assert "over_budget = 1" in out
+
+
+def test_window_spread_fails_on_a_missing_sample(tmp_path):
+    root = sample_folder(tmp_path / "gap", "lo_windows", [{"width_lo0_ps": 86.0}] * 3)
+    for path in (root / "spec" / "lo_windows" / "tt_sample_2").iterdir():
+        path.unlink()
+    (root / "spec" / "lo_windows" / "tt_sample_2").rmdir()
+    assert main(["window-spread", str(root)]) == 1
+    root = sample_folder(tmp_path / "figure", "lo_windows", [{"width_lo0_ps": 86.0}, {}, {"width_lo0_ps": 86.1}])
+    assert main(["window-spread", str(root)]) == 1
+    assert main(["window-spread", str(tmp_path / "none")]) == 1
+    root = sample_folder(tmp_path / "one", "lo_windows", [{"width_lo0_ps": 86.0}])
+    assert main(["window-spread", str(root)]) == 1

@@ -180,3 +180,117 @@ def test_iq_flatness_takes_the_worse_channel(tmp_path, monkeypatch, capsys):
     figures = figures_from(capsys)
     assert figures["gain_2400mhz_db"] == pytest.approx(20 * np.log10(2.0), abs=0.01)
     assert figures["spread_db"] == pytest.approx(20 * np.log10(4.0 / 2.0), abs=0.02)
+
+
+# LO PATH WINDOWS
+
+PERIOD = 1 / 2.4e9
+
+
+def pulse_gates(widths_ps, errors_ps, lo=2.4e9, edge=20e-12, step=0.5e-12, stop=8e-9):
+    """Trapezoid gates of the given widths at half height, each centre off its quarter place by its error."""
+    period = 1 / lo
+    time = np.arange(0, stop, step)
+    gates = {}
+    for index, name in enumerate(quadrature.GATES):
+        centre = 1e-9 + index * period / 4 + errors_ps[index] * 1e-12
+        distance = np.abs((time - centre + period / 2) % period - period / 2)
+        gates[name] = 1.2 * np.clip((widths_ps[index] * 1e-12 / 2 - distance) / edge + 0.5, 0, 1)
+    return time, gates, np.full_like(time, 0.6)
+
+
+def test_windows_of_known_pulses():
+    time, gates, threshold = pulse_gates([80, 84, 88, 92], [0.3, 1.8, -1.7, 1.0])
+    widths, errors = quadrature.gate_windows(time, gates, threshold, 2.4e9, 2e-9, 7e-9)
+    for name, width in zip(quadrature.GATES, (80, 84, 88, 92)):
+        assert widths[name] == pytest.approx(width * 1e-12, abs=0.05e-12)
+    for name, error in zip(quadrature.GATES[1:], (1.5, -2.0, 0.7)):
+        assert errors[name] == pytest.approx(error * 1e-12, abs=0.05e-12)
+
+
+def test_centre_error_wraps_around_the_period():
+    time, gates, threshold = pulse_gates([86] * 4, [0, 0, 0, -3])
+    widths, errors = quadrature.gate_windows(time, gates, threshold, 2.4e9, 2e-9, 7e-9)
+    assert errors["lo270"] == pytest.approx(-3e-12, abs=0.05e-12)
+    time, gates, threshold = pulse_gates([86] * 4, [2, 0, 0, 0])
+    widths, errors = quadrature.gate_windows(time, gates, threshold, 2.4e9, 2e-9, 7e-9)
+    assert errors["lo90"] == pytest.approx(-2e-12, abs=0.05e-12)
+
+
+def test_swapped_gates_read_a_quarter_period_off():
+    time, gates, threshold = pulse_gates([86] * 4, [0, 0, 0, 0])
+    gates["lo90"], gates["lo180"] = gates["lo180"], gates["lo90"]
+    widths, errors = quadrature.gate_windows(time, gates, threshold, 2.4e9, 2e-9, 7e-9)
+    assert errors["lo90"] == pytest.approx(PERIOD / 4, abs=0.1e-12)
+    assert errors["lo180"] == pytest.approx(-PERIOD / 4, abs=0.1e-12)
+    assert errors["lo270"] == pytest.approx(0, abs=0.1e-12)
+
+
+def test_q_gates_swapped_read_half_a_period_off():
+    time, gates, threshold = pulse_gates([86] * 4, [0, 0, 0, 0])
+    gates["lo90"], gates["lo270"] = gates["lo270"], gates["lo90"]
+    widths, errors = quadrature.gate_windows(time, gates, threshold, 2.4e9, 2e-9, 7e-9)
+    assert abs(errors["lo90"]) == pytest.approx(PERIOD / 2, abs=0.1e-12)
+    assert abs(errors["lo270"]) == pytest.approx(PERIOD / 2, abs=0.1e-12)
+    assert errors["lo180"] == pytest.approx(0, abs=0.1e-12)
+
+
+def test_gate_with_two_pulses_a_period_fails():
+    time, gates, threshold = pulse_gates([86] * 4, [0, 0, 0, 0])
+    gates["lo180"] = np.maximum(gates["lo180"], np.roll(gates["lo180"], int(PERIOD / 2 / 0.5e-12)))
+    with pytest.raises(MeasureError):
+        quadrature.gate_windows(time, gates, threshold, 2.4e9, 2e-9, 7e-9)
+
+
+def lo_table(path, widths_ps, errors_ps, swap=False):
+    time, gates, threshold = pulse_gates(widths_ps, errors_ps)
+    if swap:
+        gates["lo90"], gates["lo180"] = gates["lo180"], gates["lo90"]
+    write_table(path, {"time": time, **gates, "vth": threshold})
+
+
+WINDOWS = ["windows", "--lo", "2.40e9", "--start", "2e-9", "--stop", "7e-9"]
+
+
+def test_windows_command_picks_the_worst_in_either_order(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for widths in ([80, 90, 90, 90], [90, 90, 90, 80]):
+        lo_table(tmp_path / "lo.dat", widths, [0, 0, 0, 0])
+        assert main(WINDOWS) == 0
+        figures = figures_from(capsys)
+        assert figures["window_min_pct"] == pytest.approx(100 * 80e-12 * 2.4e9, abs=0.01)
+        assert figures["window_max_pct"] == pytest.approx(100 * 90e-12 * 2.4e9, abs=0.01)
+        assert figures["width_lo0_ps"] == pytest.approx(widths[0], abs=0.05)
+        assert figures["width_lo270_ps"] == pytest.approx(widths[3], abs=0.05)
+        # the narrow gate opens late and closes early by 5 ps, so the gaps around it grow by 5 ps
+        assert figures["gap_ps"] == pytest.approx(PERIOD / 4 * 1e12 - 90, abs=0.1)
+
+
+def test_windows_command_reads_the_centres(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    lo_table(tmp_path / "lo.dat", [86] * 4, [0, 1.2, -0.4, 0.6])
+    assert main(WINDOWS) == 0
+    figures = figures_from(capsys)
+    assert figures["centre_lo90_ps"] == pytest.approx(1.2, abs=0.05)
+    assert figures["centre_lo180_ps"] == pytest.approx(-0.4, abs=0.05)
+    assert figures["centre_lo270_ps"] == pytest.approx(0.6, abs=0.05)
+
+
+def test_windows_command_fails_on_a_swapped_order_after_its_centres(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    lo_table(tmp_path / "lo.dat", [86] * 4, [0, 0, 0, 0], swap=True)
+    assert main(WINDOWS) == 1
+    figures = figures_from(capsys)
+    assert abs(figures["centre_lo90_ps"]) == pytest.approx(PERIOD / 4 * 1e12, abs=0.1)
+
+
+def test_windows_command_fails_on_missing_garbled_and_thresholdless_tables(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(WINDOWS) == 1
+    (tmp_path / "lo.dat").write_text("time lo0 lo90 lo180 lo270 vth\n0 1 2 x 4 5\n")
+    assert main(WINDOWS) == 1
+    time, gates, threshold = pulse_gates([86] * 4, [0, 0, 0, 0])
+    write_table(tmp_path / "lo.dat", {"time": time, **gates})
+    assert main(WINDOWS) == 1
+    write_table(tmp_path / "lo.dat", {"time": time, **gates, "vth": np.full_like(time, 1.5)})
+    assert main(WINDOWS) == 1
