@@ -4,7 +4,7 @@ PYTHON ?= python3
 KLAYOUT ?= klayout
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: conversion test unit signoff pending review tank iip3 compression window rnoise flatness model budget plots iip3-ends iip2 iq iq-image iq-iip3 iq-iip2 lo-windows crossings layout layout-picture python-packages plot-packages
+.PHONY: conversion test unit signoff pending review tank iip3 compression window rnoise flatness model budget plots iip3-ends iip2 iq iq-image iq-iip3 iq-iip2 iq-settling lo-windows crossings layout layout-picture python-packages plot-packages
 
 # Every target that simulates draws the layouts and installs the Python packages of the
 # post-processing first, so that each works alone in a fresh clone.
@@ -73,6 +73,10 @@ lo-windows: $(SIMULATE)
 	$(SIGNOFF) sim signoff/iq.toml lo_windows --corner tt --samples 20 -j 4 --out build/lo-windows
 	$(SIGNOFF) sim signoff/iq.toml lo25 --corner tt --samples 20 -j 4 --out build/lo-windows-lo25
 	$(PYTHON) -m measure window-spread build/lo-windows build/lo-windows-lo25
+
+# the conversion read from 20 ns against the same read from 200 ns, once at tt, outside CI
+iq-settling: $(SIMULATE)
+	$(SIGNOFF) sim review/iq.toml iq_settling --corner tt --at vdd=1.2 --at temp=27 --samples 0 --out build/iq-settling
 
 compression: $(SIMULATE)
 	$(SIGNOFF) sim signoff/mixer.toml compression --corner tt

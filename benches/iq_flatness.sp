@@ -1,4 +1,4 @@
-I/Q gain flatness, RF 2.40, 2.44 and 2.48 GHz, LO 10 MHz below
+I/Q gain flatness, one tone, LO 10 MHz below
 .param frf=2.40g
 .param flo2={2*(frf-10meg)}
 .param arf=3.162m   ; -40 dBm available: 6.32 mV differential EMF into 50 ohm
@@ -25,20 +25,16 @@ xcifin ifin 0 cap_cmim w=25.8u l=25.8u
 xcifqp ifqp 0 cap_cmim w=25.8u l=25.8u
 xcifqn ifqn 0 cap_cmim w=25.8u l=25.8u
 
-* Each tone is read over one IF period after 20 ns, as the conversion bench is
+* The tone is read over one IF period after 20 ns, as the conversion bench is. The flatness bench
+* writes one copy of this deck for each tone, with its own frf and its own table.
 .control
 set wr_singlescale
 set wr_vecnames
-let index = 1
-foreach rf 2.40g 2.44g 2.48g
-  alterparam frf = $rf
-  reset
-  tran 5p 120n 0 5p
-  let vi = v(ifip) - v(ifin)
-  let vq = v(ifqp) - v(ifqn)
-  let vrf = v(rfp) - v(rfn)
-  wrdata iq_flatness{$&index}.dat vi vq vrf
-  let index = index + 1
-end
+save v(ifip) v(ifin) v(ifqp) v(ifqn) v(rfp) v(rfn)
+tran 5p 120n 0 5p
+let vi = v(ifip) - v(ifin)
+let vq = v(ifqp) - v(ifqn)
+let vrf = v(rfp) - v(rfn)
+wrdata iq_flatness.dat vi vq vrf
 .endc
 .end

@@ -26,11 +26,13 @@ xcifin ifin 0 cap_cmim w=25.8u l=25.8u
 xcifqp ifqp 0 cap_cmim w=25.8u l=25.8u
 xcifqn ifqn 0 cap_cmim w=25.8u l=25.8u
 
-* 500 ns after 20 ns hold whole periods of every tone and of the 2 MHz beat
+* The IF rings for about 200 ns after the LO starts, so one whole 2 MHz beat period is read from
+* 200 ns and again from 300 ns. 500 ns holds whole periods of every tone and of the beat.
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5p 520n 0 5p
+save v(ifip) v(ifin) v(ifqp) v(ifqn) v(rfp) v(rfn)
+tran 5p 800n 0 5p
 let vi = v(ifip) - v(ifin)
 let vq = v(ifqp) - v(ifqn)
 let vrf = v(rfp) - v(rfn)

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from . import linearity, loop, quadrature, spread, tank, waveform
+from . import linearity, loop, quadrature, spread, tank, tones, waveform
 from .waveform import MeasureError
 
 
@@ -71,25 +71,45 @@ def flatness(args):
 
 def twotone(args):
     data = table(args.file)
+    figures = third_order(data, args, args.start, args.stop)
+    for name, value in figures.items():
+        print(f"{name} = {value:.3f}")
+    agreement(args, "iip3_dbm", figures, lambda start, stop: third_order(data, args, start, stop))
+
+
+def third_order(data, args, start, stop):
     time = column(data, "time")
     first, second = args.rf
     spacing = second - first
     low, high = abs(first - args.lo), abs(second - args.lo)
 
     def amplitude(name, frequency):
-        return abs(waveform.tone(time, column(data, name), frequency, args.start, args.stop))
+        return abs(waveform.tone(time, column(data, name), frequency, start, stop))
 
     input_dbm = linearity.available_dbm(amplitude("vrf", first))
-    print(f"tone_dbm = {input_dbm:.3f}")
+    figures = {"tone_dbm": input_dbm}
     worst = []
     for name in args.output:
         intercepts = [linearity.intercept_dbm(input_dbm, amplitude(name, fundamental), amplitude(name, product))
                       for fundamental, product in ((low, low - spacing), (high, high + spacing))]
         prefix = "" if args.output == ["vif"] else f"{name}_"
-        print(f"{prefix}iip3_low_dbm = {intercepts[0]:.3f}")
-        print(f"{prefix}iip3_high_dbm = {intercepts[1]:.3f}")
+        figures[f"{prefix}iip3_low_dbm"] = intercepts[0]
+        figures[f"{prefix}iip3_high_dbm"] = intercepts[1]
         worst.append(min(intercepts))
-    print(f"iip3_dbm = {min(worst):.3f}")
+    figures["iip3_dbm"] = min(worst)
+    return figures
+
+
+def agreement(args, name, figures, reading):
+    """With a second window, its reading of the figure must agree with the first within the tolerance."""
+    if args.second is None:
+        return
+    difference = reading(*args.second)[name] - figures[name]
+    stem = name[:-4] if name.endswith("_dbm") else name
+    print(f"{stem}_window_difference_db = {difference:.3f}")
+    if abs(difference) > args.tolerance:
+        raise MeasureError(f"{name} moves {difference:.2f} dB from the first window to the second, "
+                           f"more than {args.tolerance} dB: the output has not settled")
 
 
 def compression(args):
@@ -198,8 +218,9 @@ def window_spread(args):
 
 def iq_phasors(args):
     figures = quadrature.quadrature_figures(*iq_pair(table(args.file), args.rf, args.lo, args.start, args.stop))
+    prefix = f"{args.label}_" if args.label else ""
     for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
+        print(f"{prefix}{name} = {value:.4f}")
 
 
 def iq_flatness(args):
@@ -210,6 +231,23 @@ def iq_flatness(args):
         gains.append(gain)
         print(f"gain_{rf / 1e6:.0f}mhz_db = {gain:.4f}")
     print(f"spread_db = {max(gains) - min(gains):.4f}")
+
+
+def iq_flatness_runs(args):
+    from model.spice import ModelError, Simulator
+
+    try:
+        with open(args.deck) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {args.deck}: {error}") from error
+    try:
+        simulator = Simulator()
+        for index, rf in enumerate(args.rf):
+            simulator.run(f"{args.stem}{index + 1}", tones.one_tone_body(text, rf, index + 1))
+    except ModelError as error:
+        raise MeasureError(str(error)) from error
+    iq_flatness(args)
 
 
 def iq_image(args):
@@ -223,15 +261,23 @@ def iq_image(args):
 
 def second_order(args):
     data = table(args.file)
+    figures = beat_figures(data, args, args.start, args.stop)
+    for name, value in figures.items():
+        print(f"{name} = {value:.3f}")
+    agreement(args, "iip2_dbm", figures, lambda start, stop: beat_figures(data, args, start, stop))
+
+
+def beat_figures(data, args, start, stop):
     time = column(data, "time")
-    intercepts = []
+    figures, intercepts = {}, []
     for name in args.output:
         level, intercept = quadrature.second_order(time, column(data, name), column(data, "vrf"), args.rf,
-                                                   args.lo, args.start, args.stop)
+                                                   args.lo, start, stop)
         intercepts.append(intercept)
-        print(f"iip2_{name}_dbm = {intercept:.3f}")
-    print(f"tone_dbm = {level:.3f}")
-    print(f"iip2_dbm = {min(intercepts):.3f}")
+        figures[f"iip2_{name}_dbm"] = intercept
+    figures["tone_dbm"] = level
+    figures["iip2_dbm"] = min(intercepts)
+    return figures
 
 
 def two_port(stem):
@@ -272,6 +318,9 @@ def main(argv=None):
     span.add_argument("--stop", type=float, required=True)
     local = argparse.ArgumentParser(add_help=False)
     local.add_argument("--lo", type=float, required=True)
+    settled = argparse.ArgumentParser(add_help=False)
+    settled.add_argument("--second", type=float, nargs=2, metavar=("START", "STOP"))
+    settled.add_argument("--tolerance", type=float, default=1.0)
 
     def kind(name, run, parents):
         sub = kinds.add_parser(name, parents=parents)
@@ -289,7 +338,7 @@ def main(argv=None):
     three.add_argument("--rf", type=float, nargs="+", required=True)
     three.add_argument("--intermediate", type=float, required=True)
 
-    pair = kind("twotone", twotone, [span, local])
+    pair = kind("twotone", twotone, [span, local, settled])
     pair.add_argument("--file", default="twotone.dat")
     pair.add_argument("--rf", type=float, nargs=2, required=True)
     pair.add_argument("--output", nargs="+", default=["vif"])
@@ -316,18 +365,25 @@ def main(argv=None):
     quick = kind("iq-phasors", iq_phasors, [span, local])
     quick.add_argument("--file", default="iq_quick.dat")
     quick.add_argument("--rf", type=float, required=True)
+    quick.add_argument("--label", default="")
 
     iq_three = kind("iq-flatness", iq_flatness, [span])
     iq_three.add_argument("--stem", default="iq_flatness")
     iq_three.add_argument("--rf", type=float, nargs="+", required=True)
     iq_three.add_argument("--intermediate", type=float, required=True)
 
+    separate = kind("iq-flatness-runs", iq_flatness_runs, [span])
+    separate.add_argument("--deck", default="benches/iq_flatness.sp")
+    separate.add_argument("--stem", default="iq_flatness")
+    separate.add_argument("--rf", type=float, nargs="+", required=True)
+    separate.add_argument("--intermediate", type=float, required=True)
+
     mirror = kind("iq-image", iq_image, [span, local])
     mirror.add_argument("--wanted", default="iq_wanted.dat")
     mirror.add_argument("--image", default="iq_image.dat")
     mirror.add_argument("--rf", type=float, required=True)
 
-    beat = kind("iip2", second_order, [span, local])
+    beat = kind("iip2", second_order, [span, local, settled])
     beat.add_argument("--file", default="twotone.dat")
     beat.add_argument("--rf", type=float, nargs=2, required=True)
     beat.add_argument("--output", nargs="+", default=["vif"])

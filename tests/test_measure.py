@@ -342,3 +342,49 @@ def test_window_spread_fails_on_a_missing_sample(tmp_path):
     assert main(["window-spread", str(tmp_path / "none")]) == 1
     root = sample_folder(tmp_path / "one", "lo_windows", [{"width_lo0_ps": 86.0}])
     assert main(["window-spread", str(root)]) == 1
+
+
+# ONE DECK A TONE
+
+ONE_TONE = """I/Q gain flatness, one tone
+.param frf=2.40g
+.param flo2={2*(frf-10meg)}
+.control
+tran 5p 120n 0 5p
+wrdata iq_flatness.dat vi vq vrf
+.endc
+.end
+"""
+
+
+def test_one_tone_body_sets_its_tone_and_table():
+    from measure import tones
+    body = tones.one_tone_body(ONE_TONE, 2.48e9, 3)
+    assert ".param frf=2.48e+09\n" in body
+    assert ".param flo2={2*(frf-10meg)}" in body
+    assert "wrdata iq_flatness3.dat vi vq vrf" in body
+    assert "I/Q gain flatness" not in body
+    assert ".end\n" not in body.replace(".endc", "")
+
+
+def test_one_tone_body_refuses_a_deck_it_cannot_set():
+    from measure import tones
+    for text in (ONE_TONE.replace(".param frf=2.40g\n", ""),
+                 ONE_TONE.replace(".param flo2", ".param frf=2.44g\n.param flo2"),
+                 ONE_TONE.replace("wrdata iq_flatness.dat vi vq vrf", "print vi"),
+                 ONE_TONE.replace(".endc", "wrdata other.dat vi\n.endc"),
+                 ""):
+        with pytest.raises(MeasureError):
+            tones.one_tone_body(text, 2.44e9, 2)
+
+
+def test_flatness_runs_fail_without_a_simulation_input(tmp_path, monkeypatch):
+    deck = tmp_path / "one_tone.sp"
+    deck.write_text(ONE_TONE)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "no_header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "no_cells.spice"))
+    arguments = ["iq-flatness-runs", "--deck", str(deck), "--rf", "2.40e9", "2.44e9", "--intermediate", "10e6",
+                 "--start", "20e-9", "--stop", "120e-9"]
+    assert main(arguments) == 1
+    assert main(arguments[:2] + [str(tmp_path / "missing.sp")] + arguments[3:]) == 1

@@ -294,3 +294,69 @@ def test_windows_command_fails_on_missing_garbled_and_thresholdless_tables(tmp_p
     assert main(WINDOWS) == 1
     write_table(tmp_path / "lo.dat", {"time": time, **gates, "vth": np.full_like(time, 1.5)})
     assert main(WINDOWS) == 1
+
+
+# READINGS IN TWO WINDOWS
+
+def settling_twotone(beat_early, beat_late, third_early=1.0, third_late=1.0, change=400e-9, step=4e-12,
+                     stop=800e-9):
+    """Two -30 dBm tones whose 2 MHz beat and third-order products step to other levels at the given time."""
+    time = np.arange(0, stop + step / 2, step)
+    vrf = 0.02 * (np.cos(2 * np.pi * 2.410e9 * time) + np.cos(2 * np.pi * 2.412e9 * time))
+    early = time < change
+    beat = np.where(early, beat_early, beat_late) * np.cos(2 * np.pi * 2e6 * time)
+    third = np.where(early, third_early, third_late) * 1e-5 * (np.cos(2 * np.pi * 8e6 * time)
+                                                               + np.cos(2 * np.pi * 14e6 * time))
+    output = 0.05 * (np.cos(2 * np.pi * 10e6 * time) + np.cos(2 * np.pi * 12e6 * time)) + beat + third
+    return {"time": time, "vi": output, "vq": output, "vrf": vrf}
+
+
+TWO_WINDOWS = ["--rf", "2.410e9", "2.412e9", "--lo", "2.40e9", "--start", "200e-9", "--stop", "700e-9",
+               "--second", "300e-9", "800e-9", "--output", "vi", "vq"]
+
+
+def beat_reading(data, start, stop):
+    return quadrature.second_order(data["time"], data["vi"], data["vrf"], (2.410e9, 2.412e9), 2.40e9, start, stop)[1]
+
+
+def test_iip2_agrees_in_two_windows(tmp_path, monkeypatch, capsys):
+    write_table(tmp_path / "twotone.dat", settling_twotone(5e-5, 5e-5))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(["iip2", *TWO_WINDOWS]) == 0
+    figures = figures_from(capsys)
+    assert figures["iip2_dbm"] == pytest.approx(-30 + 20 * np.log10(0.05 / 5e-5), abs=0.1)
+    assert figures["iip2_window_difference_db"] == pytest.approx(0, abs=0.05)
+
+
+def test_iip2_moving_between_windows_fails_in_either_order(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for early, late, sign in ((2e-5, 8e-5, -1), (8e-5, 2e-5, 1)):
+        data = settling_twotone(early, late)
+        write_table(tmp_path / "twotone.dat", data)
+        assert main(["iip2", *TWO_WINDOWS]) == 1
+        figures = figures_from(capsys)
+        first, second = beat_reading(data, 200e-9, 700e-9), beat_reading(data, 300e-9, 800e-9)
+        assert figures["iip2_dbm"] == pytest.approx(first, abs=0.01)
+        assert figures["iip2_window_difference_db"] == pytest.approx(second - first, abs=0.01)
+        assert sign * figures["iip2_window_difference_db"] > 1
+
+
+def test_iip2_within_the_tolerance_passes(tmp_path, monkeypatch, capsys):
+    write_table(tmp_path / "twotone.dat", settling_twotone(5e-5, 4.7e-5))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(["iip2", *TWO_WINDOWS]) == 0
+    assert 0 < figures_from(capsys)["iip2_window_difference_db"] < 1
+
+
+def test_iip3_moving_between_windows_fails_in_either_order(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    # the products grow in the second window alone, or shrink in the first window alone
+    for early, late, change, sign in ((1.0, 30.0, 700e-9, -1), (30.0, 1.0, 300e-9, 1)):
+        write_table(tmp_path / "twotone.dat", settling_twotone(5e-5, 5e-5, early, late, change=change))
+        assert main(["twotone", *TWO_WINDOWS]) == 1
+        assert sign * figures_from(capsys)["iip3_window_difference_db"] > 1
+    write_table(tmp_path / "twotone.dat", settling_twotone(5e-5, 5e-5))
+    assert main(["twotone", *TWO_WINDOWS]) == 0
+    figures = figures_from(capsys)
+    assert figures["iip3_dbm"] == pytest.approx(-30 + 20 * np.log10(0.05 / 1e-5) / 2, abs=0.1)
+    assert figures["iip3_window_difference_db"] == pytest.approx(0, abs=0.05)
