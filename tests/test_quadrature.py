@@ -360,3 +360,27 @@ def test_iip3_moving_between_windows_fails_in_either_order(tmp_path, monkeypatch
     figures = figures_from(capsys)
     assert figures["iip3_dbm"] == pytest.approx(-30 + 20 * np.log10(0.05 / 1e-5) / 2, abs=0.1)
     assert figures["iip3_window_difference_db"] == pytest.approx(0, abs=0.05)
+
+
+# SHORT READ
+
+def test_phasor_command_reads_a_20_mhz_if_with_its_label(tmp_path, monkeypatch, capsys):
+    data = iq_table(4.0, 0.02, 1.5, rf=2.42e9, stop=70e-9)
+    data["vi"] = 6.3e-3 * 4.0 * np.cos(2 * np.pi * 20e6 * data["time"] + 0.4)
+    data["vq"] = 6.3e-3 * 4.08 * np.cos(2 * np.pi * 20e6 * data["time"] + 0.4 - np.radians(91.5))
+    write_table(tmp_path / "iq_quick.dat", data)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    arguments = ["iq-phasors", "--rf", "2.42e9", "--lo", "2.40e9", "--start", "20e-9", "--stop", "70e-9"]
+    assert main(arguments) == 0
+    figures = figures_from(capsys)
+    assert figures["phase_error_deg"] == pytest.approx(1.5, abs=0.05)
+    assert figures["irr_db"] == pytest.approx(quadrature.image_rejection_db(0.02, 1.5), abs=0.1)
+    assert "gap_ps" not in figures
+    assert main(arguments + ["--label", "late"]) == 0
+    assert figures_from(capsys)["late_irr_db"] == pytest.approx(quadrature.image_rejection_db(0.02, 1.5), abs=0.1)
+    assert main(arguments[:-1] + ["80e-9"]) == 1
+
+
+def test_phasor_command_fails_without_its_table(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(["iq-phasors", "--rf", "2.42e9", "--lo", "2.40e9", "--start", "20e-9", "--stop", "70e-9"]) == 1
