@@ -4,7 +4,7 @@ PYTHON ?= python3
 KLAYOUT ?= klayout
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: conversion test unit signoff pending review tank iip3 compression window rnoise flatness model budget plots iip3-ends iip2 iq iq-image iq-iip3 iq-iip2 crossings layout layout-picture python-packages plot-packages
+.PHONY: conversion test unit signoff pending review tank iip3 compression window rnoise flatness model budget plots iip3-ends iip2 iq iq-image iq-iip3 iq-iip2 crossings divider-curve layout layout-picture python-packages plot-packages
 
 # Every target that simulates draws the layouts and installs the Python packages of the
 # post-processing first, so that each works alone in a fresh clone.
@@ -91,6 +91,12 @@ budget: python-packages
 crossings: $(SIMULATE)
 	$(SIGNOFF) sim review/crossings.toml stability startup lobuf tank conversion \
 		--corner ss_cold_bcs,ss_cold_wcs,ff_lowv_hot_bcs,ff_lowv_hot_wcs -j 4 --out build/crossings
+
+# the divider's least 2 x LO power against frequency at three corners and the slow hot end, outside CI
+divider-curve: $(SIMULATE) plot-packages
+	$(SIGNOFF) sim review/divider.toml divider_curve --corner tt,ss_cold,ff_hot -j 4 --out build/divider-curve
+	$(SIGNOFF) sim review/divider.toml divider_curve --corner ss_cold --at temp=125 --out build/divider-curve-hot
+	$(PYTHON) doc/plots.py --divider build/divider-curve build/divider-curve-hot
 
 plots: plot-packages
 	$(PYTHON) doc/plots.py

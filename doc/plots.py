@@ -284,10 +284,45 @@ def linearity(compression, twotone):
     save(figure, "linearity.png")
 
 
+def divider_curve(roots):
+    """doc/divider_curve.png from the divider_curve runs' logs, 99 marking a failure at the top power."""
+    figure, axis = plt.subplots(figsize=SIZE)
+    drawn = 0
+    for root in roots:
+        for log in sorted(glob.glob(os.path.join(root, "spec", "divider_curve", "*", "run.log"))):
+            run = Run(os.path.dirname(log))
+            points = []
+            with open(log) as handle:
+                for line in handle:
+                    match = re.match(r"least_dbm_(\d+)mhz = (\S+)", line)
+                    if match:
+                        points.append((float(match[1]) / 1e3, float(match[2])))
+            points = [(ghz, dbm) for ghz, dbm in sorted(points) if dbm < 99]
+            if not points:
+                continue
+            ghz, dbm = zip(*points)
+            axis.plot(ghz, dbm, marker="o", label=run.corner)
+            drawn += 1
+    if not drawn:
+        plt.close(figure)
+        sys.exit("plots: no divider_curve run found: run make divider-curve")
+    axis.axvspan(4.80, 4.96, color="0.9")
+    axis.set_xlabel("2 x LO frequency (GHz)")
+    axis.set_ylabel("least power (dBm from 50 ohm)")
+    axis.set_title("Divider sensitivity, divides in order", fontsize=9)
+    axis.grid(True, color="0.85")
+    axis.legend(fontsize=7)
+    save(figure, "divider_curve.png")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="doc/plots.py")
     parser.add_argument("--build", default="build/signoff", help="root of the run folders (default build/signoff)")
+    parser.add_argument("--divider", nargs="+", help="draw doc/divider_curve.png alone from these run roots")
     args = parser.parse_args(argv)
+    if args.divider:
+        divider_curve(args.divider)
+        return
 
     wanted = {
         "conversion": ("make conversion", ["conversion.dat"]),

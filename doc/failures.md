@@ -110,3 +110,12 @@ On the gate generator's own bench, with ideal 50% inputs, the chosen sizes gave 
 
 ## Divider power over its share
 Three divider cuts were measured at 1.2 V and 27 C: the first (self-biased restorers) took 1.45 mW at ff but did not divide at ss_cold, the second (tails clocked directly, sense-amplifier restorers) 1.41 mW at tt and 1.56 mW at ff, and a third pass with shared sense stages, smaller tails and lower latch current gave no cut that still divided at ss_cold within 50 +- 5% duty. The latches need about 0.65 mW to regenerate at ss_cold, and the sense tails and inverters about 0.7 mW to restore the edges there.
+
+## Shared-tail latches at 1 kohm without regeneration
+The second divider steers each latch's current between its track and hold pairs from one shared tail node, so the latches switch where lo2p and lo2n cross. With 1 kohm loads, 2 um pairs and about 0.25 mA a latch it did not divide at all at tt: the hold pair's gm R was near 1 and the seeded imbalance died away. Hold pairs of 8 um divided at tt, but at ss_cold the reference gives only 0.6 of its tt current and rppd is 10% higher, so the swing fell to about 0.17 V and each latch settled half switched (its high side 50 mV under vdd) and would not divide above 2.5 GHz. Loads of 1.66 kohm, 6 um hold pairs and tails at 24 times the bias diode divide at ss_cold up to 6 GHz, at a swing of 0.49 V and about 0.78 mW of latch power at tt.
+
+## Placeholder restorers dead on the smaller latch swing
+With the shared-tail latches dividing at ss_cold at 4.96 GHz and -6 dBm (0.24 V single-ended), the restorers kept for the I/Q pair's first form held i and q at one rail, because their sense pairs were sized for the first form's 0.55 V swing. At tt and ff_hot the same restorers give 53.4 to 55.5% duty. The restorers are rebuilt for the new latch swing.
+
+## Short tail with little common-mode rejection
+The shared tail node carries a 12 um tail device and the sources of two 4 um clock devices. The ratio of the clock devices' gate-source swing under a differential input to that under a common input of the same size reads 5.9 dB at tt and 7.4 dB at ss_cold at 4.8 GHz, far from 20 dB, because that capacitance shorts the tail's output resistance at 4.8 GHz. The crossings still follow the difference, so a source 0.5 dB and 3 degrees out of balance moves q against i by less than 0.001 degrees at tt.
