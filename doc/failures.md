@@ -119,3 +119,14 @@ With the shared-tail latches dividing at ss_cold at 4.96 GHz and -6 dBm (0.24 V 
 
 ## Short tail with little common-mode rejection
 The shared tail node carries a 12 um tail device and the sources of two 4 um clock devices. The ratio of the clock devices' gate-source swing under a differential input to that under a common input of the same size reads 5.9 dB at tt and 7.4 dB at ss_cold at 4.8 GHz, far from 20 dB, because that capacitance shorts the tail's output resistance at 4.8 GHz. The crossings still follow the difference, so a source 0.5 dB and 3 degrees out of balance moves q against i by less than 0.001 degrees at tt.
+## Restorer stages starved by their own tails
+The complementary restorer was first cut as two mirror-load sense amplifiers on one latch pair, with 33 uA tails, and then as one pair with a single 50 uA tail into PMOS diodes in parallel with a cross-coupled pair. Neither toggled the gates at tt. A mirror-load output never falls under the tail voltage (about 0.48 V at tt), so the next inverter drew crowbar current and left its output between 0.39 and 1.0 V. The diode-loaded sense nodes rose at about 3 mV/ps, a rise of 165 ps inside a 208 ps half period. A cross-coupled pair 2.5 times the diode and a 100 uA tail make the pair latch and regenerate. It then toggles at tt and ff_hot, at 0.56 and 0.95 mW for the two restorers against 0.35 and 0.4 mW.
+
+## Cross-coupled output pairs held the restorer
+Cross-coupled inverters on the restorer's drive and output nodes, at a third of the driving inverters, latched the chain at the operating point and held it there at tt (i between 0 and 0.23 V). Made smaller (0.2 um and 0.4 um on the drive nodes, 0.3 um and 0.6 um on the outputs) they let tt toggle with 59 % duty, and at ss_cold they still held the drive nodes. The cut that toggles has no cross-coupled pair, so its outputs are not exact complements.
+
+## Restorer dead at ss_cold
+With the latching pair and the 100 uA tail the sense nodes swing from 0.28 to 0.78 V at ss_cold, against 0.38 to 1.09 V at tt. A first inverter with a 0.4 um pull-down does not trip from 0.78 V, and one with a 0.8 um pull-down toggles at tt with 68 % duty and is still stuck at ss_cold. The sense nodes need to rise to within about 0.2 V of the supply at ss_cold before any fixed inverter can serve all three corners.
+
+## Form-b windows follow the restorer's duty
+Without exact complements, lo0 = i and qb is open for the time i and qb overlap, so the windows follow the restorer's duty as in the first form. With the driver pull-up at 2 um by 0.2 um the windows are 19.6 % at tt (54.4 % duty, 22 ps gaps) and 29.9 % at ff_hot (57.8 % duty, -20 ps gaps). A pull-up of 1.5 um by 0.3 um opened the gaps at ff_hot to 24 ps, and the 104 ps pulses no longer reached the 0.41 V threshold at tt.
