@@ -130,3 +130,6 @@ With the latching pair and the 100 uA tail the sense nodes swing from 0.28 to 0.
 
 ## Form-b windows follow the restorer's duty
 Without exact complements, lo0 = i and qb is open for the time i and qb overlap, so the windows follow the restorer's duty as in the first form. With the driver pull-up at 2 um by 0.2 um the windows are 19.6 % at tt (54.4 % duty, 22 ps gaps) and 29.9 % at ff_hot (57.8 % duty, -20 ps gaps). A pull-up of 1.5 um by 0.3 um opened the gaps at ff_hot to 24 ps, and the 104 ps pulses no longer reached the 0.41 V threshold at tt.
+
+## Window spread of the first form-b cut
+Over 20 mismatch samples at tt (seed 1) the cut without complements lost its windows in 3 samples, and in the other 17 each window's width spread with a sigma of 3.1 to 4.3 % of the period (13 to 18 ps), the centres with 6.3 to 9.2 ps and the worst gap from -12.7 to 29.7 ps. i's duty ran from 45.7 to 62.3 %. The latching sense pair turns the input pair's offset and its own hysteresis into duty, and without complements the duty is the window, so the matching budget waits on a restorer with exact complements.
