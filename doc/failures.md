@@ -119,6 +119,7 @@ With the shared-tail latches dividing at ss_cold at 4.96 GHz and -6 dBm (0.24 V 
 
 ## Short tail with little common-mode rejection
 The shared tail node carries a 12 um tail device and the sources of two 4 um clock devices. The ratio of the clock devices' gate-source swing under a differential input to that under a common input of the same size reads 5.9 dB at tt and 7.4 dB at ss_cold at 4.8 GHz, far from 20 dB, because that capacitance shorts the tail's output resistance at 4.8 GHz. The crossings still follow the difference, so a source 0.5 dB and 3 degrees out of balance moves q against i by less than 0.001 degrees at tt.
+
 ## Restorer stages starved by their own tails
 The complementary restorer was first cut as two mirror-load sense amplifiers on one latch pair, with 33 uA tails, and then as one pair with a single 50 uA tail into PMOS diodes in parallel with a cross-coupled pair. Neither toggled the gates at tt. A mirror-load output never falls under the tail voltage (about 0.48 V at tt), so the next inverter drew crowbar current and left its output between 0.39 and 1.0 V. The diode-loaded sense nodes rose at about 3 mV/ps, a rise of 165 ps inside a 208 ps half period. A cross-coupled pair 2.5 times the diode and a 100 uA tail make the pair latch and regenerate. It then toggles at tt and ff_hot, at 0.56 and 0.95 mW for the two restorers against 0.35 and 0.4 mW.
 
