@@ -23,25 +23,25 @@ xrclockn clockbias clockn vss rppd w=0.5u l=20u b=0
 * MASTER LATCH
 xtailm mastertail tailbias vss vss sg13_lv_nmos w=12u l=0.13u ng=12 ; short, for the tail node's capacitance
 xclocktrackm mastertrack clockp mastertail vss sg13_lv_nmos w=4u l=0.13u ng=2
-xclockholdm masterhold clockn mastertail vss sg13_lv_nmos w=4u l=0.13u ng=2
+xclockholdm masterhold clockn mastertail vss sg13_lv_nmos w=6u l=0.13u ng=3
 xtrackmp mastern slaven mastertrack vss sg13_lv_nmos w=4u l=0.13u ng=2
 xtrackmn masterp slavep mastertrack vss sg13_lv_nmos w=4u l=0.13u ng=2
 xholdmp mastern masterp masterhold vss sg13_lv_nmos w=6u l=0.13u ng=3 ; wider than the track pair for gm R above 1 at ss_cold
 xholdmn masterp mastern masterhold vss sg13_lv_nmos w=6u l=0.13u ng=3
-xloadmp vdd masterp vss rppd w=0.5u l=3u b=0 ; 1.66 kohm, narrow for little capacitance
-xloadmn vdd mastern vss rppd w=0.5u l=3u b=0
+xloadmp vdd masterp vss rppd w=0.5u l=4u b=0 ; 2.2 kohm, narrow for little capacitance
+xloadmn vdd mastern vss rppd w=0.5u l=4u b=0
 
 * SLAVE LATCH
 * Its outputs feed the master's track pair crossed, which closes the divide-by-two loop.
 xtails slavetail tailbias vss vss sg13_lv_nmos w=12u l=0.13u ng=12
 xclocktracks slavetrack clockn slavetail vss sg13_lv_nmos w=4u l=0.13u ng=2
-xclockholds slavehold clockp slavetail vss sg13_lv_nmos w=4u l=0.13u ng=2
+xclockholds slavehold clockp slavetail vss sg13_lv_nmos w=6u l=0.13u ng=3
 xtracksp slaven masterp slavetrack vss sg13_lv_nmos w=4u l=0.13u ng=2
 xtracksn slavep mastern slavetrack vss sg13_lv_nmos w=4u l=0.13u ng=2
 xholdsp slaven slavep slavehold vss sg13_lv_nmos w=6u l=0.13u ng=3
 xholdsn slavep slaven slavehold vss sg13_lv_nmos w=6u l=0.13u ng=3
-xloadsp vdd slavep vss rppd w=0.5u l=3u b=0
-xloadsn vdd slaven vss rppd w=0.5u l=3u b=0
+xloadsp vdd slavep vss rppd w=0.5u l=4u b=0
+xloadsn vdd slaven vss rppd w=0.5u l=4u b=0
 
 * RESTORERS
 xrestorei masterp mastern nbias i ib vdd vss fold_restore
