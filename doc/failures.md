@@ -134,3 +134,30 @@ Without exact complements, lo0 = i and qb is open for the time i and qb overlap,
 
 ## Window spread of the first form-b cut
 Over 20 mismatch samples at tt (seed 1) the cut without complements lost its windows in 3 samples, and in the other 17 each window's width spread with a sigma of 3.1 to 4.3 % of the period (13 to 18 ps), the centres with 6.3 to 9.2 ps and the worst gap from -12.7 to 29.7 ps. i's duty ran from 45.7 to 62.3 %. The latching sense pair turns the input pair's offset and its own hysteresis into duty, and without complements the duty is the window, so the matching budget waits on a restorer with exact complements.
+
+## Splitter restorer behind a slow sense node
+One sense amplifier with a transmission-gate splitter (out through three inverters, outb through the gate and two inverters, cross-coupled pairs at each stage) was tried for exact complements. The pair right after the transmission gate held the splitter at the operating point, and without it the chain still could not follow at ss_cold: the mirror-load amplifier rises at about 4 mV/ps there, and the splitter's input only reached 0.63 V before the next edge.
+
+## AC-coupled inverters without gain at ss_cold
+Self-biased inverters AC-coupled from the latch outputs were tried again on the shared-tail latches. At ss_cold the 0.3 V latch swing moves the inverter input by 0.28 V and its output by only 0.12 V, because both devices idle in weak inversion at 1.08 V and -40 C. The restorer keeps a sense amplifier with a tail copied from the reference.
+
+## Form-b gates on complements that do not cross together
+lo0 = i and qb, with i and ib from two sense amplifiers of one restorer, needs ib to fall where i rises. Both outputs have 55 to 56% duty at tt, so ib fell 10 to 27 ps after i rose and consecutive windows overlapped by 11 to 49 ps at tt and at the 1.32 V ends. A cross-coupled output pair at half the output inverters halved that skew but not more.
+
+## Windows from falling edges alone
+Gates that close on a falling restorer output and open on the falling output of the complement through a local inverter (lo0 = not ib and qb) give windows that no duty can move: at every end the four widths agreed within 0.2 ps and the centres within 0.05 ps, and the gaps ran from 3.4 to 41 ps at 1.2 and 1.32 V. At 1.08 V on tt and ss no window reached the threshold, because the local inverter takes 40 to 65 ps there and leaves the NAND 40 to 60 ps of the 104 ps quarter. Faster inverters and larger NANDs moved the 1.32 V ends to overlaps before the 1.08 V ends came back.
+
+## NOR gates on complements driving the octet
+lo0 = not (ib or q) as one NOR with 8 um series PMOS drove the octet directly. Its windows follow the restorers' duty, which moves with temperature: 6% at tt, 1.32 V, -40 C and 32% at ff, 1.08 V, 125 C.
+
+## Gap set by the restorers' skew
+The gates on inverted inputs were kept, so each window is a quarter period less the skew between a restorer output's rise and its complement's fall. That skew is large cold and small hot: the 125 C ends overlap by 1 to 6.5 ps while the -40 C ends have 18 to 40 ps of gap. Three widths of the restorers' first pull-down trade the two ends: 1.0, 1.2 and 1.4 um give -5.7, -0.9 and +3.0 ps at ff_hot and windows of 21.9, 15.5 and 5.0% at ss_cold, where about 19% is needed for the 5 dB gain row. 1.0 um was kept.
+
+## Divider free-running with the LO quiet
+With equal track and hold clock devices the divider oscillated at ff_hot with the LO quiet, and the start-up deck's 1 us ramp took 6.5 minutes to resolve it (a 20 us ramp would take over an hour). Hold clock devices of 6 um against 4 um for track keep each latch holding when the clock rests, and with the LO running both latches shift their switching by the same amount, so q stays a quarter period after i. Hold pairs of 8 um also stopped the oscillation but lost the -6 dBm points at ss_cold.
+
+## Restorers too slow at 3 GHz at the slow corners
+At ss_cold and at ss, 1.08 V, 125 C the latches divide a 6.0 GHz input, but the restorer outputs reach only 0.31 V before the next edge. With the 1.66 kohm latch loads the restorers also gave 23 to 31% duty at 4.96 GHz and -6 dBm; 1.9 kohm gave 37% and 2.2 kohm 42%, so 2.2 kohm was kept.
+
+## LO path power
+Three cuts of the LO path's loads were measured at tt, 1.2 V and 27 C: the kept cut takes 4.78 mW in all (divider and restorers 1.95 mW, gates 1.51 mW); gate chains cut by a third take 4.29 mW but leave 14% windows at ss_cold; restorer tails cut from 16 to 12 units as well take 4.09 mW and leave no window at ss_cold.
