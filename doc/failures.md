@@ -150,8 +150,8 @@ Gates that close on a falling restorer output and open on the falling output of 
 ## NOR gates on complements driving the octet
 lo0 = not (ib or q) as one NOR with 8 um series PMOS drove the octet directly. Its windows follow the restorers' duty, which moves with temperature: 6% at tt, 1.32 V, -40 C and 32% at ff, 1.08 V, 125 C.
 
-## Gap set by the restorers' skew
-The gates on inverted inputs were kept, so each window is a quarter period less the skew between a restorer output's rise and its complement's fall. That skew is large cold and small hot: the 125 C ends overlap by 1 to 6.5 ps while the -40 C ends have 18 to 40 ps of gap. Three widths of the restorers' first pull-down trade the two ends: 1.0, 1.2 and 1.4 um give -5.7, -0.9 and +3.0 ps at ff_hot and windows of 21.9, 15.5 and 5.0% at ss_cold, where about 19% is needed for the 5 dB gain row. 1.0 um was kept.
+## Gap set by the path's skew
+The gates on inverted inputs were kept. Each window then runs from one complement's fall to the next output's rise, so it is a quarter period less the skew of the restorers and the gates between a rise and a fall. That skew is large cold and small hot, where the switch threshold is lowest: the 125 C ends overlap by 1.8 to 6.5 ps while the -40 C ends have 11 to 38 ps of gap. Three widths of the restorers' first pull-down trade the two ends: 1.0, 1.2 and 1.4 um give -5.7, -0.9 and +3.0 ps at ff_hot and windows of 21.9, 15.5 and 5.0% at ss_cold, where about 19% is needed for the 5 dB gain row. 1.0 um was kept.
 
 ## Divider free-running with the LO quiet
 With equal track and hold clock devices the divider oscillated at ff_hot with the LO quiet, and the start-up deck's 1 us ramp took 6.5 minutes to resolve it (a 20 us ramp would take over an hour). Hold clock devices of 6 um against 4 um for track keep each latch holding when the clock rests, and with the LO running both latches shift their switching by the same amount, so q stays a quarter period after i. Hold pairs of 8 um also stopped the oscillation but lost the -6 dBm points at ss_cold.
