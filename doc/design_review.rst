@@ -2,10 +2,10 @@ Design review findings
 ======================
 
 The plan was reviewed twice before design work, and the first netlist and the revised plan
-were reviewed again before the core was drawn. The table keeps each finding with its failing
-case, its severity, what was done, and the row, bench or make target that covers it. The two
-rows after D15 are cases from a later reading of the plan. R6 to R8 concern the noise and
-error model.
+were reviewed again before the core was drawn. The I/Q pair's plan and both forms of its LO
+path were reviewed in turn. The table keeps each finding with its failing case, its severity,
+what was done, and the row, bench or make target that covers it. The two rows after D15 are
+cases from a later reading of the plan. R6 to R8 concern the noise and error model.
 
 .. list-table::
    :header-rows: 1
@@ -241,3 +241,89 @@ error model.
        stability benches still read device vectors of fold_bias, and are to be rewritten
        before it is drawn.
      - not covered yet: the single mixer's startup, linesense and stability benches
+   * - R16
+     - The first divider divided at -6 dBm only up to 4.2 GHz at ss_cold, its best sensitivity
+       below 3 GHz, because 3.2 kohm loads against about 30 fF took most of the 101 ps half
+       period; at 4.96 GHz the gain at 2.48 GHz collapsed (flatness 8.3 dB).
+     - high
+     - Shared-tail CML latches with 2.2 kohm loads, restorer inputs of about 3 fF in their R C.
+       Both -6 dBm points and 4.0 GHz divide at every corner and flatness is 1.33 dB at ss_cold,
+       but 6.0 GHz fails at ss_cold and at ss, 1.08 V, 125 C, where the restorers do not toggle
+       at 3 GHz, and 4.96 GHz at -6 dBm gives 41.7% duty at ss_cold.
+     - rows ``iq_divider`` (pending at the slow corners) and ``iq_flatness``;
+       ``make divider-curve``
+   * - R17
+     - Each latch tail was clocked by one side of the 2 x LO, so the source's imbalance became
+       I/Q phase error (about 30 dB image rejection with an ordinary balun).
+     - high
+     - The track and hold clock devices of each latch share one source node, so the latches
+       switch where the difference crosses. With 0.5 dB and 3 degrees of imbalance the image
+       rejection is 50.3, 41.3 and 47.6 dB at tt, ss_cold and ff_hot (29 to 41 dB before).
+     - row ``iq_source_balance``; planted fault ``tests/faults/octet_quadrature_swap.patch``
+       aimed at it
+   * - R18
+     - lo0 = (not ib) and (not q) with ib and q from separate restorers was open for 75% less
+       their duty, so the gates overlapped by 12 ps at ss_cold.
+     - high
+     - Each restorer senses one latch pair with two crossed amplifiers whose outputs cross
+       within 2 ps at tt and ff_hot. Form b gates on those complements, gates on falling edges
+       alone and NOR gates were tried (``doc/failures.md``). The gates on inverted inputs were
+       kept: all four windows agree within 0.01% at every end and the gain and image rejection
+       hold everywhere, but the 125 C ends still overlap by 1.8 to 6.5 ps.
+     - row ``iq_gap`` (pending); ``iq_conversion`` prints the least and largest window
+   * - R19
+     - The windows spread from 17.9 to 21.7% over 20 mismatch samples and the image rejection
+       fell to 21.8 dB.
+     - high
+     - A short LO-path bench prints each window's width and centre, and ``make lo-windows``
+       gives their spread over 20 samples against the 0.6 and 0.8 ps budgets. The second form
+       is still far over them (width sigma about 6 ps), set by the mismatch between each
+       restorer's two amplifiers; three of 20 samples read under 30 dB (worst 20.6 dB).
+     - row ``iq_image_rejection_mismatch`` (pending); ``benches/lo_windows.sp``;
+       ``make lo-windows``
+   * - R20
+     - The LO path took twice its power: 4.24 mW at tt and 5.10 mW at ff.
+     - medium
+     - Three cuts of the LO path's loads were measured (``doc/failures.md``). The kept cut takes
+       4.78 mW at tt and 5.72 mW at ff; the cheaper ones lose the windows at ss_cold. The power
+       bench prints each block's share.
+     - row ``iq_power`` (pending, with the shares at ff)
+   * - R21
+     - Crest windows need a gate bias under vss at the hot ends.
+     - high
+     - Form a was set aside, as the plan records; no crest driver was built.
+     - none needed
+   * - R22
+     - The drivers' power share was half the measured one.
+     - high
+     - The power bench gives the gates their own supply: 1.51 mW at tt and 1.60 mW at ff.
+     - row ``iq_power``
+   * - R23
+     - A 0.15 mW clock amplifier cannot drive the latch tails at 5 GHz, and a long tail gives
+       about 8 dB of common-mode rejection.
+     - high
+     - No clock amplifier: shared-tail steering with a short tail device. Its common-mode
+       rejection at 4.8 GHz is only 5.9 dB at tt and 7.4 dB at ss_cold, but the crossing
+       follows the difference, as the source-balance row shows.
+     - row ``iq_source_balance``; ``benches/divider.sp`` prints the rejection
+   * - R24
+     - The restorers' input belongs to the latch's load.
+     - medium
+     - Restorer pairs of 1.5 um (about 3 fF on each latch output); the latch loads were chosen
+       with that input in place.
+     - row ``iq_divider``; ``make divider-curve``
+   * - R25
+     - The I/Q configuration's budget did not fit 8 minutes with its fault, and the flatness
+       deck ran three tones over its 2 minute limit.
+     - medium
+     - Flatness runs one deck a tone inside one command bench, the mismatch and imbalance rows
+       read one 20 MHz IF period (checked against the 10 MHz read within 0.9 dB), and the
+       planted fault reruns only the three source-balance runs.
+     - CI time in the README
+   * - R31
+     - The I/Q two-tone runs read their products during the IF's settling.
+     - high
+     - The two-tone deck runs to 800 ns and each figure is read from 200 to 700 ns and from
+       300 to 800 ns, and fails unless the two agree within 1 dB. The conversion's image
+       rejection read from 20 ns was checked once against a read from 200 ns.
+     - ``make iq-iip3``, ``make iq-iip2``, ``make iq-settling``
