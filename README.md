@@ -134,72 +134,72 @@ The expression reads 2.7 dB under the transistors. It assumes 50% windows and a 
 
 ## The I/Q pair
 
-fold_iq is the quadrature version for the receivers that need I and Q. One transconductor pair and one tank serve eight switches, two for each quarter of the LO period, so each source node is tied to exactly one IF node at a time. A CML divide-by-two, clocked by a 0 dBm 2 x LO sine, gives i, ib, q and qb at 2.4 GHz, and fold_lo25 turns them into four 25% gates (lo0 = i.qb, lo90 = i.q, lo180 = ib.q, lo270 = ib.qb). lo90 connects yp to ifqn and lo270 yp to ifqp, so Q lags I by 90 degrees for RF above the LO. The switches' sources and drains sit at 0 V, so the gates swing rail to rail with no vblo. The divider's tails copy the reference through fold_bias's nbias port, which the single mixer leaves open.
+fold_iq is the quadrature version for the receivers that need I and Q. One transconductor pair and one tank serve eight switches, two for each quarter of the LO period, so each source node is tied to exactly one IF node at a time. A CML divide-by-two, clocked by a 0 dBm 2 x LO sine, gives i, ib, q and qb at 2.4 GHz, and fold_lo25 turns them into four 25% gates (lo0 = i.qb, lo90 = i.q, lo180 = ib.q, lo270 = ib.qb). lo90 connects yp to ifqn and lo270 yp to ifqp, so Q lags I by 90 degrees for RF above the LO. The switches' sources and drains sit at 0 V, so the gates swing rail to rail with no vblo.
+
+The LO path is in its second form. The track and hold clock devices of each latch share one source node over a short tail, so each latch switches where the difference of lo2p and lo2n crosses zero, whatever the balance of the 2 x LO source. The hold clock devices are 1.5 times the track ones, which keeps the pair at rest when the LO is quiet instead of running free. Each latch pair feeds one restorer, two crossed sense amplifiers whose outputs cross within 2 ps of each other, and the gates run on inverted restorer outputs with skewed drivers. The latch and restorer tails copy the reference through fold_bias's nbias port, which the single mixer leaves open.
 
 ```
  rfp,rfn ──Cin──[fold_gm]── xp,xn ──C2── yp,yn ──[fold_octet: 8 switches x 2 units]── ifip,ifin ── RL, next stage
                                           │  Ct                  ▲                     ifqp,ifqn ── RL, next stage
-                                   fold_tank (12.65 nH)          │ lo0 lo90 lo180 lo270 (25%, rail to rail)
- lo2p,lo2n (2 x LO, 0 dBm) ──[fold_div: two CML latches, sense restorers]── i ib q qb ──[fold_lo25]
-                                          ▲ tails from fold_bias (nbias)
- |<────────── fold_core_iq: Cin, fold_gm, C2, Ct, fold_octet ──────────>|
+                                   fold_tank (12.65 nH)          │ lo0 lo90 lo180 lo270 (about 22%, rail to rail)
+ lo2p,lo2n ──C──┬─ clockp ─[master latch: track/hold on one tail]── masterp,n ──[fold_restore]── i, ib ──┐
+ (2 x LO, 0 dBm)└─ clockn ─[slave latch: track/hold on one tail]─── slavep,n ───[fold_restore]── q, qb ──┴─[fold_lo25]
+                              ▲ tails and sense tails from fold_bias (nbias)
+ |<────────── fold_core_iq: Cin, fold_gm, C2, Ct, fold_octet ──────────>|   |<──── fold_div ────>|
 ```
 
 | Cell | Contents | Ports |
 |---|---|---|
 | fold_octet | eight switches of two 2.5 um / 0.13 um units each, four row-end dummies | lo0 lo90 lo180 lo270 yp yn ifip ifin ifqp ifqn vss |
 | fold_core_iq | Cin, two fold_gm, C2, Ct (about 223 fF), fold_octet, estimated wire loads on xp, xn, yp, yn (20 fF) | rfp rfn lo0 lo90 lo180 lo270 yp yn ifip ifin ifqp ifqn vdd vss |
-| fold_div | clock bias from 2 Iref, two CML latches clocked through their tails, four sense-amplifier restorers | lo2p lo2n nbias i ib q qb vdd vss |
+| fold_div | AC-coupled clock with its bias from 2 Iref, two CML latches (2.2 kohm loads) whose track and hold clock devices share one tail, two fold_restore | lo2p lo2n nbias i ib q qb vdd vss |
+| fold_restore | two crossed mirror-load sense amplifiers with tails of 16 reference units, inverters and a weak cross-coupled pair | inp inn nbias out outb vdd vss |
 | fold_lo25 | four input inverters, four NAND gates with skewed drivers | i ib q qb lo0 lo90 lo180 lo270 vdd vss |
 | fold_iq | the blocks above, fold_tank, two fold_load, fold_bias, estimated wire loads | rfp rfn lo2p lo2n ifip ifin ifqp ifqn vdd vss |
 
-The I/Q pair is on schematics: no block of it is drawn yet, and the source node is estimated at the single core's extracted 329 fF. The plan names the divider's bias port ibias; it carries a gate voltage, so it is called nbias.
+The I/Q pair is on schematics: no block of it is drawn yet, and the source node is estimated at the single core's extracted 329 fF.
 
 ### Results of the I/Q pair
 
-The rows come from `signoff run signoff/iq.toml` (kind models, project rows), every block a schematic, run in the work tree on 2026-12-23 and again by `.ci/run` in a clean clone with identical figures. The configuration ends in SIGNOFF OPEN: five rows are missed and stand in `signoff/pending`.
+The rows come from `signoff run signoff/iq.toml` (kind models, project rows), every block a schematic, run in the work tree on 2026-12-24 (XXCI). The configuration ends in SIGNOFF OPEN: four rows are missed and stand in `signoff/pending` with their best figures. The first form's figures are given for comparison, from the same configuration before this change.
 
-| Row | Limit | tt | Worst | Where | Status |
-|---|---|---|---|---|---|
-| iq_gain_typical | at least 9 dB | 11.86 dB (I), 11.87 dB (Q) | | tt | met |
-| iq_gain_corners | at least 5 dB | 9.3 to 14.0 dB | 6.0 dB | ss_cold, 1.08 V, -40 C | met |
-| iq_flatness | at most 1.5 dB | 0.21 dB | 8.28 dB | ss_cold | missed |
-| iq_image_rejection | at least 40 dB | 64.0 dB | 47.4 dB | ss_cold, 1.08 V, -40 C | met |
-| iq_image_rejection_mismatch | at least 30 dB in each of 20 samples | 21.8 to 48.9 dB | 21.8 dB | tt, sample 2 | missed (7 of 20) |
-| iq_gap | at least 3 ps | 17.3 ps | -12.4 ps | ss_cold, 1.08 V, -40 C | missed |
-| iq_power | at most 4 mW | 4.24 mW | 5.10 mW | ff at 1.2 V, 27 C | missed |
-| iq_divider | 1 | 1 | 0 | ss_cold | missed |
-| iq_startup | at most 2 us | 1.74 us | 1.74 us | tt and ss_cold | met |
-| iq_stability | at least 60 deg | 87.7 deg | 67.9 deg | ss_cold | met |
+| Row | Limit | tt | Worst | Where | First form, worst | Status |
+|---|---|---|---|---|---|---|
+| iq_gain_typical | at least 9 dB | 11.48 dB | | tt | 11.86 dB | met |
+| iq_gain_corners | at least 5 dB | 9.1 to 14.3 dB | 6.8 dB | ss_cold, 1.08 V, -40 C | 6.0 dB | met |
+| iq_flatness | at most 1.5 dB | 0.15 dB | 1.33 dB | ss_cold | 8.28 dB | met |
+| iq_image_rejection | at least 40 dB | 69.7 dB | 69.7 dB | tt | 47.4 dB | met |
+| iq_source_balance | at least 35 dB with 0.5 dB and 3 degrees of source imbalance | 50.3 dB | 41.3 dB | ss_cold | 29.0 dB | met |
+| iq_image_rejection_mismatch | at least 30 dB in each of 20 samples | 20.6 to 51.6 dB | 20.6 dB | tt, sample 10 | 21.8 dB (7 under 30) | missed (3 under 30) |
+| iq_gap | at least 3 ps | 10.5 ps | -6.5 ps | ff_hot, 1.32 V, 125 C | -12.4 ps | missed at the 125 C ends |
+| iq_power | at most 4 mW | 4.78 mW | 5.72 mW | ff at 1.2 V, 27 C | 5.10 mW | missed |
+| iq_divider | 1 | 1 | 0 | ss_cold | 0 | missed at the slow corners |
+| iq_startup | at most 2 us | 1.74 us | 1.80 us | ss_cold and ff_hot | 1.74 us | met |
+| iq_stability | at least 60 deg | 87.7 deg | 67.9 deg | ss_cold | 67.9 deg | met |
 
-At tt the gain error is 0.004 dB and the phase error -0.07 degrees. The windows are 20.8% at tt. The gap falls under 3 ps at 1.08 V and 125 C on every corner (2.95, -1.0 and 1.9 ps at tt, ss and ff) and is -12.4 ps at ss_cold, where the divider's 45.6% duty widens the windows. Under mismatch the windows spread from 17.9 to 21.7%, which sets the image rejection of the worst samples. Start-up is the 20 us ramp's figure, since the divider's tail currents follow the supply; the 1 us ramp settles in 0.63 to 0.79 us.
+The image rejection without mismatch is 70 to 88 dB over the thirteen corners and ends, and the four windows agree within 0.01% at each of them (15.9 to 26.5%). The gap is 11 to 38 ps at every -40 C end and -1.8 to -6.5 ps at every 125 C end, where the switch threshold is lowest. The divider passes every point at tt and ff_hot; at ss_cold and at ss, 1.08 V, 125 C it divides 4.0 and 4.80 GHz, but not 6.0 GHz (the restorers do not toggle at 3 GHz there), and 4.96 GHz at -6 dBm comes out with 41.7% duty at ss_cold. The mismatch and image-rejection-under-imbalance rows read one 20 MHz IF period (RF at 2.42 GHz, 20 to 70 ns); that short read was checked against the 10 MHz read at tt and in four mismatch samples of the first form and agreed within 0.9 dB.
+
+With the 2 x LO source 0.5 dB and 3 degrees out of balance, q moves from 90.0 to 89.8 degrees after i at tt and to 90.2 degrees at ss_cold (`benches/divider.sp`). The shared tail's common-mode rejection at 4.8 GHz is only 3.9 dB at tt and 6.0 dB at ss_cold, measured as the clock devices' gate-source swing under a differential input against that under a common one, but the crossing follows the difference because both clock devices of a latch share the tail.
 
 The power bench gives each block its own supply in a copy of fold_iq and prints the shares beside the whole pair's total (they agree to 0.01 uW):
 
 | Block | tt | ss | ff |
 |---|---|---|---|
 | transconductor pair | 1.29 mW | 0.85 mW | 1.86 mW |
-| divider and restorers | 1.45 mW | 1.28 mW | 1.64 mW |
-| gates and drivers | 1.47 mW | 1.34 mW | 1.56 mW |
+| divider, latches and restorers | 1.95 mW | 1.72 mW | 2.22 mW |
+| gates and drivers | 1.51 mW | 1.41 mW | 1.60 mW |
 | reference | 0.03 mW | 0.03 mW | 0.04 mW |
-| total | 4.24 mW | 3.50 mW | 5.10 mW |
+| total | 4.78 mW | 4.00 mW | 5.72 mW |
 
-The divider and gates take twice the plan's 0.9 and 0.6 mW. Cheaper cuts of either failed at ss_cold (`doc/failures.md`): a 104 ps pulse at 1.08 V and -40 C needs a strong gate chain, and the restorers need their tail current to swing an inverter there. We kept the cut that makes the pair work at every corner and end, and left the power row open.
+The latches take 0.30 mA each at tt and the restorers' four sense tails 0.53 mA. Cheaper cuts of the gates and of the sense tails were measured at 4.29 and 4.09 mW at tt, and both lost the windows at ss_cold (`doc/failures.md`), so the power row stays open at every corner.
 
-The divider-only deck `benches/divider.sp` divides in the right order at 4.80 GHz with 0 dBm at tt, ss_cold, ff_hot and ss, 1.08 V, 125 C (duty 52.6, 45.6, 52.6 and 46.3%, q 90.0 degrees after i). The iq_divider row also asks for 6.0 GHz and for -6 dBm, which fail at ss_cold.
+XXCURVE
+
+XXSPREAD
 
 ### Review runs of the I/Q pair
 
-These are make targets, run once outside CI with `signoff sim` on the schematic of the I/Q pair, in the work tree on 2026-12-23. The IIP2 rows are review figures against the 50 dBm a direct-conversion receiver usually asks; the specification sets no IIP2 limit.
-
-| Target | What it shows | Result |
-|---|---|---|
-| `make iq-image` | RF at 2.41 GHz and at its image, 2.39 GHz, each read as I + jQ | image response 11.79 dB (I) and 11.78 dB (Q), image rejection 63.9 dB read directly against 64.1 dB from the gain and phase errors |
-| `make iq-iip3` | two tones at 2.410 and 2.412 GHz, -30 dBm each, worse product of I and Q | -4.5 dBm at tt; -2.7 dBm at ff_hot, 1.32 V, -40 C, the highest-gain end (14.4 dB). At tt the high-side products read far better than the low-side ones (+15.5 and +2.5 dBm), which we have not explained |
-| `make iq-iip2` | the 2 MHz beat of the same tones, 20 mismatch samples at tt | 28.4 to 33.2 dBm, every sample under 50 dBm |
-| `make iip2` | the same for the single mixer (extracted core) | 37.8 to 78.1 dBm, 11 of 20 samples under 50 dBm |
-
-The I/Q pair's IIP2 sits about 10 dB under the single mixer's worst samples. We have not yet found which mismatch sets it; the divider's and gates' window spread (17.9 to 21.7% under mismatch) is the first suspect.
+XXREVIEW
 
 ## Blocks
 
@@ -247,13 +247,13 @@ Bench times with the extracted core, on one thread each. Timed at tt with the ma
 - `model/` is the noise and error model (see Noise and error model above). `tests/test_model.py` checks it on cases with known answers: an ideal switched network with 50% square windows gives 2/pi, a resistor at the IF node gives 4kTR, a cubic with a known g3 gives its known intercept, a modulated white source gives its mean power, the worse product and the gain error's magnitude are taken in either order, and missing, cut or garbled simulation output fails. `tests/test_model_blocks.py` checks the fits of the block runs on synthetic tables with known coefficients.
 - Planted faults: `tests/faults/startup_gate.patch` ties the start-up device's gate to vdd, and the start-up row catches it. `tests/faults/quad_gate_swap.patch` puts quad unit a1's gate on lon in the layout script, and the core's LVS catches it. `tests/faults/lo_coupling_width.patch` retypes the width of the LO buffer's output capacitors as 1 um, so the window falls to 8% and the model's noise figure row catches it (up to 22.6 dB, at ss_cold with 1.08 V and 125 C, in the faults check of the signoff run).
 - `make crossings` runs each block's shortest bench at the crossings of the ranges (`review/crossings.toml`), outside CI.
-- The I/Q pair's benches are `iq_conversion`, `iq_flatness`, `iq_power`, `iq_divider`, `iq_startup` and `iq_stability`, with `divider` and `lo25` as block benches. They read nets only. `measure/quadrature.py` turns the I and Q tones into each channel's gain, the gain and phase errors and the image rejection, IRR = (1 + 2(1+e)cos p + (1+e)^2) / (1 - 2(1+e)cos p + (1+e)^2), and reads the gap between consecutive gates at a switch unit's threshold. `tests/test_quadrature.py` checks it on synthetic pairs of known gain and phase error, with Q leading I (a swapped sign must read far under 0 dB), the worse channel and the smallest gap picked in either order, an overlap read as a negative gap, and missing or garbled tables.
+- The I/Q pair's benches are `iq_conversion`, `iq_quick` (one 20 MHz IF period, for the mismatch and source-imbalance rows), `iq_flatness` (a command bench that runs one deck a tone, each on one thread), `iq_power`, `iq_divider`, `iq_startup` and `iq_stability`, with `lo_windows` (the divider and gates into the octet's gate load, with each window's width and centre), `divider` and `lo25` as block benches. They read nets only. `measure/quadrature.py` turns the I and Q tones into each channel's gain, the gain and phase errors and the image rejection, IRR = (1 + 2(1+e)cos p + (1+e)^2) / (1 - 2(1+e)cos p + (1+e)^2), and reads the gap between consecutive gates at a switch unit's threshold. `tests/test_quadrature.py` checks it on synthetic pairs of known gain and phase error, with Q leading I (a swapped sign must read far under 0 dB), the worse channel and the smallest gap picked in either order, an overlap read as a negative gap, and missing or garbled tables.
 - `iq_startup` ramps the supply in 1 us and 20 us with the LO and RF quiet and reads the reference current (the drop on its source resistor) and each latch's tail current (the drops on its loads) to 1%, then starts from the operating point, ramps the LO in over 30 ns, and fails the run unless the divider divides with q a quarter period after i.
-- Planted fault of the I/Q pair: `tests/faults/octet_quadrature_swap.patch` swaps lo90 and lo270 at every switch of the octet, so Q leads I, and the iq_image_rejection row catches it.
+- Planted fault of the I/Q pair: `tests/faults/octet_quadrature_swap.patch` swaps lo90 and lo270 at every switch of the octet, so Q leads I, and the iq_source_balance row catches it (three short runs, about 50 s on 8 cores).
 
 ## Open items
 
-`signoff/pending` lists what is not met or not built, and `make test` prints it. Every row, cell and fault of the specification is built and met for the single mixer. The I/Q pair's missed rows stand there with their best figures (power, the divider at ss_cold, flatness at ss_cold, the gate gap, and image rejection under mismatch), and so does the model's IIP2, which is not written yet. The design review findings and their coverage are in `doc/design_review.rst`, and the failures met on the way are in `doc/failures.md`.
+`signoff/pending` lists what is not met or not built, and `make test` prints it. Every row, cell and fault of the specification is built and met for the single mixer. The I/Q pair's missed rows stand there with their best figures (power, the divider at the slow corners, the gate gap at the 125 C ends, and image rejection under mismatch), and so does the model's IIP2, which is not written yet. The design review findings and their coverage are in `doc/design_review.rst`, and the failures met on the way are in `doc/failures.md`.
 
 - The gain spreads 5.1 dB over the corners and ends, because the self-biased transconductor follows the supply. A supply-independent bias would be an architecture change.
 - The tuning capacitors make the resonance follow the MIM corner by about 3.5% either way.
