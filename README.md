@@ -248,6 +248,7 @@ Bench times with the extracted core, on one thread each. Timed at tt with the ma
 - Planted faults: `tests/faults/startup_gate.patch` ties the start-up device's gate to vdd, and the start-up row catches it. `tests/faults/quad_gate_swap.patch` puts quad unit a1's gate on lon in the layout script, and the core's LVS catches it. `tests/faults/lo_coupling_width.patch` retypes the width of the LO buffer's output capacitors as 1 um, so the window falls to 8% and the model's noise figure row catches it (up to 22.6 dB, at ss_cold with 1.08 V and 125 C, in the faults check of the signoff run).
 - `make crossings` runs each block's shortest bench at the crossings of the ranges (`review/crossings.toml`), outside CI.
 - The I/Q pair's benches are `iq_conversion`, `iq_quick` (one 20 MHz IF period, for the mismatch and source-imbalance rows), `iq_flatness` (a command bench that runs one deck a tone, each on one thread), `iq_power`, `iq_divider`, `iq_startup` and `iq_stability`, with `lo_windows` (the divider and gates into the octet's gate load, with each window's width and centre), `divider` and `lo25` as block benches. They read nets only. `measure/quadrature.py` turns the I and Q tones into each channel's gain, the gain and phase errors and the image rejection, IRR = (1 + 2(1+e)cos p + (1+e)^2) / (1 - 2(1+e)cos p + (1+e)^2), and reads the gap between consecutive gates at a switch unit's threshold. `tests/test_quadrature.py` checks it on synthetic pairs of known gain and phase error, with Q leading I (a swapped sign must read far under 0 dB), the worse channel and the smallest gap picked in either order, an overlap read as a negative gap, and missing or garbled tables.
+- `measure windows` reads each gate's width and its centre against its ideal place a quarter, half and three quarters of a period after lo0's, and `measure window-spread` gives the mean, sigma and range of each over mismatch samples against the 0.8 and 0.6 ps budgets. `measure twotone` and `iip2` read a second window and fail unless the two agree within 1 dB. `tests/test_quadrature.py` and `tests/test_measure.py` check them on pulses and tones of known width, centre and level, in both orders where a worst is picked, with a swapped gate order, a product that moves between windows, and missing or garbled input.
 - `iq_startup` ramps the supply in 1 us and 20 us with the LO and RF quiet and reads the reference current (the drop on its source resistor) and each latch's tail current (the drops on its loads) to 1%, then starts from the operating point, ramps the LO in over 30 ns, and fails the run unless the divider divides with q a quarter period after i.
 - Planted fault of the I/Q pair: `tests/faults/octet_quadrature_swap.patch` swaps lo90 and lo270 at every switch of the octet, so Q leads I, and the iq_source_balance row catches it (three short runs, about 50 s on 8 cores).
 
