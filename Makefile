@@ -70,8 +70,8 @@ iq-iip2: $(SIMULATE)
 # the LO path's windows over 20 mismatch samples at tt, its own bench and the gate generator's,
 # against the matching budget of each width and centre, outside CI
 lo-windows: $(SIMULATE)
-	$(SIGNOFF) sim signoff/iq.toml lo_windows --corner tt --samples 20 -j 4 --out build/lo-windows
-	$(SIGNOFF) sim signoff/iq.toml lo25 --corner tt --samples 20 -j 4 --out build/lo-windows-lo25
+	$(SIGNOFF) sim signoff/iq.toml lo_windows --corner tt --samples 20 -j 3 --out build/lo-windows
+	$(SIGNOFF) sim signoff/iq.toml lo25 --corner tt --samples 20 -j 3 --out build/lo-windows-lo25
 	$(PYTHON) -m measure window-spread build/lo-windows build/lo-windows-lo25
 
 # the conversion read from 20 ns against the same read from 200 ns, once at tt, outside CI
@@ -105,7 +105,7 @@ crossings: $(SIMULATE)
 
 # the divider's least 2 x LO power against frequency at three corners and the slow hot end, outside CI
 divider-curve: $(SIMULATE) plot-packages
-	$(SIGNOFF) sim review/divider.toml divider_curve --corner tt,ss_cold,ff_hot -j 4 --out build/divider-curve
+	$(SIGNOFF) sim review/divider.toml divider_curve --corner tt,ss_cold,ff_hot -j 3 --out build/divider-curve
 	$(SIGNOFF) sim review/divider.toml divider_curve --corner ss_cold --at temp=125 --out build/divider-curve-hot
 	$(PYTHON) doc/plots.py --divider build/divider-curve build/divider-curve-hot
 
