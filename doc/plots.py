@@ -19,6 +19,7 @@ from measure.waveform import MeasureError, load_table, tone  # noqa: E402
 HERE = os.path.dirname(__file__)
 SIZE = (6.4, 3.4)
 BAND = (2.40, 2.48)
+TOP_DBM = 6  # top of the divider_curve search
 
 # A run lies in the folder of its make target or under an --out folder, given whole or named after the bench
 LAYOUTS = ("{root}/mixer.sim.{bench}/spec/{bench}", "{root}/{bench}/spec/{bench}", "{root}/spec/{bench}")
@@ -288,6 +289,7 @@ def divider_curve(roots):
     """doc/divider_curve.png from the divider_curve runs' logs, 99 marking a failure at the top power."""
     figure, axis = plt.subplots(figsize=SIZE)
     drawn = 0
+    failed = False
     for root in roots:
         for log in sorted(glob.glob(os.path.join(root, "spec", "divider_curve", "*", "run.log"))):
             run = Run(os.path.dirname(log))
@@ -297,21 +299,35 @@ def divider_curve(roots):
                     match = re.match(r"least_dbm_(\d+)mhz = (\S+)", line)
                     if match:
                         points.append((float(match[1]) / 1e3, float(match[2])))
-            points = [(ghz, dbm) for ghz, dbm in sorted(points) if dbm < 99]
             if not points:
                 continue
-            ghz, dbm = zip(*points)
-            axis.plot(ghz, dbm, marker="o", label=run.corner)
+            color = f"C{drawn}"
+            divided = [(ghz, dbm) for ghz, dbm in sorted(points) if dbm < 99]
+            if divided:
+                ghz, dbm = zip(*divided)
+                axis.plot(ghz, dbm, marker="o", color=color, label=run.corner)
+            else:
+                axis.plot([], [], marker="o", color=color, label=run.corner)
+
+            # no division at the top power, drawn on the top edge
+            top = [ghz for ghz, dbm in points if dbm >= 99]
+            if top:
+                axis.plot(top, [TOP_DBM] * len(top), "x", color=color, markersize=8)
+                failed = True
             drawn += 1
     if not drawn:
         plt.close(figure)
         sys.exit("plots: no divider_curve run found: run make divider-curve")
+    if failed:
+        axis.plot([], [], "x", color="k", label=f"no division at {TOP_DBM:+.0f} dBm")
     axis.axvspan(4.80, 4.96, color="0.9")
+    axis.axhline(-6, color="0.5", linestyle="--", linewidth=0.8)
+    axis.set_ylim(top=TOP_DBM + 2)
     axis.set_xlabel("2 x LO frequency (GHz)")
     axis.set_ylabel("least power (dBm from 50 ohm)")
-    axis.set_title("Divider sensitivity, divides in order", fontsize=9)
+    axis.set_title("Divider sensitivity, locked and in order", fontsize=9)
     axis.grid(True, color="0.85")
-    axis.legend(fontsize=7)
+    axis.legend(fontsize=6, loc="upper left")
     save(figure, "divider_curve.png")
 
 
