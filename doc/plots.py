@@ -289,16 +289,19 @@ def divider_curve(roots):
     """doc/divider_curve.png from the divider_curve runs' logs, 99 marking a failure at the top power."""
     figure, axis = plt.subplots(figsize=SIZE)
     drawn = 0
-    failed = False
+    failed = duty_marked = False
     for root in roots:
         for log in sorted(glob.glob(os.path.join(root, "spec", "divider_curve", "*", "run.log"))):
             run = Run(os.path.dirname(log))
-            points = []
+            points, duties = [], {}
             with open(log) as handle:
                 for line in handle:
                     match = re.match(r"least_dbm_(\d+)mhz = (\S+)", line)
                     if match:
                         points.append((float(match[1]) / 1e3, float(match[2])))
+                    match = re.match(r"top_duty_i_(\d+)mhz_pct = (\S+)", line)
+                    if match:
+                        duties[float(match[1]) / 1e3] = float(match[2])
             if not points:
                 continue
             color = f"C{drawn}"
@@ -309,6 +312,13 @@ def divider_curve(roots):
             else:
                 axis.plot([], [], marker="o", color=color, label=run.corner)
 
+            # locked and in order, but i's duty at the top power outside the iq_divider row's 50 +- 5 %
+            skewed = [(ghz, dbm) for ghz, dbm in divided if ghz in duties and abs(duties[ghz] - 50) > 5]
+            if skewed:
+                ghz, dbm = zip(*skewed)
+                axis.plot(ghz, dbm, "o", color="w", markeredgecolor=color, markersize=7, zorder=3)
+                duty_marked = True
+
             # no division at the top power, drawn on the top edge
             top = [ghz for ghz, dbm in points if dbm >= 99]
             if top:
@@ -318,6 +328,8 @@ def divider_curve(roots):
     if not drawn:
         plt.close(figure)
         sys.exit("plots: no divider_curve run found: run make divider-curve")
+    if duty_marked:
+        axis.plot([], [], "o", color="w", markeredgecolor="k", label=f"duty of i off 50 +- 5 % at {TOP_DBM:+.0f} dBm")
     if failed:
         axis.plot([], [], "x", color="k", label=f"no division at {TOP_DBM:+.0f} dBm")
     axis.axvspan(4.80, 4.96, color="0.9")
@@ -327,7 +339,7 @@ def divider_curve(roots):
     axis.set_ylabel("least power (dBm from 50 ohm)")
     axis.set_title("Divider sensitivity, locked and in order", fontsize=9)
     axis.grid(True, color="0.85")
-    axis.legend(fontsize=6, loc="upper left")
+    axis.legend(fontsize=6, loc="lower right")
     save(figure, "divider_curve.png")
 
 
