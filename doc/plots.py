@@ -19,6 +19,7 @@ from measure.waveform import MeasureError, load_table, tone  # noqa: E402
 HERE = os.path.dirname(__file__)
 SIZE = (6.4, 3.4)
 BAND = (2.40, 2.48)
+TOP_DBM = 6  # top of the divider_curve search
 
 # A run lies in the folder of its make target or under an --out folder, given whole or named after the bench
 LAYOUTS = ("{root}/mixer.sim.{bench}/spec/{bench}", "{root}/{bench}/spec/{bench}", "{root}/spec/{bench}")
@@ -288,30 +289,57 @@ def divider_curve(roots):
     """doc/divider_curve.png from the divider_curve runs' logs, 99 marking a failure at the top power."""
     figure, axis = plt.subplots(figsize=SIZE)
     drawn = 0
+    failed = duty_marked = False
     for root in roots:
         for log in sorted(glob.glob(os.path.join(root, "spec", "divider_curve", "*", "run.log"))):
             run = Run(os.path.dirname(log))
-            points = []
+            points, duties = [], {}
             with open(log) as handle:
                 for line in handle:
                     match = re.match(r"least_dbm_(\d+)mhz = (\S+)", line)
                     if match:
                         points.append((float(match[1]) / 1e3, float(match[2])))
-            points = [(ghz, dbm) for ghz, dbm in sorted(points) if dbm < 99]
+                    match = re.match(r"top_duty_i_(\d+)mhz_pct = (\S+)", line)
+                    if match:
+                        duties[float(match[1]) / 1e3] = float(match[2])
             if not points:
                 continue
-            ghz, dbm = zip(*points)
-            axis.plot(ghz, dbm, marker="o", label=run.corner)
+            color = f"C{drawn}"
+            divided = [(ghz, dbm) for ghz, dbm in sorted(points) if dbm < 99]
+            if divided:
+                ghz, dbm = zip(*divided)
+                axis.plot(ghz, dbm, marker="o", color=color, label=run.corner)
+            else:
+                axis.plot([], [], marker="o", color=color, label=run.corner)
+
+            # locked and in order, but i's duty at the top power outside the iq_divider row's 50 +- 5 %
+            skewed = [(ghz, dbm) for ghz, dbm in divided if ghz in duties and abs(duties[ghz] - 50) > 5]
+            if skewed:
+                ghz, dbm = zip(*skewed)
+                axis.plot(ghz, dbm, "o", color="w", markeredgecolor=color, markersize=7, zorder=3)
+                duty_marked = True
+
+            # no division at the top power, drawn on the top edge
+            top = [ghz for ghz, dbm in points if dbm >= 99]
+            if top:
+                axis.plot(top, [TOP_DBM] * len(top), "x", color=color, markersize=8)
+                failed = True
             drawn += 1
     if not drawn:
         plt.close(figure)
         sys.exit("plots: no divider_curve run found: run make divider-curve")
+    if duty_marked:
+        axis.plot([], [], "o", color="w", markeredgecolor="k", label=f"duty of i off 50 +- 5 % at {TOP_DBM:+.0f} dBm")
+    if failed:
+        axis.plot([], [], "x", color="k", label=f"no division at {TOP_DBM:+.0f} dBm")
     axis.axvspan(4.80, 4.96, color="0.9")
+    axis.axhline(-6, color="0.5", linestyle="--", linewidth=0.8)
+    axis.set_ylim(top=TOP_DBM + 2)
     axis.set_xlabel("2 x LO frequency (GHz)")
     axis.set_ylabel("least power (dBm from 50 ohm)")
-    axis.set_title("Divider sensitivity, divides in order", fontsize=9)
+    axis.set_title("Divider sensitivity, locked and in order", fontsize=9)
     axis.grid(True, color="0.85")
-    axis.legend(fontsize=7)
+    axis.legend(fontsize=6, loc="lower right")
     save(figure, "divider_curve.png")
 
 
