@@ -91,7 +91,7 @@ if period gt 0
 end
 echo "order_ratio = $&ratio"
 echo "order_q_after_i_deg = $&delay"
-if abs(ratio - 1) gt 0.01
+if abs(ratio - 1) gt 0.001
   let worst = 1000
 end
 if abs(delay - 90) gt 10

@@ -61,7 +61,6 @@ let over270 = lo270 - vth
 * in which a gate never crosses is skipped, and every figure reads 0 when no whole period is left.
 let gapsum = vector(4) * 0
 let widthsum = vector(4) * 0
-let centresum = vector(4) * 0
 let gapmin = 1
 let counted = 0
 let k = 0
@@ -114,14 +113,8 @@ while k < 10
     let width[1] = down90 - up90
     let width[2] = down180 - up180
     let width[3] = down270 - up270
-    let centre = vector(4)
-    let centre[0] = (up0 + down0) / 2 - base
-    let centre[1] = (up90 + down90) / 2 - base
-    let centre[2] = (up180 + down180) / 2 - base
-    let centre[3] = (up270 + down270) / 2 - base
     let gapsum = gapsum + gap
     let widthsum = widthsum + width
-    let centresum = centresum + centre
     let counted = counted + 1
     if vecmin(gap) < gapmin
       let gapmin = vecmin(gap)
@@ -138,10 +131,6 @@ let window_lo0_pct = widthsum[0] / counted / 416.6667e-12 * 100
 let window_lo90_pct = widthsum[1] / counted / 416.6667e-12 * 100
 let window_lo180_pct = widthsum[2] / counted / 416.6667e-12 * 100
 let window_lo270_pct = widthsum[3] / counted / 416.6667e-12 * 100
-let centre_lo0_ps = centresum[0] / counted * 1e12
-let centre_lo90_ps = centresum[1] / counted * 1e12
-let centre_lo180_ps = centresum[2] / counted * 1e12
-let centre_lo270_ps = centresum[3] / counted * 1e12
 let gap_0_90_ps = gapsum[0] / counted * 1e12
 let gap_90_180_ps = gapsum[1] / counted * 1e12
 let gap_180_270_ps = gapsum[2] / counted * 1e12
@@ -152,10 +141,6 @@ echo "window_lo0_pct = $&window_lo0_pct"
 echo "window_lo90_pct = $&window_lo90_pct"
 echo "window_lo180_pct = $&window_lo180_pct"
 echo "window_lo270_pct = $&window_lo270_pct"
-echo "centre_lo0_ps = $&centre_lo0_ps"
-echo "centre_lo90_ps = $&centre_lo90_ps"
-echo "centre_lo180_ps = $&centre_lo180_ps"
-echo "centre_lo270_ps = $&centre_lo270_ps"
 echo "gap_0_90_ps = $&gap_0_90_ps"
 echo "gap_90_180_ps = $&gap_90_180_ps"
 echo "gap_180_270_ps = $&gap_180_270_ps"
