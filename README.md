@@ -193,9 +193,37 @@ The power bench gives each block its own supply in a copy of fold_iq and prints 
 
 The latches take 0.30 mA each at tt and the restorers' four sense tails 0.53 mA. Cheaper cuts of the gates and of the sense tails were measured at 4.29 and 4.09 mW at tt, and both lost the windows at ss_cold (`doc/failures.md`), so the power row stays open at every corner.
 
-XXCURVE
+`make divider-curve` records the least 2 x LO power at which the divider locks (output at half the input within 0.1%) with q a quarter period after i, from 3 to 7 GHz, on the schematic (`review/divider.toml`, run in the work tree on 2026-12-24, 26 minutes on 3 cores). The restorers' duty is not part of this test; it is printed at the top power and drawn hollow where it is off 50 +- 5%.
 
-XXSPREAD
+| 2 x LO | tt | ss_cold | ff_hot | ss, 1.08 V, 125 C |
+|---|---|---|---|---|
+| 3.0 GHz | -23.1 dBm | -38.6 dBm | -8.0 dBm | -19.2 dBm |
+| 3.5 GHz | under -39.6 dBm | -26.3 dBm | -11.6 dBm | -24.2 dBm |
+| 4.0 GHz | -21.0 dBm | -18.8 dBm | -19.9 dBm | -12.3 dBm |
+| 4.5 GHz | -14.8 dBm | -14.5 dBm | -18.1 dBm | -7.7 dBm |
+| 5.0 GHz | -11.3 dBm | -10.9 dBm (duty 42.5%) | -9.1 dBm | -4.8 dBm (duty 43.3%) |
+| 5.5 GHz | -8.4 dBm | -4.8 dBm (duty 18.3%) | -5.1 dBm | -2.3 dBm (duty 35.5%) |
+| 6.0 GHz | -6.2 dBm | none at +6 dBm | -2.6 dBm | +3.1 dBm (duty 9.3%) |
+| 6.5 GHz | -4.4 dBm | none | -0.8 dBm | none |
+| 7.0 GHz | -2.3 dBm | none | +0.6 dBm | none |
+
+The latches lock down to -19 dBm over the band at every corner, but the minimum at ss_cold lies at 3.0 GHz, near the latches' own free-running frequency, not inside 4 to 6 GHz as planned. Above 5 GHz at the slow corners the restorers, not the latches, set the limit: at ss_cold and 6 GHz i swings only to 0.12 V. -6 dBm divides from 4.0 to 6.0 GHz only at tt (0.2 dB to spare at 6 GHz); ff_hot and ss_cold stop near 5.4 GHz, and ss, 1.08 V, 125 C near 4.8 GHz.
+
+![Divider sensitivity](doc/divider_curve.png)
+
+`make lo-windows` runs the LO path alone (`benches/lo_windows.sp`: the reference, fold_div and fold_lo25 into the octet's gate load and 10 fF of wire a gate) with 20 mismatch samples at tt, and summarises each window's width and centre. Run in the work tree on 2026-12-24 on the schematic (185 s on 2 cores):
+
+| Figure | Mean | Sigma | Range | Budget, 1 sigma |
+|---|---|---|---|---|
+| width of lo0 | 95.7 ps | 6.1 ps | 83.8 to 105.4 ps | 0.8 ps |
+| width of lo90 | 95.2 ps | 5.6 ps | 84.3 to 105.5 ps | 0.8 ps |
+| width of lo180 | 94.0 ps | 6.9 ps | 76.0 to 102.3 ps | 0.8 ps |
+| width of lo270 | 95.0 ps | 5.7 ps | 79.4 to 104.9 ps | 0.8 ps |
+| centre of lo90 against a quarter period after lo0 | -0.3 ps | 1.7 ps | -5.3 to 1.9 ps | 0.6 ps |
+| centre of lo180 against half a period | -0.4 ps | 2.1 ps | -4.2 to 3.5 ps | 0.6 ps |
+| centre of lo270 against three quarters | -1.8 ps | 3.2 ps | -7.0 to 4.1 ps | 0.6 ps |
+
+Every figure is over its budget, the widths about seven times. About 3.4 ps of the width sigma is common to all four windows of a sample and the rest belongs to each gate. The restorers and gates alone, driven by ideal latch outputs in `benches/lo25.sp` (read by hand from the same target's logs, before that bench was given its window measure), spread their widths by 8.9 to 11.4 ps, so most of the spread comes from the restorers' two amplifiers and the gates, not from the latches. Three restorer cuts were tried against it (`doc/failures.md`).
 
 ### Review runs of the I/Q pair
 

@@ -161,3 +161,6 @@ At ss_cold and at ss, 1.08 V, 125 C the latches divide a 6.0 GHz input, but the 
 
 ## LO path power
 Three cuts of the LO path's loads were measured at tt, 1.2 V and 27 C: the kept cut takes 4.78 mW in all (divider and restorers 1.95 mW, gates 1.51 mW); gate chains cut by a third take 4.29 mW but leave 14% windows at ss_cold; restorer tails cut from 16 to 12 units as well take 4.09 mW and leave no window at ss_cold.
+
+## Restorers sized up against mismatch
+Two restorer cuts with larger devices were run through the LO-path bench with 20 mismatch samples at tt. Sense pairs and mirrors of 3 um instead of 1.5 um narrowed the windows to 58 ps and spread their widths by 8 to 15 ps at 1 sigma; first inverters of 2 um and 4 um at 0.26 um length gave 77 ps and 8.5 to 17 ps. The kept cut gives 95 ps and 5.6 to 6.9 ps. Larger devices slow the amplifier nodes, and each edge then spends longer on a slow slope where a few millivolts of threshold move it by picoseconds.
