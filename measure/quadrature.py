@@ -111,9 +111,9 @@ def second_order_intercept_dbm(input_dbm, fundamental, product):
 def second_order(time, output, source, tones, lo, start, stop):
     """IIP2 of one output from two equal RF tones: the beat at their spacing against the lower tone's IF."""
     first, second = tones
-    input_dbm = linearity.available_dbm(abs(waveform.tone(time, source, first, start, stop)))
-    fundamental = abs(waveform.tone(time, output, abs(first - lo), start, stop))
-    product = abs(waveform.tone(time, output, abs(second - first), start, stop))
+    input_dbm = linearity.available_dbm(abs(waveform.tone(time, source, first, start, stop, resolve=True)))
+    fundamental = abs(waveform.tone(time, output, abs(first - lo), start, stop, resolve=True))
+    product = abs(waveform.tone(time, output, abs(second - first), start, stop, resolve=True))
     return input_dbm, second_order_intercept_dbm(input_dbm, fundamental, product)
 
 

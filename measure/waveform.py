@@ -48,10 +48,20 @@ def uniform(time, values, start, stop, points_per_period, frequency):
     return grid, np.interp(grid, time, values)
 
 
-def tone(time, values, frequency, start, stop):
-    """Complex amplitude of one tone, by a DFT over whole periods of the tone."""
+def tone(time, values, frequency, start, stop, resolve=False):
+    """Complex amplitude of one tone, by a DFT over whole periods of the tone.
+
+    With resolve, the grid is as fine as the data's own step. A low tone read 64 points a period
+    from an IF that still carries LO ripple gets that ripple folded onto it, which swamps a beat
+    some 70 dB under the wanted tone.
+    """
     start, stop = whole_periods(start, stop, frequency)
-    grid, sampled = uniform(time, values, start, stop, 64, frequency)
+    points = 64
+    if resolve:
+        inside = time[(time >= start) & (time <= stop)]
+        if len(inside) > 1:
+            points = max(points, int(np.ceil(1 / (frequency * np.median(np.diff(inside))))))
+    grid, sampled = uniform(time, values, start, stop, points, frequency)
     return 2 * np.mean(sampled * np.exp(-2j * np.pi * frequency * grid))
 
 

@@ -143,6 +143,18 @@ def test_iip2_of_a_known_beat():
     assert intercept == pytest.approx(-30 + 60, abs=0.05)
 
 
+def test_iip2_is_blind_to_lo_ripple():
+    step = 5e-12
+    time = np.arange(0, 800e-9 + step / 2, step)
+    vrf = 0.02 * (np.cos(2 * np.pi * 2.410e9 * time) + np.cos(2 * np.pi * 2.412e9 * time))
+    beat = 5e-6 * np.cos(2 * np.pi * 2e6 * time)
+    ripple = 2e-3 * (1 + np.cos(2 * np.pi * 2e6 * time + 1.0)) * np.cos(2 * np.pi * 9.6e9 * time + 0.4)
+    output = 0.05 * np.cos(2 * np.pi * 10e6 * time) + beat + ripple
+    for start in (200e-9, 250e-9, 300e-9):
+        level, intercept = quadrature.second_order(time, output, vrf, (2.410e9, 2.412e9), 2.40e9, start, start + 500e-9)
+        assert intercept == pytest.approx(-30 + 20 * np.log10(0.05 / 5e-6), abs=0.3)
+
+
 # COMMAND LINE
 
 def test_iq_command_prints_every_figure(tmp_path, monkeypatch, capsys):
