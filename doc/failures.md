@@ -164,3 +164,9 @@ Three cuts of the LO path's loads were measured at tt, 1.2 V and 27 C: the kept 
 
 ## Restorers sized up against mismatch
 Two restorer cuts with larger devices were run through the LO-path bench with 20 mismatch samples at tt. Sense pairs and mirrors of 3 um instead of 1.5 um narrowed the windows to 58 ps and spread their widths by 8 to 15 ps at 1 sigma; first inverters of 2 um and 4 um at 0.26 um length gave 77 ps and 8.5 to 17 ps. The kept cut gives 95 ps and 5.6 to 6.9 ps. Larger devices slow the amplifier nodes, and each edge then spends longer on a slow slope where a few millivolts of threshold move it by picoseconds.
+
+## IIP2 read on a coarse grid
+The two-tone post read every tone at 64 points a period of that tone, so for the 2 MHz beat the LO ripple that the IF still carries folded onto a product some 70 dB under the wanted tone: moving the read's start from 200 to 250 ns changed the beat from 3 uV to about 1 mV. The IIP2 read now samples on the data's own time step, and a test with an LO-rate ripple on a known beat fails on the old read.
+
+## I/Q IIP2 still settling at 800 ns
+With the two-tone deck run to 800 ns, the IIP2 of every one of 20 mismatch samples moved by 1.2 to 8.0 dB between the 200 to 700 ns and the 300 to 800 ns windows. One sample run again with reltol 1e-5 moved alike (48.96 against 54.03 dBm), so the beat itself is still settling at the microvolt level, and a settled IIP2 needs a longer deck. The figure is recorded as not measured.
