@@ -267,7 +267,7 @@ make conversion    # main bench at tt: prints gain_db and window_pct
 make test          # unit tests, the pending list, the layout, and signoff run on every configuration
 ```
 
-Each target that simulates draws the layout and installs NumPy and pytest first, so either command works alone in a fresh clone. `make iq` runs the I/Q pair's conversion bench at tt.
+Each target that simulates draws the layout and installs NumPy and pytest first, so either command works alone in a fresh clone. `make iq` runs the I/Q pair's conversion bench at tt, `make divider-curve` the divider's sensitivity curve (26 minutes on 3 cores) and `make lo-windows` the LO path's window spread over 20 mismatch samples (about 5 minutes on 3 cores).
 
 `signoff` is the project's sign-off, and its last line is its verdict. Only SIGNOFF PASS is signed off. While a row stands in `signoff/pending`, a clean run of its configuration ends in SIGNOFF OPEN, as the I/Q pair's does today.
 
