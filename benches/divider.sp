@@ -17,10 +17,13 @@ xbias vblo nbias vdd 0 fold_bias
 xdut lo2p lo2n nbias i ib q qb vdddiv 0 fold_div
 
 * NEXT STAGE
-xloadi i 0 cparasitic c=15f
-xloadib ib 0 cparasitic c=15f
-xloadq q 0 cparasitic c=15f
-xloadqb qb 0 cparasitic c=15f
+vgates vddgates 0 {vdd}
+xlo25 i ib q qb lo0 lo90 lo180 lo270 vddgates 0 fold_lo25
+xoctet lo0 lo90 lo180 lo270 0 0 0 0 0 0 0 fold_octet
+xwire0 lo0 0 cparasitic c=10f
+xwire90 lo90 0 cparasitic c=10f
+xwire180 lo180 0 cparasitic c=10f
+xwire270 lo270 0 cparasitic c=10f
 
 * The reference can also rest at zero current, so its live state is seeded. The divider's operating
 * point is balanced and metastable, so one master output starts 50 mV above the other.

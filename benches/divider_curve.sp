@@ -28,10 +28,9 @@ xwire270 lo270 0 cparasitic c=10f
 .ic v(xdut.masterp)={vdd-0.1} v(xdut.mastern)={vdd-0.15}
 
 * A power passes when the divider is locked and in order: the output period over six periods after
-* 8 ns within 0.1 % of two input periods, and q 90 +- 10 degrees after i. The iq_divider row's 1 %
-* also passes a divider that runs free near half the input (0.2 % off at ss_cold, 3 GHz, -40 dBm),
-* so it is tightened here. The restorers' duty is no test of division and is printed at the top
-* power alone. Seven halvings of -40 to +6 dBm leave the least power within 0.4 dB. The amplitude is
+* 8 ns within 0.1 % of two input periods, and q 90 +- 10 degrees after i. 1 % would also pass a
+* divider that runs free near half the input (0.2 % off at ss_cold, 3 GHz, -40 dBm). The restorers'
+* duty is no test of division and is printed at the top power alone. Seven halvings of -40 to +6 dBm leave the least power within 0.4 dB. The amplitude is
 * the EMF of each side, 0.316 V at 0 dBm available.
 .control
 save v(i) v(q) v(vdd)

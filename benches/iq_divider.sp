@@ -29,8 +29,9 @@ xwire270 lo270 0 cparasitic c=10f
 .nodeset v(nbias)=0.37 v(xbias.pgate)={vdd-0.6} v(xbias.nsrc)=0.12
 .ic v(xdut.masterp)={vdd-0.1} v(xdut.mastern)={vdd-0.15}
 
-* The points are 4.0 and 6.0 GHz at 0 dBm, then 4.80 and 4.96 GHz at -6 dBm. A point passes with the output at half the input within 0.1 % (a free-running divider can come within 1 %), both duty cycles at 50 +- 5 %
-* and q rising 90 +- 10 degrees after i. Six output periods are read after 8 ns, when the
+* The points are 4.0 and 6.0 GHz at 0 dBm, then 4.80 and 4.96 GHz at -6 dBm. A point passes with
+* the output at half the input within 0.1 % (a free-running divider can come within 1 %), both duty
+* cycles at 50 +- 5 % and q rising 90 +- 10 degrees after i. Six output periods are read after 8 ns, when the
 * divider has settled (about 5 ns from the start of the LO). A measure that finds no edge is left at zero,
 * which fails its point.
 .control

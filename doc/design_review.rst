@@ -306,7 +306,7 @@ cases from a later reading of the plan. R6 to R8 concern the noise and error mod
        rejection at 4.8 GHz is only 3.9 dB at tt and 6.0 dB at ss_cold (the clock devices'
        gate-source swing under a differential input against that under a common one), but the
        crossing follows the difference: with the source 0.5 dB and 3 degrees out of balance q
-       moves from 90.0 to 89.8 degrees after i at tt and to 90.2 degrees at ss_cold.
+       moves from 90.0 to 89.7 degrees after i at tt and to 90.2 degrees at ss_cold.
      - row ``iq_source_balance``; ``benches/divider.sp`` prints the rejection
    * - R24
      - The restorers' input belongs to the latch's load.

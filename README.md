@@ -179,7 +179,7 @@ The rows come from `signoff run signoff/iq.toml` (kind models, project rows), ev
 
 The image rejection without mismatch is 70 to 88 dB over the thirteen corners and ends, and the four windows agree within 0.01% at each of them (15.9 to 26.5%). The gap is 11 to 38 ps at every -40 C end and -1.8 to -6.5 ps at every 125 C end, where the switch threshold is lowest. The divider passes every point at tt and ff_hot; at ss_cold and at ss, 1.08 V, 125 C it divides 4.0 and 4.80 GHz, but not 6.0 GHz (the restorers do not toggle at 3 GHz there), and 4.96 GHz at -6 dBm comes out with 41.7% duty at ss_cold. The mismatch and image-rejection-under-imbalance rows read one 20 MHz IF period (RF at 2.42 GHz, 20 to 70 ns); that short read was checked against the 10 MHz read at tt and in four mismatch samples of the first form and agreed within 0.9 dB.
 
-With the 2 x LO source 0.5 dB and 3 degrees out of balance, q moves from 90.0 to 89.8 degrees after i at tt and to 90.2 degrees at ss_cold (`benches/divider.sp`). The shared tail's common-mode rejection at 4.8 GHz is only 3.9 dB at tt and 6.0 dB at ss_cold, measured as the clock devices' gate-source swing under a differential input against that under a common one, but the crossing follows the difference because both clock devices of a latch share the tail.
+With the 2 x LO source 0.5 dB and 3 degrees out of balance, q moves from 90.0 to 89.7 degrees after i at tt and to 90.2 degrees at ss_cold (`benches/divider.sp`). The shared tail's common-mode rejection at 4.8 GHz is only 3.9 dB at tt and 6.0 dB at ss_cold, measured as the clock devices' gate-source swing under a differential input against that under a common one, but the crossing follows the difference because both clock devices of a latch share the tail.
 
 The power bench gives each block its own supply in a copy of fold_iq and prints the shares beside the whole pair's total (they agree to 0.01 uW):
 
