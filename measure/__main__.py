@@ -8,6 +8,8 @@ import numpy as np
 from . import linearity, loop, quadrature, spread, tank, tones, waveform
 from .waveform import MeasureError
 
+WINDOW_AGREEMENT_DB = 1.0  # two reads of a settled figure
+
 
 def folder():
     return os.environ.get("SIGNOFF_DIR", ".")
@@ -101,15 +103,15 @@ def third_order(data, args, start, stop):
 
 
 def agreement(args, name, figures, reading):
-    """With a second window, its reading of the figure must agree with the first within the tolerance."""
+    """With a second window, its reading of the figure must agree with the first within 1 dB."""
     if args.second is None:
         return
     difference = reading(*args.second)[name] - figures[name]
     stem = name[:-4] if name.endswith("_dbm") else name
     print(f"{stem}_window_difference_db = {difference:.3f}")
-    if abs(difference) > args.tolerance:
+    if abs(difference) > WINDOW_AGREEMENT_DB:
         raise MeasureError(f"{name} moves {difference:.2f} dB from the first window to the second, "
-                           f"more than {args.tolerance} dB: the output has not settled")
+                           f"more than {WINDOW_AGREEMENT_DB} dB: the output has not settled")
 
 
 def compression(args):
@@ -320,7 +322,6 @@ def main(argv=None):
     local.add_argument("--lo", type=float, required=True)
     settled = argparse.ArgumentParser(add_help=False)
     settled.add_argument("--second", type=float, nargs=2, metavar=("START", "STOP"))
-    settled.add_argument("--tolerance", type=float, default=1.0)
 
     def kind(name, run, parents):
         sub = kinds.add_parser(name, parents=parents)
