@@ -7,8 +7,8 @@
 * same amount, which leaves q a quarter period after i.
 
 * CLOCK BIAS
-* clockbias sits one xrshift drop above the gate of a tail replica, which leaves 0.13 to 0.25 V across
-* the tails. Both follow 2 Iref, so the latch current follows the reference (0.30 mA a latch at tt,
+* clockbias sits one xrshift drop above the gate of a tail replica, and tailbias sets the tails.
+* Both follow 2 Iref, so the latch current follows the reference (0.30 mA a latch at tt,
 * 0.17 mA at ss_cold).
 xbiascopy pbias nbias vss vss sg13_lv_nmos w=8u l=2u ng=2          ; two xndiode units
 xbiaspdiode pbias pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=1
