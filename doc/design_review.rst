@@ -127,8 +127,7 @@ cases from a later reading of the plan. R6 to R8 concern the noise and error mod
      - The model takes only each device's noise density from .noise, with the quad idle and the
        core's ports held at 0 V, and carries every source, RL and tank loss included, through the
        solved switched network. The switches are carried as sources that follow the LO.
-     - rows ``noise_figure`` and ``noise_typical``; planted fault
-       ``tests/faults/lo_coupling_width.patch``
+     - rows ``noise_figure`` and ``noise_typical``
    * - R1
      - IIP3 read -10.5 dBm at ff, 1.08 V, -40 C on transistors, and IIP3 plus gain stayed
        near 6 to 6.5 dBm at every end.

@@ -283,7 +283,7 @@ Bench times with the extracted core, on one thread each. Timed at tt with the ma
 - The start-up bench ramps the supply from 0 V with every node discharged, in 1 us and 20 us, and prints the worse time. It fails the run (1000 us) when the final reference current lies outside 3 to 25 uA or the start-up device still conducts at the end, so a reference that never starts, or a start-up that never lets go, cannot pass on flat end values. The project's own rows reference_live and startup_released hold the same two checks as figures.
 - The linesense bench starts the supply from 0 V, rests at vdd, steps to 0.9 vdd and rests again, and prints how far the settled reference current and vblo moved.
 - `model/` is the noise and error model (see Noise and error model above). `tests/test_model.py` checks it on cases with known answers: an ideal switched network with 50% square windows gives 2/pi, a resistor at the IF node gives 4kTR, a cubic with a known g3 gives its known intercept, a modulated white source gives its mean power, the worse product and the gain error's magnitude are taken in either order, and missing, cut or garbled simulation output fails. `tests/test_model_blocks.py` checks the fits of the block runs on synthetic tables with known coefficients.
-- Planted faults: `tests/faults/startup_gate.patch` ties the start-up device's gate to vdd, and the start-up row catches it. `tests/faults/quad_gate_swap.patch` puts quad unit a1's gate on lon in the layout script, and the core's LVS catches it. `tests/faults/lo_coupling_width.patch` retypes the width of the LO buffer's output capacitors as 1 um, so the window falls to 8% and the model's noise figure row catches it (up to 22.6 dB, at ss_cold with 1.08 V and 125 C, in the faults check of the signoff run).
+- Planted faults: `tests/faults/startup_gate.patch` ties the start-up device's gate to vdd, and the start-up row catches it. `tests/faults/quad_gate_swap.patch` puts quad unit a1's gate on lon in the layout script, and the core's LVS catches it. `tests/faults/lo_coupling_width.patch` retypes the width of the LO buffer's output capacitors as 1 um, so the window falls to 29% at tt and the typical gain row catches it (5.2 dB against at least 9 dB, in a conversion run on a patched copy). It was first aimed at the noise figure row, which caught it too (up to 23.0 dB at ss_cold, 1.08 V, -40 C), but that reruns the model at twelve ends and took 377 s of the CI run.
 - `make crossings` runs each block's shortest bench at the crossings of the ranges (`review/crossings.toml`), outside CI.
 - The I/Q pair's benches are `iq_conversion`, `iq_quick` (one 20 MHz IF period, for the mismatch and source-imbalance rows), `iq_flatness` (a command bench that runs one deck a tone, each on one thread), `iq_power`, `iq_divider`, `iq_startup` and `iq_stability`, with `lo_windows` (the divider and gates into the octet's gate load, with each window's width and centre), `divider` and `lo25` as block benches. They read nets only. `measure/quadrature.py` turns the I and Q tones into each channel's gain, the gain and phase errors and the image rejection, IRR = (1 + 2(1+e)cos p + (1+e)^2) / (1 - 2(1+e)cos p + (1+e)^2), and reads the gap between consecutive gates at a switch unit's threshold. `tests/test_quadrature.py` checks it on synthetic pairs of known gain and phase error, with Q leading I (a swapped sign must read far under 0 dB), the worse channel and the smallest gap picked in either order, an overlap read as a negative gap, and missing or garbled tables.
 - `measure windows` reads each gate's width and its centre against its ideal place a quarter, half and three quarters of a period after lo0's, and `measure window-spread` gives the mean, sigma and range of each over mismatch samples against the 0.8 and 0.6 ps budgets. `measure twotone` and `iip2` read a second window and fail unless the two agree within 1 dB. `tests/test_quadrature.py` and `tests/test_measure.py` check them on pulses and tones of known width, centre and level, in both orders where a worst is picked, with a swapped gate order, a product that moves between windows, and missing or garbled input.
