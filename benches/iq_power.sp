@@ -25,7 +25,7 @@ vcore vddcore 0 {vdd}
 vdiv vdddiv 0 {vdd}
 vgates vddgates 0 {vdd}
 vbias vddbias 0 {vdd}
-xscore srfp srfn slo0 slo90 slo180 slo270 syp syn sifip sifin sifqp sifqn vddcore 0 fold_core_iq
+xscore srfp srfn slo0 slo90 slo180 slo270 syp syn sifip sifin sifqp sifqn snbias vddcore 0 fold_core_iq
 xstank syp syn 0 fold_tank
 xsloadi sifip sifin 0 fold_load
 xsloadq sifqp sifqn 0 fold_load

@@ -1,11 +1,12 @@
-.subckt fold_core rfp rfn lop lon yp yn ifp ifn vdd vss
+.subckt fold_core rfp rfn lop lon yp yn ifp ifn nbias vdd vss
 * INPUT COUPLING
-xcinp rfp inp cap_cmim w=32u l=32u   ; 1.5 pF against about 0.7 pF of gate and Miller load, k_in 0.69
-xcinn rfn inn cap_cmim w=32u l=32u
+xcinp rfp inp cap_cmim w=39u l=39u   ; 1.5 pF against about 0.7 pF of gate and Miller load, k_in 0.69
+xcinn rfn inn cap_cmim w=39u l=39u
 
 * TRANSCONDUCTORS
-xgmp inp xp vdd vss fold_gm
-xgmn inn xn vdd vss fold_gm
+xclamp nbias vgm vdd vss fold_clamp
+xgmp inp xp vgm vss fold_gm
+xgmn inn xn vgm vss fold_gm
 
 * FOLDING CAPACITORS
 xc2p xp yp cap_cmim w=26u l=26u      ; 1 pF, an RF short against the 329 fF node

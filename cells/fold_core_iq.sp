@@ -1,11 +1,12 @@
-.subckt fold_core_iq rfp rfn lo0 lo90 lo180 lo270 yp yn ifip ifin ifqp ifqn vdd vss
+.subckt fold_core_iq rfp rfn lo0 lo90 lo180 lo270 yp yn ifip ifin ifqp ifqn nbias vdd vss
 * INPUT COUPLING
-xcinp rfp inp cap_cmim w=32u l=32u
-xcinn rfn inn cap_cmim w=32u l=32u
+xcinp rfp inp cap_cmim w=39u l=39u
+xcinn rfn inn cap_cmim w=39u l=39u
 
 * TRANSCONDUCTORS
-xgmp inp xp vdd vss fold_gm
-xgmn inn xn vdd vss fold_gm
+xclamp nbias vgm vdd vss fold_clamp
+xgmp inp xp vgm vss fold_gm
+xgmn inn xn vgm vss fold_gm
 
 * FOLDING CAPACITORS
 xc2p xp yp cap_cmim w=26u l=26u

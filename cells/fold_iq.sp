@@ -1,5 +1,5 @@
 .subckt fold_iq rfp rfn lo2p lo2n ifip ifin ifqp ifqn vdd vss
-xcore rfp rfn lo0 lo90 lo180 lo270 yp yn ifip ifin ifqp ifqn vdd vss fold_core_iq
+xcore rfp rfn lo0 lo90 lo180 lo270 yp yn ifip ifin ifqp ifqn nbias vdd vss fold_core_iq
 xtank yp yn vss fold_tank
 xloadi ifip ifin vss fold_load
 xloadq ifqp ifqn vss fold_load

@@ -1,5 +1,5 @@
 .subckt fold_mixer rfp rfn loinp loinn ifp ifn vdd vss
-xcore rfp rfn lop lon yp yn ifp ifn vdd vss fold_core
+xcore rfp rfn lop lon yp yn ifp ifn nbias vdd vss fold_core
 xtank yp yn vss fold_tank
 xload ifp ifn vss fold_load
 xlobuf loinp loinn vblo lop lon vdd vss fold_lobuf
