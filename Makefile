@@ -4,7 +4,7 @@ PYTHON ?= python3
 KLAYOUT ?= klayout
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: conversion test unit signoff pending review tank iip3 compression window rnoise flatness model budget plots iip3-ends iip2 iq iq-image iq-iip3 iq-iip2 iq-settling lo-windows crossings divider-curve layout layout-picture python-packages plot-packages
+.PHONY: conversion test unit signoff pending review tank iip3 compression window rnoise flatness model budget plots iip3-ends iip2 clamp iq iq-image iq-iip3 iq-iip2 iq-settling lo-windows crossings divider-curve layout layout-picture python-packages plot-packages
 
 # Every target that simulates draws the layouts and installs the Python packages of the
 # post-processing first, so that each works alone in a fresh clone.
@@ -44,6 +44,11 @@ iip3: $(SIMULATE)
 iip3-ends: $(SIMULATE)
 	$(SIGNOFF) sim signoff/mixer.toml twotone --corner tt,ss_cold,ff_hot \
 		--at vdd=1.08,1.32 --at temp=-40,125 -j 6 --out build/iip3-ends
+
+# the transconductor clamp's operating point at every corner and end, outside CI
+clamp: $(SIMULATE)
+	$(SIGNOFF) sim signoff/mixer.toml clamp --corner tt,ss_cold,ff_hot \
+		--at vdd=1.08,1.32 --at temp=-40,125 -j 2 --samples 0 --out build/clamp
 
 # IIP2 from the 2 MHz beat of the two-tone run, 20 mismatch samples at tt, outside CI
 iip2: $(SIMULATE)

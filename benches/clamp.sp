@@ -59,7 +59,7 @@ bthermal thermal 0 v = 8.617e-5 * (temper + 273.15)
 
 .control
 let copies = 3
-save v(vdd) v(xcore.vgm) v(xcore.xclamp.hgate) v(xbias.nsrc) v(ruler) v(thermal) i(vcore) i(vfree)
+save v(vdd) v(xcore.vgm) v(xcore.hgate) v(xbias.nsrc) v(ruler) v(thermal) i(vcore) i(vfree)
 
 * OPERATING POINT
 op
@@ -73,7 +73,7 @@ set inverter = $&inverter
 set drop = $&drop
 let pair = i(vcore) * v(vdd)
 set pair = $&pair
-let headgate = v(vdd) - v(xcore.xclamp.hgate)
+let headgate = v(vdd) - v(xcore.hgate)
 set headgate = $&headgate
 
 * CLAMP STATE

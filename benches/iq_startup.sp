@@ -30,7 +30,7 @@ foreach ramp 1e-6 20e-6
   alterparam tramp=$ramp
   alterparam alo2=0
   reset
-  save v(vdd) v(xdut.nbias) v(xdut.xbias.nsrc) v(xdut.xdiv.masterp) v(xdut.xdiv.mastern) v(xdut.xdiv.slavep) v(xdut.xdiv.slaven)
+  save v(vdd) v(xdut.nbias) v(xdut.xbias.nsrc) v(xdut.xcore.vgm) v(xdut.xcore.xclamp.hgate) v(xdut.xdiv.masterp) v(xdut.xdiv.mastern) v(xdut.xdiv.slavep) v(xdut.xdiv.slaven)
   let tstop = $ramp + 4e-6
   let tmax = $ramp/400 + 10e-9
   tran $&tmax $&tstop 0 $&tmax uic
@@ -41,6 +41,10 @@ foreach ramp 1e-6 20e-6
   let outside = (abs(reference - reference[last]) gt 0.01*abs(reference[last]))
   let outside = outside + (abs(master - master[last]) gt 0.01*abs(master[last]))
   let outside = outside + (abs(slave - slave[last]) gt 0.01*abs(slave[last]))
+  let vgm = v(xdut.xcore.vgm)
+  let hgate = v(xdut.xcore.xclamp.hgate)
+  let outside = outside + (abs(vgm - vgm[last]) gt 0.01*abs(vgm[last]))
+  let outside = outside + (abs(hgate - hgate[last]) gt 0.01*abs(hgate[last]))
   let v90 = 0.9*v(vdd)[last]
   let t90 = vecmin(time + (v(vdd) lt v90))
   let tout = vecmax(time*(outside gt 0))

@@ -29,7 +29,7 @@ let released = -10
 foreach ramp 1e-6 20e-6
   alterparam tramp=$ramp
   reset
-  save v(vdd) v(xdut.vblo)
+  save v(vdd) v(xdut.vblo) v(xdut.xcore.vgm) v(xdut.xcore.hgate)
   save @n.xdut.xbias.xnbig.nsg13_lv_nmos[ids] @n.xdut.xbias.xstart.nsg13_lv_nmos[ids]
   save @n.xdut.xbias.xstart.nsg13_lv_nmos[vgs] @n.xdut.xbias.xstart.nsg13_lv_nmos[vth]
   let tstop = $ramp + 8e-6
@@ -47,6 +47,12 @@ foreach ramp 1e-6 20e-6
   let v90 = 0.9*v(vdd)[last]
   let t90 = vecmin(time + (v(vdd) lt v90))
   let outside = (abs(iref - ifinal) gt 0.01*abs(ifinal)) + (abs(vblo - vfinal) gt 0.01*abs(vfinal))
+
+  * The clamp settles too: the virtual supply and the header gate
+  let vgm = v(xdut.xcore.vgm)
+  let hgate = v(xdut.xcore.hgate)
+  let outside = outside + (abs(vgm - vgm[last]) gt 0.01*abs(vgm[last]))
+  let outside = outside + (abs(hgate - hgate[last]) gt 0.01*abs(hgate[last]))
   let tout = vecmax(time*(outside gt 0))
   let start = (tout - t90)*1e6
   if start lt 0

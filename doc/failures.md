@@ -170,3 +170,17 @@ The two-tone post read every tone at 64 points a period of that tone, so for the
 
 ## I/Q IIP2 still settling at 800 ns
 With the two-tone deck run to 800 ns, the IIP2 of every one of 20 mismatch samples moved by 1.2 to 8.0 dB between the 200 to 700 ns and the 300 to 800 ns windows. One sample run again with reltol 1e-5 moved alike (48.96 against 54.03 dBm), so the beat itself is still settling at the microvolt level, and a settled IIP2 needs a longer deck. The figure is recorded as not measured.
+
+## Transconductor clamp
+
+### Clamp that barely held at tt
+With the first sizes (inverter 1.5 times the unclamped one, a 0.3 um header, four xcopy units) the clamp bench put the pair at ff 27% over tt at 1.2 V and 27 C (schematic). The inverter would draw only 1.6 times the clamp current at tt, so the header took 109 mV, about 4 kT/q, and sat at the edge of saturation while ff sat well inside it. The reference alone puts ff 17% over tt. A 2.5 times inverter with three xcopy units takes 232 mV across the header at tt, and a 0.6 um header cuts its drain-induced share from 5 to 3%, which gives 20.8%.
+
+### Hot ends short of gm
+The same first sizes gave gm k_in^2 of 4.09 mS at ss, 1.08 V, 125 C against 5.42 mS at tt, 0.75 of it. The header was in triode there and the inverter self-biased at 0.36 mA, so the clamp could not help. The wider inverter draws more at that end and the lower clamp lowers tt, which gives 0.97 at the worst 125 C end.
+
+### Header drop at the weak end
+The header drops 59 mV at ss, 1.08 V, -40 C, against about 20 mV aimed for. In weak inversion a 20 mV drop at -40 C needs the clamp current at 1.6 times the current that passes, which with the clamp following Iref (5.1 uA there, 8.3 uA at tt) would set about 0.9 mA an inverter at tt and 2.2 mW for the pair. The drop was left, because gm k_in^2 at that end still reads 0.87 of tt.
+
+### Clamp state read from the line sensitivity
+The clamp bench first judged the header saturated when the inverter current moved less than twice as fast as vdd. At ss, 1.32 V, -40 C the reference current itself moves 1.1% for 1% of supply, so a header 160 mV into saturation read as triode. The bench now takes the header as saturated once it drops 4 kT/q.
