@@ -85,7 +85,9 @@ let free = i(vfree)
 set free = $&free
 
 * K_IN WITH THE REAL LOAD
-* Differential drive, so the virtual supply carries no signal current.
+* Differential drive, so the virtual supply carries no signal current. This k_in includes the
+* Miller load of the inverter into C2 and the tank, as the tank bench reads it. With the outputs
+* shorted below it is Cin/(Cin + Cgg) instead.
 save v(rfp) v(rfn) v(xcore.inp) v(xcore.inn) v(xcore.vgm) i(vshortp)
 ac lin 1 2.41g 2.41g
 let kin = abs(v(xcore.inp) - v(xcore.inn)) / abs(v(rfp) - v(rfn))
@@ -102,10 +104,12 @@ set vgmohm = $&vgmohm
 * GM WITH THE OUTPUT SHORTED
 alterparam probe=200u
 reset
-save v(xcore.inp) i(vshortp)
+save v(rfp) v(rfn) v(xcore.inp) v(xcore.inn) i(vshortp)
 ac lin 1 2.41g 2.41g
 let gm = -real(i(vshortp) / v(xcore.inp))
 set gm = $&gm
+let kinshort = abs(v(xcore.inp) - v(xcore.inn)) / abs(v(rfp) - v(rfn))
+set kinshort = $&kinshort
 let gmkin2 = $gm * $kin * $kin
 set gmkin2 = $&gmkin2
 
@@ -123,6 +127,7 @@ echo "clamped = $clamped"
 let value = $gm * 1e3
 echo "gm_ms = $&value"
 echo "k_in = $kin"
+echo "k_in_shorted = $kinshort"
 let value = $gmkin2 * 1e3
 echo "gm_kin2_ms = $&value"
 let value = $iref * 1e6

@@ -41,10 +41,16 @@ foreach ramp 1e-6 20e-6
   let outside = (abs(reference - reference[last]) gt 0.01*abs(reference[last]))
   let outside = outside + (abs(master - master[last]) gt 0.01*abs(master[last]))
   let outside = outside + (abs(slave - slave[last]) gt 0.01*abs(slave[last]))
-  let vgm = v(xdut.xcore.vgm)
-  let hgate = v(xdut.xcore.xclamp.hgate)
-  let outside = outside + (abs(vgm - vgm[last]) gt 0.01*abs(vgm[last]))
-  let outside = outside + (abs(hgate - hgate[last]) gt 0.01*abs(hgate[last]))
+
+  * CLAMP
+  * The header gate sits a diode drop under vdd and an unclamped vgm follows vdd, so on the
+  * slow ramp both track the supply by design. Their own settling is judged on the fast ramp.
+  if $ramp lt 2e-6
+    let vgm = v(xdut.xcore.vgm)
+    let hgate = v(xdut.xcore.xclamp.hgate)
+    let outside = outside + (abs(vgm - vgm[last]) gt 0.01*abs(vgm[last]))
+    let outside = outside + (abs(hgate - hgate[last]) gt 0.01*abs(hgate[last]))
+  end
   let v90 = 0.9*v(vdd)[last]
   let t90 = vecmin(time + (v(vdd) lt v90))
   let tout = vecmax(time*(outside gt 0))

@@ -48,11 +48,15 @@ foreach ramp 1e-6 20e-6
   let t90 = vecmin(time + (v(vdd) lt v90))
   let outside = (abs(iref - ifinal) gt 0.01*abs(ifinal)) + (abs(vblo - vfinal) gt 0.01*abs(vfinal))
 
-  * The clamp settles too: the virtual supply and the header gate
-  let vgm = v(xdut.xcore.vgm)
-  let hgate = v(xdut.xcore.hgate)
-  let outside = outside + (abs(vgm - vgm[last]) gt 0.01*abs(vgm[last]))
-  let outside = outside + (abs(hgate - hgate[last]) gt 0.01*abs(hgate[last]))
+  * CLAMP
+  * The header gate sits a diode drop under vdd and an unclamped vgm follows vdd, so on the
+  * slow ramp both track the supply by design. Their own settling is judged on the fast ramp.
+  if $ramp lt 2e-6
+    let vgm = v(xdut.xcore.vgm)
+    let hgate = v(xdut.xcore.hgate)
+    let outside = outside + (abs(vgm - vgm[last]) gt 0.01*abs(vgm[last]))
+    let outside = outside + (abs(hgate - hgate[last]) gt 0.01*abs(hgate[last]))
+  end
   let tout = vecmax(time*(outside gt 0))
   let start = (tout - t90)*1e6
   if start lt 0
