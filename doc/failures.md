@@ -173,14 +173,22 @@ With the two-tone deck run to 800 ns, the IIP2 of every one of 20 mismatch sampl
 
 ## Transconductor clamp
 
+Figures in this section come from the clamp bench on the schematic core (fold_core simulated from its schematic, without the extraction's 43 fF a side).
+
 ### Clamp that barely held at tt
-With the first sizes (inverter 1.5 times the unclamped one, a 0.3 um header, four xcopy units) the clamp bench put the pair at ff 27% over tt at 1.2 V and 27 C (schematic). The inverter would draw only 1.6 times the clamp current at tt, so the header took 109 mV, about 4 kT/q, and sat at the edge of saturation while ff sat well inside it. The reference alone puts ff 17% over tt. A 2.5 times inverter with three xcopy units takes 232 mV across the header at tt, and a 0.6 um header cuts its drain-induced share from 5 to 3%, which gives 20.8%.
+With the first sizes (inverter 1.5 times the unclamped one, a 0.3 um header, four xcopy units) the pair at ff drew 27% more than at tt at 1.2 V and 27 C. The inverter would draw only 1.6 times the clamp current at tt, so the header took 109 mV, about 4 kT/q, and sat at the edge of saturation while ff sat well inside it. A 2.5 times inverter takes 265 mV across the header at tt with three xcopy units, and a 0.6 um header cuts the drain-induced share of the difference from 5 to 3%. The pair then draws 20.6% more at ff (1.10 against 0.91 mW), just over the 20% aimed for, because the reference alone puts ff 17% over tt (bcs rppd) and a longer header gains little (1.0 um gave 20.1%).
 
 ### Hot ends short of gm
-The same first sizes gave gm k_in^2 of 4.09 mS at ss, 1.08 V, 125 C against 5.42 mS at tt, 0.75 of it. The header was in triode there and the inverter self-biased at 0.36 mA, so the clamp could not help. The wider inverter draws more at that end and the lower clamp lowers tt, which gives 0.97 at the worst 125 C end.
+The same first sizes gave gm k_in^2 of 4.09 mS at ss, 1.08 V, 125 C against 5.42 mS at tt, 0.75 of it. The header was in triode there and the inverter self-biased at 0.36 mA, so the clamp could not help. The wider inverter draws more at that end, and a clamp lowered from 33 to 26.7 times the diode lowers tt more than it lowers that end, which gives 0.91 at the worst 125 C end.
+
+### k_in read near the tank's resonance
+The first size sweep read k_in with the inverter's real load and the old tuning capacitors, and showed 0.97 of tt at the worst hot end. With the real load the Miller capacitance depends on the impedance at xp, so k_in moved by up to 0.05 once the tuning capacitors were retuned, and the same sizes read 0.88. The bench now also prints k_in with the outputs shorted, Cin/(Cin + Cgg), which does not depend on the tank, and the sizes were set again against both.
 
 ### Header drop at the weak end
-The header drops 59 mV at ss, 1.08 V, -40 C, against about 20 mV aimed for. In weak inversion a 20 mV drop at -40 C needs the clamp current at 1.6 times the current that passes, which with the clamp following Iref (5.1 uA there, 8.3 uA at tt) would set about 0.9 mA an inverter at tt and 2.2 mW for the pair. The drop was left, because gm k_in^2 at that end still reads 0.87 of tt.
+The header drops 75 mV at ss, 1.08 V, -40 C, against about 20 mV aimed for. In weak inversion a 20 mV drop at -40 C needs the clamp current at 1.6 times the current that passes, which with the clamp following Iref (5.1 uA there, 8.3 uA at tt) would set about 0.9 mA an inverter at tt and 2.2 mW for the pair. The drop was left, because gm k_in^2 at that end still reads 0.80 of tt (0.68 with the first sizes).
 
 ### Clamp state read from the line sensitivity
 The clamp bench first judged the header saturated when the inverter current moved less than twice as fast as vdd. At ss, 1.32 V, -40 C the reference current itself moves 1.1% for 1% of supply, so a header 160 mV into saturation read as triode. The bench now takes the header as saturated once it drops 4 kT/q.
+
+### Start-up held by the slow ramp
+Judged on both ramps, the clamp's nodes set the start-up time at 1.80 to 1.86 us, because the header gate sits a diode drop under vdd and follows the last 10% of the 20 us ramp. The start-up benches now judge vgm and hgate on the 1 us ramp only, where the supply has stopped, and read 0.50 to 0.61 us.
