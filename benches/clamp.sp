@@ -1,5 +1,4 @@
 Transconductor clamp: inverter current, header drop and state, gm and k_in at the operating point
-.param frf=2.41g
 
 .include cells/fold_core.sp
 
