@@ -2,14 +2,19 @@ import klayout.db as db
 
 # DEVICE SIZES
 SIZE = {
-    'cin': {'w': '32u', 'l': '32u'},
+    'cin': {'w': '39u', 'l': '39u'},
     'c2': {'w': '26u', 'l': '26u'},
     'tuning': {'w': '9u', 'l': '16u'},
-    'gm_n': {'w': '20u', 'l': '0.3u', 'ng': '8'},
-    'gm_p': {'w': '56u', 'l': '0.3u', 'ng': '8'},
+    'gm_n': {'w': '30u', 'l': '0.3u', 'ng': '12'},
+    'gm_p': {'w': '84u', 'l': '0.3u', 'ng': '12'},
     'gm_r': {'w': '0.5u', 'l': '23.11u', 'b': '7', 'ps': '0.18u'},  # 190 um folded in eight; same leff as the straight bar
     'switch': {'w': '5u', 'l': '0.13u', 'ng': '2'},
+    'header': {'w': '600u', 'l': '0.3u', 'ng': '60'},  # each half
+    'diode': {'w': '36u', 'l': '0.3u', 'ng': '4'},
+    'copy': {'w': '4u', 'l': '2u', 'ng': '1'},
+    'supply_cap': {'w': '30u', 'l': '30u'},  # each half
 }
+COPIES = 4
 
 # QUAD ROW
 # Each switch has one unit on either side of the centre line.
@@ -27,7 +32,6 @@ ROW = [  # unit, source node, gate, IF node
 ]
 PITCH = 2.0  # unit pitch in the quad row
 BUS = {'lop': 3.8, 'lon': 4.6, 'ifp': -1.0, 'yp': -1.8, 'yn': -2.6, 'ifn': -3.4}  # M2 buses against the row's active
-HEIGHT = 37.0
 RAIL = 1.2
 
 layout = db.Layout()
@@ -50,8 +54,8 @@ def rect(cell, layer, x1, y1, x2, y2):
     cell.shapes(LAYER[layer]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
-def via(cell, x, y, bottom, top, count=1):
-    place(cell, pcell('via_stack', {'b_layer': bottom, 't_layer': top, 'vn_columns': count, 'vn_rows': count}), x, y)
+def via(cell, x, y, bottom, top, count=1, rows=None):
+    place(cell, pcell('via_stack', {'b_layer': bottom, 't_layer': top, 'vn_columns': count, 'vn_rows': rows or count}), x, y)
 
 
 def boxes(cell, layer):
@@ -63,20 +67,42 @@ def label(cell, layer, name, x, y):
     cell.shapes(layout.layer(TEXT[layer], 25)).insert(db.DText(name, x, y))
 
 
-# ONE SIDE: CIN, TRANSCONDUCTOR, C2
-side = layout.create_cell('fold_side')
+# DEVICES
 cin, c2 = pcell('cmim', SIZE['cin']), pcell('cmim', SIZE['c2'])
+supply_cap, tuning = pcell('cmim', SIZE['supply_cap']), pcell('cmim', SIZE['tuning'])
 nmos, pmos, resistor = pcell('nmos', SIZE['gm_n']), pcell('pmos', SIZE['gm_p']), pcell('rppd', SIZE['gm_r'])
+header, diode, copy = pcell('pmos', SIZE['header']), pcell('pmos', SIZE['diode']), pcell('nmos', SIZE['copy'])
 n_act, p_act = boxes(nmos, (1, 0))[0], boxes(pmos, (1, 0))[0]
 n_strips, p_strips = boxes(nmos, (8, 0)), boxes(pmos, (8, 0))
 fingers = boxes(nmos, (5, 0))
 pads = boxes(resistor, (8, 0))
+cin_box, c2_box, supply_box = cin.dbbox(), c2.dbbox(), supply_cap.dbbox()
+supply_plate, tuning_plate = boxes(supply_cap, (126, 0))[0], boxes(tuning, (126, 0))[0]
+head_act, head_strips, head_fingers = boxes(header, (1, 0))[0], boxes(header, (8, 0)), boxes(header, (5, 0))
+diode_act, diode_strips, diode_fingers = boxes(diode, (1, 0))[0], boxes(diode, (8, 0)), boxes(diode, (5, 0))
+copy_act, copy_strips, copy_fingers = boxes(copy, (1, 0))[0], boxes(copy, (8, 0)), boxes(copy, (5, 0))
 
+# HEIGHTS
+# The inverters sit on the vss rail, the header row under the vdd rail, and the copies between
+# the tuning capacitors and the header's gate bar on the centre line.
 y_n = 2.0  # NMOS active bottom
 y_gap = y_n + n_act.height()
 y_p = y_gap + 1.6
 y_gate, y_drain = y_gap + 0.45, y_gap + 1.0
-cin_box = cin.dbbox()
+y_vgm = y_p + p_act.top + 0.6  # inverter sources and well
+y_c2 = y_drain - 2.5
+y_supply = y_c2
+y_tuning = 13.0
+y_copy = y_tuning + tuning.dbbox().top + 2.0
+y_copy_tap = y_copy - 1.75
+y_head = max(y_copy + copy_act.height() + 1.2, y_supply + supply_box.top + 0.6 - head_act.height() / 2)
+y_hgate = y_head - 0.45
+y_bus = y_head + head_act.center().y  # vgm bus over the header drains
+y_head_tap = y_head + head_act.top + 0.8
+HEIGHT = max(y_head_tap + RAIL - 0.1, cin_box.height() + 2 * RAIL)
+
+# ONE SIDE: CIN, TRANSCONDUCTOR, SUPPLY CAPACITOR, C2, HEADER HALF
+side = layout.create_cell('fold_side')
 x_cin = 0.6
 y_cin = (HEIGHT - cin_box.height()) / 2 + 0.6
 place(side, cin, x_cin, y_cin)
@@ -101,7 +127,7 @@ via(side, x_inv - 0.6, y_gate, 'GatPoly', 'Metal1')
 rect(side, 'm1', x_inv - 0.8, y_gate - 0.15, x_inv - 0.4, y_gate + 0.15)
 via(side, x_inv - 0.6, y_gate, 'Metal1', 'Metal2')
 
-# output on Metal1, from the drains and the resistor to the C2 top plate
+# drains and the resistor on Metal1; NMOS sources to vss, PMOS sources to the vgm bar
 x_out = x_inv + n_act.right + 3.0
 rect(side, 'm1', x_res + pads[-1].left, y_drain - 0.15, x_out, y_drain + 0.15)
 for number, (low, high) in enumerate(zip(n_strips, p_strips)):
@@ -109,28 +135,67 @@ for number, (low, high) in enumerate(zip(n_strips, p_strips)):
         rect(side, 'm1', x_inv + low.left, y_gap - 0.1, x_inv + low.right, y_p + 0.1)
     else:
         rect(side, 'm1', x_inv + low.left, RAIL - 0.2, x_inv + low.right, y_n + 0.1)
-        rect(side, 'm1', x_inv + high.left, y_p + p_act.top - 0.1, x_inv + high.right, HEIGHT - RAIL + 0.2)
-via(side, x_out, y_drain, 'Metal1', 'TopMetal1', 2)
-x_c2 = x_out + 1.8
-y_c2 = y_drain - 2.5
-place(side, c2, x_c2, y_c2)
-rect(side, 'tm1', x_out - 0.82, y_drain - 0.82, x_c2 + 1.0, y_drain + 0.82)
+        rect(side, 'm1', x_inv + high.left, y_p + p_act.top - 0.1, x_inv + high.right, y_vgm + 0.2)
 
-# well and substrate taps
+# well tap on vgm
 ntap = pcell('ntap1', {'w': '1u', 'l': '1u'})
 x_ntap, y_ntap = x_inv + p_act.right + 0.8, y_p + p_act.center().y - 0.5
 place(side, ntap, x_ntap, y_ntap)
 # The well reaches 1 um past the tap, so the tap's buried layer lies inside the one the deck derives.
 well = pmos.dbbox().moved(x_inv, y_p) + ntap.dbbox().moved(x_ntap, y_ntap).enlarged(1.0, 0)
 rect(side, 'nwell', well.left, well.bottom, well.right, well.top)
-rect(side, 'm1', x_ntap + 0.1, y_ntap + 0.5, x_ntap + 0.9, HEIGHT - RAIL + 0.2)
+rect(side, 'm1', x_ntap + 0.1, y_ntap + 0.5, x_ntap + 0.9, y_vgm + 0.2)
+rect(side, 'm1', x_inv + p_strips[0].left, y_vgm - 0.2, x_ntap + 0.9, y_vgm + 0.2)
 place(side, pcell('ptap1', {'w': '%gu' % n_act.width(), 'l': '0.8u'}), x_inv, 0.2)
-side_right = x_c2 + c2.dbbox().right
+
+# supply capacitor, top plate on vgm over the inverter, bottom plate down to the vss rail
+x_supply = x_out + 1.0 - supply_box.left
+place(side, supply_cap, x_supply, y_supply)
+via(side, x_ntap + 0.5, y_vgm, 'Metal1', 'TopMetal1', 2)
+rect(side, 'tm1', x_ntap - 0.32, y_vgm - 0.82, x_supply + supply_plate.left + 1.0, y_vgm + 0.82)
+rect(side, 'm5', x_supply + supply_box.left + 1.0, RAIL / 2 - 0.31, x_supply + supply_box.right - 1.0, y_supply + supply_box.bottom + 0.1)
+for share in (0.2, 0.5, 0.8):
+    via(side, x_supply + supply_box.left + share * supply_box.width(), RAIL / 2, 'Metal1', 'Metal5', 2)
+
+# output under the supply capacitor on Metal2, up to the C2 top plate between the two capacitors
+x_xp = x_supply + supply_box.right + 1.5
+x_c2 = x_xp + 1.5 - c2_box.left
+via(side, x_out, y_drain, 'Metal1', 'Metal2')
+rect(side, 'm2', x_out, y_drain - 0.15, x_xp, y_drain + 0.15)
+via(side, x_xp, y_drain, 'Metal2', 'TopMetal1', 2)
+place(side, c2, x_c2, y_c2)
+rect(side, 'tm1', x_xp - 0.82, y_drain - 0.82, x_c2 + 1.0, y_drain + 0.82)
+side_right = x_c2 + c2_box.right
+middle = side_right + 1.5 + (len(ROW) * PITCH) / 2 + 1.0
+width = 2 * middle
+
+# header half, drains on the vgm bus over its active, sources up to the vdd rail
+x_head = middle - diode.dbbox().width() / 2 - 1.0 - header.dbbox().right
+place(side, header, x_head, y_head)
+for number, strip in enumerate(head_strips):
+    if number % 2:
+        via(side, x_head + strip.center().x, y_bus, 'Metal1', 'Metal2', 1, 2)
+    else:
+        rect(side, 'm1', x_head + strip.left, y_head + head_act.top - 0.1, x_head + strip.right, y_head_tap + 0.5)
+for finger in head_fingers:
+    rect(side, 'poly', x_head + finger.left, y_head - 0.65, x_head + finger.right, y_head)
+rect(side, 'poly', x_head + head_fingers[0].left - 0.9, y_head - 0.65, middle, y_head - 0.25)
+rect(side, 'm1', x_head + head_fingers[0].left - 0.8, y_hgate - 0.15, middle, y_hgate + 0.15)
+for x in (x_head + head_fingers[0].left - 0.6, x_head + header.dbbox().right + 0.5):
+    via(side, x, y_hgate, 'GatPoly', 'Metal1')
+head_tap = pcell('ntap1', {'w': '%gu' % head_act.width(), 'l': '1u'})
+place(side, head_tap, x_head + head_act.left, y_head_tap)
+well = header.dbbox().moved(x_head, y_head) + head_tap.dbbox().moved(x_head + head_act.left, y_head_tap).enlarged(1.0, 0)
+rect(side, 'nwell', well.left, well.bottom, middle, well.top)
+
+# vgm from the supply capacitor's top plate up to the bus, which runs on across the diode
+x_riser = x_supply + supply_plate.right - 1.0
+rect(side, 'tm1', x_riser - 0.82, y_supply + supply_plate.top - 1.0, x_riser + 0.82, y_bus)
+via(side, x_riser, y_bus, 'Metal2', 'TopMetal1', 2)
+rect(side, 'm2', x_riser - 0.35, y_bus - 0.5, middle, y_bus + 0.5)
 
 # TOP CELL
 top = layout.create_cell('fold_core')
-middle = side_right + 1.5 + (len(ROW) * PITCH) / 2 + 1.0
-width = 2 * middle
 place(top, side, 0, 0)
 place(top, side, width, 0, mirror=True)
 rect(top, 'm1', 0, 0, width, RAIL)
@@ -174,24 +239,64 @@ for number, (unit, source, gate, drain) in enumerate(ROW):
 
 # TUNING CAPACITORS
 # Bottom plates on yp and yn, dropped onto the bus ends beside C2; top plates joined on the
-# centre line and taken down to the vss rail.
-tuning = pcell('cmim', SIZE['tuning'])
-plate = boxes(tuning, (126, 0))[0]
-y_tuning = 13.0
+# centre line and taken down to the vss rail and up to the copies' tap.
 x_tuning = side_right + 1.2
 for net, x in (('yp', x_tuning), ('yn', width - x_tuning - tuning.dbbox().left - tuning.dbbox().right)):
     place(top, tuning, x, y_tuning)
     rect(top, 'm5', x_y[net] - 0.3, y_row + BUS[net], x_y[net] + 0.3, y_tuning)
-x_plate = x_tuning + plate.right - 1.0
-rect(top, 'tm1', x_plate, y_tuning + plate.bottom, width - x_plate, y_tuning + plate.top)
-rect(top, 'tm1', middle - 1.0, RAIL / 2 - 1.0, middle + 1.0, y_tuning + plate.bottom)
+x_plate = x_tuning + tuning_plate.right - 1.0
+rect(top, 'tm1', x_plate, y_tuning + tuning_plate.bottom, width - x_plate, y_tuning + tuning_plate.top)
+rect(top, 'tm1', middle - 1.0, RAIL / 2 - 1.0, middle + 1.0, y_copy_tap + 0.4)
 via(top, middle, RAIL / 2, 'Metal1', 'TopMetal1', 2)
 
-# PORTS
+# DIODE
+# On the centre line between the header halves, in their well; drains down to the gate strap.
+x_diode = middle - diode.dbbox().center().x
+place(top, diode, x_diode, y_head)
+for number, strip in enumerate(diode_strips):
+    if number % 2:
+        rect(top, 'm1', x_diode + strip.left, y_hgate, x_diode + strip.right, y_head + 0.1)
+    else:
+        rect(top, 'm1', x_diode + strip.left, y_head + diode_act.top - 0.1, x_diode + strip.right, y_head_tap + 0.5)
+for finger in diode_fingers:
+    rect(top, 'poly', x_diode + finger.left, y_head - 0.65, x_diode + finger.right, y_head)
+
+# COPIES
+# A row under the diode, mirrored about the centre line: drains up to hgate, sources down to
+# their tap, gates on one bar brought out as nbias at both ends.
+copy_box = copy.dbbox()
+copy_pitch = copy_box.width() + 1.0
+row_left = middle - (COPIES * copy_pitch - 1.0) / 2
+row_right = width - row_left
+for number in range(COPIES):
+    x = row_left + number * copy_pitch
+    mirror = number < COPIES // 2
+    place(top, copy, x + copy_box.left + copy_box.right if mirror else x, y_copy, mirror)
+    shift = (lambda u, x=x: x + copy_box.left + copy_box.right - u) if mirror else (lambda u, x=x: x + u)
+    for index, strip in enumerate(copy_strips):
+        if index % 2:
+            rect(top, 'm1', shift(strip.left), y_copy + copy_act.top - 0.1, shift(strip.right), y_hgate)
+        else:
+            rect(top, 'm1', shift(strip.left), y_copy_tap + 0.4, shift(strip.right), y_copy + 0.1)
+    for finger in copy_fingers:
+        rect(top, 'poly', shift(finger.left), y_copy - 0.65, shift(finger.right), y_copy)
+rect(top, 'poly', row_left - 1.0, y_copy - 0.65, row_right + 1.0, y_copy - 0.25)
+for x in (row_left - 0.6, row_right + 0.6):
+    via(top, x, y_copy - 0.45, 'GatPoly', 'Metal1')
+    rect(top, 'm1', x - 0.2, y_copy - 0.6, x + 0.2, y_copy - 0.3)
+    via(top, x, y_copy - 0.45, 'Metal1', 'Metal2')
+    rect(top, 'm2', x - 0.3, y_copy - 0.6, x + 0.3, y_copy - 0.3)
+place(top, pcell('ptap1', {'w': '%gu' % round(row_right - row_left, 3), 'l': '0.8u'}), row_left, y_copy_tap)
+via(top, middle, y_copy_tap + 0.4, 'Metal1', 'TopMetal1', 2)
+
+# PORTS AND PROBED NETS
 for net, sign in (('rfp', -1), ('rfn', 1)):
     label(top, 'tm1', net, middle + sign * (middle - x_cin - cin_box.center().x), y_cin + cin_box.center().y)
 label(top, 'm1', 'vss', middle, RAIL / 2)
 label(top, 'm1', 'vdd', middle, HEIGHT - RAIL / 2)
+label(top, 'm2', 'nbias', row_right + 0.6, y_copy - 0.45)
+label(top, 'm2', 'vgm', middle, y_bus)
+label(top, 'm1', 'hgate', middle, y_hgate)
 
 layout.write('build/gds/fold_core.gds')
 
@@ -201,11 +306,15 @@ layout.write('build/gds/fold_core.gds')
 if 'picture' in globals():
     import os
     import klayout.lay as lay
-    # the whole core above, and the rfp side's transconductor and the quad below at 2.4 times
-    detail = layout.clip(top.cell_index(), db.DBox(x_res - 2.0, 0, middle + 12.0, 15.0))
+    # the whole core above; below at twice the size, the rfp side's transconductor with the quad,
+    # and the clamp's centre with the copies, the diode and the inner ends of the header
     sheet = layout.create_cell('sheet')
     sheet.insert(db.DCellInstArray(top.cell_index(), db.DTrans(0, 0)))
-    sheet.insert(db.DCellInstArray(detail, db.DCplxTrans(2.4, 0, False, -2.4 * (x_res - 2.0) + 2.0, -40.0)))
+    x_sheet = 0.0
+    for window in (db.DBox(x_inv - 2.0, 0, middle + 12.0, 15.0), db.DBox(middle - 16.0, y_copy_tap - 1.0, middle + 16.0, HEIGHT)):
+        detail = layout.clip(top.cell_index(), window)
+        sheet.insert(db.DCellInstArray(detail, db.DCplxTrans(2.0, 0, False, x_sheet - 2.0 * window.left, -4.0 - 2.0 * window.top)))
+        x_sheet += 2.0 * window.width() + 6.0
     view = lay.LayoutView()
     view.show_layout(layout, False)
     view.select_cell(sheet.cell_index(), 0)
