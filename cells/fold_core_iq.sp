@@ -1,7 +1,7 @@
 .subckt fold_core_iq rfp rfn lo0 lo90 lo180 lo270 yp yn ifip ifin ifqp ifqn nbias vdd vss
 * INPUT COUPLING
-xcinp rfp inp cap_cmim w=39u l=39u
-xcinn rfn inn cap_cmim w=39u l=39u
+xcinp rfp inp cap_cmim w=48u l=48u
+xcinn rfn inn cap_cmim w=48u l=48u
 
 * TRANSCONDUCTORS
 xclamp nbias vgm vdd vss fold_clamp
@@ -15,8 +15,8 @@ xc2n xn yn cap_cmim w=26u l=26u
 * TUNING CAPACITORS
 * With the wire loads below they bring each source node to the single core's 329 fF, so the
 * shared tank stays at 12.65 nH. The octet loads the node about as much as the quad did.
-xctp vss yp cap_cmim w=9.3u l=16u    ; 223 fF
-xctn vss yn cap_cmim w=9.3u l=16u
+xctp vss yp cap_cmim w=7.3u l=14u   ; 153 fF
+xctn vss yn cap_cmim w=7.3u l=14u
 
 xoctet lo0 lo90 lo180 lo270 yp yn ifip ifin ifqp ifqn vss fold_octet
 
