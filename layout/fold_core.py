@@ -2,19 +2,19 @@ import klayout.db as db
 
 # DEVICE SIZES
 SIZE = {
-    'cin': {'w': '39u', 'l': '39u'},
+    'cin': {'w': '48u', 'l': '48u'},
     'c2': {'w': '26u', 'l': '26u'},
-    'tuning': {'w': '9u', 'l': '16u'},
-    'gm_n': {'w': '30u', 'l': '0.3u', 'ng': '12'},
-    'gm_p': {'w': '84u', 'l': '0.3u', 'ng': '12'},
+    'tuning': {'w': '7u', 'l': '14u'},
+    'gm_n': {'w': '50u', 'l': '0.3u', 'ng': '20'},
+    'gm_p': {'w': '140u', 'l': '0.3u', 'ng': '20'},
     'gm_r': {'w': '0.5u', 'l': '23.11u', 'b': '7', 'ps': '0.18u'},  # 190 um folded in eight; same leff as the straight bar
     'switch': {'w': '5u', 'l': '0.13u', 'ng': '2'},
-    'header': {'w': '600u', 'l': '0.3u', 'ng': '60'},  # each half
-    'diode': {'w': '36u', 'l': '0.3u', 'ng': '4'},
+    'header': {'w': '1200u', 'l': '0.6u', 'ng': '120'},  # each half
+    'diode': {'w': '72u', 'l': '0.6u', 'ng': '8'},
     'copy': {'w': '4u', 'l': '2u', 'ng': '1'},
     'supply_cap': {'w': '30u', 'l': '30u'},  # each half
 }
-COPIES = 4
+COPIES = 3
 
 # QUAD ROW
 # Each switch has one unit on either side of the centre line.
@@ -83,28 +83,29 @@ diode_act, diode_strips, diode_fingers = boxes(diode, (1, 0))[0], boxes(diode, (
 copy_act, copy_strips, copy_fingers = boxes(copy, (1, 0))[0], boxes(copy, (8, 0)), boxes(copy, (5, 0))
 
 # HEIGHTS
-# The inverters sit on the vss rail, the header row under the vdd rail, and the copies between
-# the tuning capacitors and the header's gate bar on the centre line.
+# The inverters and capacitors sit on the vss rail, the header row above them all under the
+# vdd rail, and the copies under the header's gate bar on the centre line.
 y_n = 2.0  # NMOS active bottom
 y_gap = y_n + n_act.height()
 y_p = y_gap + 1.6
 y_gate, y_drain = y_gap + 0.45, y_gap + 1.0
 y_vgm = y_p + p_act.top + 0.6  # inverter sources and well
+y_cin = 2.0 - cin_box.bottom
 y_c2 = y_drain - 2.5
 y_supply = y_c2
 y_tuning = 13.0
-y_copy = y_tuning + tuning.dbbox().top + 2.0
+tuning_top = y_tuning + tuning.dbbox().top
+y_head = max(y_cin + cin_box.top, y_supply + supply_box.top, tuning_top + 2.4 + copy_act.height()) + 1.2
+y_copy = y_head - 1.2 - copy_act.height()
 y_copy_tap = y_copy - 1.75
-y_head = max(y_copy + copy_act.height() + 1.2, y_supply + supply_box.top + 0.6 - head_act.height() / 2)
 y_hgate = y_head - 0.45
 y_bus = y_head + head_act.center().y  # vgm bus over the header drains
 y_head_tap = y_head + head_act.top + 0.8
-HEIGHT = max(y_head_tap + RAIL - 0.1, cin_box.height() + 2 * RAIL)
+HEIGHT = y_head_tap + RAIL - 0.1
 
 # ONE SIDE: CIN, TRANSCONDUCTOR, SUPPLY CAPACITOR, C2, HEADER HALF
 side = layout.create_cell('fold_side')
 x_cin = 0.6
-y_cin = (HEIGHT - cin_box.height()) / 2 + 0.6
 place(side, cin, x_cin, y_cin)
 x_inp = x_cin + cin_box.right + 1.0
 x_res = x_inp + 1.4
@@ -169,7 +170,7 @@ side_right = x_c2 + c2_box.right
 middle = side_right + 1.5 + (len(ROW) * PITCH) / 2 + 1.0
 width = 2 * middle
 
-# header half, drains on the vgm bus over its active, sources up to the vdd rail
+# header half across the top, drains on the vgm bus over its active, sources up to the vdd rail
 x_head = middle - diode.dbbox().width() / 2 - 1.0 - header.dbbox().right
 place(side, header, x_head, y_head)
 for number, strip in enumerate(head_strips):
@@ -192,7 +193,7 @@ rect(side, 'nwell', well.left, well.bottom, middle, well.top)
 x_riser = x_supply + supply_plate.right - 1.0
 rect(side, 'tm1', x_riser - 0.82, y_supply + supply_plate.top - 1.0, x_riser + 0.82, y_bus)
 via(side, x_riser, y_bus, 'Metal2', 'TopMetal1', 2)
-rect(side, 'm2', x_riser - 0.35, y_bus - 0.5, middle, y_bus + 0.5)
+rect(side, 'm2', min(x_riser - 0.35, x_head + head_act.left), y_bus - 0.5, middle, y_bus + 0.5)
 
 # TOP CELL
 top = layout.create_cell('fold_core')

@@ -130,7 +130,7 @@ IF output fundamental against available input power at tt on the extracted core 
 
 Quad gate drive and IF output at tt on the extracted core, RF 2.41 GHz at -40 dBm (`make conversion`).
 
-![Drawn core, with the rfp side's transconductor and the quad enlarged below](layout.png)
+![Drawn core, with the rfp side's transconductor and the quad, and the clamp's centre, enlarged below](layout.png)
 
 The drawn core, 186 um by 37 um (`make layout-picture`).
 
