@@ -10,7 +10,7 @@ SIZE = {
     'gm_r': {'w': '0.5u', 'l': '23.11u', 'b': '7', 'ps': '0.18u'},  # 190 um folded in eight; same leff as the straight bar
     'switch': {'w': '5u', 'l': '0.13u', 'ng': '2'},
     'header': {'w': '1200u', 'l': '0.6u', 'ng': '120'},  # each half
-    'diode': {'w': '72u', 'l': '0.6u', 'ng': '8'},
+    'diode': {'w': '90u', 'l': '0.6u', 'ng': '9'},
     'copy': {'w': '4u', 'l': '2u', 'ng': '1'},
     'supply_cap': {'w': '30u', 'l': '30u'},  # each half
 }
