@@ -25,7 +25,9 @@ IF_SWEEP = (1e4, 2e4, 5e4, 1e5, 2e5, 5e5, 1e6, 2e6, 5e6, 1e7)
 SPACING = 2e6
 TONE_EMF = 0.01  # each tone -30 dBm, as in the transistor two-tone run
 COMPRESSION_EMF = 0.0316  # -20 dBm, as the fourth point of the transistor compression run
-LISTED = ("fold_core", "fold_gm", "fold_quad", "fold_tank", "fold_load", "fold_lobuf", "fold_bias")
+VS_TERMS = ((0, 0, 1), (1, 0, 1), (0, 1, 1), (0, 0, 2))  # output current terms in the supply pin's voltage
+SUPPLY_TERMS = ((1, 0, 0), (0, 1, 0), (2, 0, 0), (1, 1, 0), (0, 2, 0))  # supply pin current terms
+LISTED = ("fold_core", "fold_gm", "fold_quad", "fold_clamp", "fold_tank", "fold_load", "fold_lobuf", "fold_bias")
 
 
 def conversion_deck():
@@ -41,7 +43,7 @@ def conversion_deck():
         if line.strip().lower() == ".end":
             continue
         if line.strip().lower() == ".endc":
-            body.append("wrdata nodes.dat v(ifp) v(ifn) v(xdut.yp) v(xdut.yn)")
+            body.append("wrdata nodes.dat v(ifp) v(ifn) v(xdut.yp) v(xdut.yn) v(xdut.xcore.vgm) v(xdut.nbias)")
         body.append(line)
     return "\n".join(body)
 
@@ -56,10 +58,11 @@ def transistor_run(sim):
     source = tone(time, data["vrf"], RF, START, STOP)
     folded = {name: gates.fold(time, data[name], LO, START, STOP, PHASES) for name in ("lop", "lon")}
     levels = {name: mean_over(nodes["time"], nodes[f"v({name})"], LO, START, STOP) for name in ("ifp", "ifn")}
+    supply = blocks.virtual_supply(nodes, sim.vdd, LO, START, STOP)
     waves = {name: gates.fold(nodes["time"], nodes[vector], LO, START, STOP, PHASES)
              for name, vector in (("ifp", "v(ifp)"), ("ifn", "v(ifn)"), ("yp", "v(xdut.yp)"), ("yn", "v(xdut.yn)"))}
     return {"gain_db": 20 * np.log10(abs(output) / abs(source)), "threshold": float(np.mean(data["vth"])),
-            "lop": folded["lop"], "lon": folded["lon"], "levels": levels, "nodes": waves}
+            "lop": folded["lop"], "lon": folded["lon"], "levels": levels, "nodes": waves, "supply": supply}
 
 
 def frozen_core(sim, transistor):
@@ -68,7 +71,7 @@ def frozen_core(sim, transistor):
     for old in sim.folder.glob("phase*.dat"):
         old.unlink()
     sim.path("idle.dat").unlink(missing_ok=True)
-    sim.run("frozen", frozen.deck(LO, HARMONICS, idle, phases))
+    sim.run("frozen", frozen.deck(LO, HARMONICS, idle, phases, transistor["supply"].nbias))
     paths = sorted(sim.folder.glob("phase*.dat"), key=lambda path: int(path.stem[5:]))
     return frozen.Core(sim.path("idle.dat"), paths, phases, LO, HARMONICS, 10e6), idle
 
@@ -105,10 +108,11 @@ def full(sim):
     swing = np.linspace(min(transistor["lop"].min(), transistor["lon"].min()),
                         max(transistor["lop"].max(), transistor["lon"].max()), 41)
     unit = blocks.switch_unit(sim, np.concatenate([transistor["lop"], transistor["lon"], swing]))
-    transconductor = blocks.transconductor(sim)
+    supply = transistor["supply"]
+    transconductor = blocks.transconductor(sim, supply.vgm)
 
     # NOISE
-    noise_run = noise.run(sim, LO, HARMONICS, idle)
+    noise_run = noise.run(sim, LO, HARMONICS, idle, supply.nbias)
     load_ohms = terms[2]
     tail = (transistor["levels"]["ifp"] + transistor["levels"]["ifn"]) / load_ohms
     pair = noise.PairTerms(tail, gates.slope(transistor["lop"], LO), 1 / LO,
@@ -142,13 +146,24 @@ def full(sim):
     # LINEARITY
     half = len(transistor["lop"])
     switches = [2 * unit.terminal[part] for part in (slice(0, half), slice(half, 2 * half))]
-    volterra = linearity.Volterra(core, transconductor.g, *switches, SPACING, LO)
+    volterra = linearity.Volterra(core, transconductor.g, transconductor.s, *switches, SPACING, LO)
     first, second = RF - LO, RF - LO + SPACING
     low, high = volterra.intercepts(first, second, TONE_EMF)
+    supply_peak = volterra.supply_peak_v
     compressed, small, level = volterra.compressed_gain(RF - LO, COMPRESSION_EMF)
+    held = transconductor.without_supply()
+    held_iip3 = linearity.worse(*linearity.Volterra(core, held.g, held.s, *switches, SPACING, LO).intercepts(first, second, TONE_EMF))
+    beat, total = SPACING, 2 * RF + SPACING
+    impedance = {f"{frequency:g}": abs(core.inner("sc", "s", frequency)) for frequency in (beat, total, LO)}
+    terms = {f"g{a}{b}{c}": transconductor.g[a, b, c] for a, b, c in VS_TERMS}
+    terms.update({f"s{a}{b}{c}": transconductor.s[a, b, c] for a, b, c in SUPPLY_TERMS})
     report["linearity"] = {"iip3_low_dbm": low, "iip3_high_dbm": high, "gm_ms": 1e3 * transconductor.gm,
                            "gain_compressed_db": compressed, "gain_small_db": small, "compression_level_dbm": level,
-                           "go_ms": 1e3 * transconductor.go, "g": transconductor.g.tolist()}
+                           "go_ms": 1e3 * transconductor.go, "iip3_vgm_held_dbm": held_iip3,
+                           "vgm_peak_mv": 1e3 * supply_peak, "vgm_ohm": impedance, "vs_terms": terms,
+                           "g": transconductor.g.tolist(), "s": transconductor.s.tolist()}
+    report["supply"] = {"vgm_v": supply.vgm, "header_drop_mv": 1e3 * (sim.vdd - supply.vgm), "nbias_v": supply.nbias,
+                        "vgm_drift_mv": supply.drift_mv, "gm_supply_ma": transconductor.supply_ma}
 
     # OFFSET
     report["offset"] = offset.estimate(core, unit, transistor, PHASES, sim.header.read_text())
@@ -164,6 +179,15 @@ def full(sim):
     print(f"iip3_low_dbm = {low:.4f}")
     print(f"iip3_high_dbm = {high:.4f}")
     print(f"iip3_dbm = {linearity.worse(low, high):.4f}")
+    print(f"iip3_vgm_held_dbm = {held_iip3:.4f}")
+    print(f"gm_ms = {1e3 * transconductor.gm:.4f}")
+    print(f"gm_kin_ms = {report['gain']['gm_kin_ms']:.4f}")
+    print(f"vgm_v = {supply.vgm:.5f}")
+    print(f"vgm_beat_ohm = {impedance[f'{beat:g}']:.3f}")
+    print(f"vgm_sum_ohm = {impedance[f'{total:g}']:.4f}")
+    print(f"vgm_peak_mv = {1e3 * supply_peak:.5f}")
+    for name, value in terms.items():
+        print(f"{name} = {value:.5e}")
     print(f"gain_compressed_db = {compressed:.4f}")
     print(f"compression_tone_dbm = {level:.3f}")
     for name in ("systematic_mv", "sigma3_mv"):

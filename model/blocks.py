@@ -3,6 +3,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from measure.waveform import MeasureError, mean_over
+
 from .spice import ModelError, Simulator, read_blocks, read_raw
 
 BOLTZMANN = 1.380649e-23
@@ -12,15 +14,31 @@ BOLTZMANN = 1.380649e-23
 class Transconductor:
     bias_v: float
     supply_ma: float
-    g: np.ndarray  # g[a, b] multiplies vi**a * vo**b, current out of the out port
+    supply_v: float  # vdd pin, held at the virtual supply's operating voltage
+    g: np.ndarray  # g[a, b, c] multiplies vi**a * vo**b * vs**c, current out of the out port
+    s: np.ndarray  # same terms, current out of the vdd pin into the virtual supply
 
     @property
     def gm(self):
-        return -self.g[1, 0]
+        return -self.g[1, 0, 0]
 
     @property
     def go(self):
-        return -self.g[0, 1]
+        return -self.g[0, 1, 0]
+
+    def without_supply(self):
+        """The same block with every nonlinear term in vs, and the supply pin's own current, taken out."""
+        g = self.g.copy()
+        order = np.add.outer(np.add.outer(np.arange(4), np.arange(4)), np.arange(4))
+        g[(order >= 2) & (np.arange(4)[None, None, :] >= 1)] = 0
+        return Transconductor(self.bias_v, self.supply_ma, self.supply_v, g, np.zeros_like(self.s))
+
+
+@dataclass
+class Supply:
+    vgm: float  # V, mean over the interval
+    nbias: float  # V
+    drift_mv: float  # vgm's change from the first to the second half of the interval
 
 
 @dataclass
@@ -61,6 +79,18 @@ def fit_surface(x, y, z, degree=5):
     return c
 
 
+def fit_volume(x, y, z, w, degree=5):
+    """Least-squares c[a, b, d] of w = sum c[a, b, d] x**a y**b z**d over a + b + d <= degree."""
+    scale = max(np.abs(x).max(), np.abs(y).max(), np.abs(z).max())
+    terms = [(a, b, d) for a in range(degree + 1) for b in range(degree + 1 - a) for d in range(degree + 1 - a - b)]
+    basis = np.column_stack([(x / scale) ** a * (y / scale) ** b * (z / scale) ** d for a, b, d in terms])
+    solution = np.linalg.lstsq(basis, w, rcond=None)[0]
+    c = np.zeros((degree + 1,) * 3)
+    for (a, b, d), value in zip(terms, solution):
+        c[a, b, d] = value / scale ** (a + b + d)
+    return c
+
+
 def fit_curve(x, y, degree=5):
     """Least-squares c[n] of y = sum c[n] x**n."""
     scale = np.abs(x).max()
@@ -70,9 +100,9 @@ def fit_curve(x, y, degree=5):
 
 # DECKS
 
-def bias_deck(table):
-    return f"""xgm in out vdd 0 fold_gm
-vsup vdd 0 {{vdd}}
+def bias_deck(table, supply):
+    return f"""xgm in out vgm 0 fold_gm
+vsup vgm 0 dc {supply:.9g}
 .control
 set wr_vecnames
 set wr_singlescale
@@ -81,17 +111,23 @@ wrdata {table} i(vsup) v(in) v(out)
 .endc"""
 
 
-def grid_deck(table, bias_in, bias_out, span, points):
+def grid_deck(table, bias_in, bias_out, supply, span, points, supply_span, supply_points):
     step = 2 * span / (points - 1)
-    return f"""xgm in out vdd 0 fold_gm
-vsup vdd 0 {{vdd}}
+    supplies = " ".join(f"{value:.9g}" for value in supply + np.linspace(-supply_span, supply_span, supply_points))
+    return f"""xgm in out vgm 0 fold_gm
+vsup vgm 0 dc {supply:.9g}
 vin in 0 dc {bias_in:.9g}
 vout out 0 dc {bias_out:.9g}
 .control
 set wr_vecnames
 set wr_singlescale
-dc vin {bias_in - span:.9g} {bias_in + span:.9g} {step:.9g} vout {bias_out - span:.9g} {bias_out + span:.9g} {step:.9g}
-wrdata {table} v(in) v(out) i(vout)
+set appendwrite
+foreach level {supplies}
+  alter vsup = $level
+  dc vin {bias_in - span:.9g} {bias_in + span:.9g} {step:.9g} vout {bias_out - span:.9g} {bias_out + span:.9g} {step:.9g}
+  wrdata {table} v(in) v(out) v(vgm) i(vout) i(vsup)
+  destroy all
+end
 .endc"""
 
 
@@ -179,18 +215,60 @@ def read_flicker(path):
 
 # BLOCKS
 
-def transconductor(sim, span=0.1, points=21):
-    bias = read_blocks(_run(sim, "gm_bias", bias_deck))[0]
+def transconductor(sim, supply, span=0.1, points=21, supply_span=0.1, supply_points=11):
+    """fold_gm with its vdd pin on a source at the virtual supply's voltage, swept as a third terminal.
+
+    The header and its MIM are left out: in a DC sweep the header would pin the PMOS current, while at RF
+    the MIM holds the virtual supply and the PMOS carries most of Gm."""
+    bias = read_blocks(_run(sim, "gm_bias", lambda name: bias_deck(name, supply)))[0]
     supply_ma = -1e3 * float(bias["i(vsup)"][0])
 
     # The gate leakage through the feedback resistor lifts in a few uV above out. Each port is
     # held at its own operating point, so the fit has no offset current.
     bias_in, bias_out = float(bias["v(in)"][0]), float(bias["v(out)"][0])
-    table = read_blocks(_run(sim, "gm_grid", lambda name: grid_deck(name, bias_in, bias_out, span, points)))[0]
-    if len(table["i(vout)"]) != points**2:
-        raise ModelError(f"gm_grid has {len(table['i(vout)'])} points, not {points**2}")
-    c = fit_surface(table["v(in)"] - bias_in, table["v(out)"] - bias_out, table["i(vout)"])
-    return Transconductor(bias_out, supply_ma, c[:4, :4])
+    tables = read_blocks(_run(sim, "gm_grid", lambda name: grid_deck(
+        name, bias_in, bias_out, supply, span, points, supply_span, supply_points)))
+    if len(tables) != supply_points or any(len(table["i(vout)"]) != points**2 for table in tables):
+        raise ModelError(f"gm_grid wrote {[len(table['i(vout)']) for table in tables]} points, "
+                         f"not {supply_points} grids of {points**2}")
+    table = {name: np.concatenate([block[name] for block in tables]) for name in tables[0]}
+    levels = supply + np.linspace(-supply_span, supply_span, supply_points)
+    if not np.allclose([block["v(vgm)"][0] for block in tables], levels, atol=1e-6):
+        raise ModelError("gm_grid did not step the supply pin")
+    deltas = table["v(in)"] - bias_in, table["v(out)"] - bias_out, table["v(vgm)"] - supply
+    g = fit_volume(*deltas, table["i(vout)"])[:4, :4, :4]
+    s = fit_volume(*deltas, table["i(vsup)"])[:4, :4, :4]
+    order = np.add.outer(np.add.outer(np.arange(4), np.arange(4)), np.arange(4))
+    g[order > 3] = 0
+    s[order > 3] = 0
+    s[0, 0, 0] = 0
+    return Transconductor(bias_out, supply_ma, supply, g, s)
+
+
+def virtual_supply(nodes, vdd, lo, start, stop, limit_mv=20.0):
+    """Operating levels of vgm and nbias from the conversion run, over the interval the gain is read in."""
+    levels = {}
+    for name, vector in (("vgm", "v(xdut.xcore.vgm)"), ("nbias", "v(xdut.nbias)")):
+        if vector not in nodes:
+            raise ModelError(f"the conversion run wrote no {vector}")
+        values = np.asarray(nodes[vector], dtype=float)
+        if not np.all(np.isfinite(values)):
+            raise ModelError(f"{vector} holds nan or inf")
+        try:
+            levels[name] = mean_over(nodes["time"], values, lo, start, stop)
+        except MeasureError as error:
+            raise ModelError(str(error)) from error
+    if not 0.5 * vdd < levels["vgm"] <= vdd + 1e-3:
+        raise ModelError(f"vgm reads {levels['vgm']:.4f} V, outside half vdd to vdd ({vdd:.3f} V)")
+    if not 0 < levels["nbias"] < vdd:
+        raise ModelError(f"nbias reads {levels['nbias']:.4f} V, outside the supply")
+    middle = (start + stop) / 2
+    halves = [mean_over(nodes["time"], nodes["v(xdut.xcore.vgm)"], lo, first, second)
+              for first, second in ((start, middle), (middle, stop))]
+    drift = 1e3 * (halves[1] - halves[0])
+    if abs(drift) > limit_mv:
+        raise ModelError(f"vgm moves {drift:.1f} mV over the interval, so it has not settled")
+    return Supply(levels["vgm"], levels["nbias"], drift)
 
 
 def switch_unit(sim, gates, span=0.05, points=21, terminal_span=0.01, terminal_points=7):
@@ -244,11 +322,12 @@ def _run(sim, name, deck):
 # HAND CHECK
 
 if __name__ == "__main__":
+    import sys
     sim = Simulator()
-    gm = transconductor(sim)
+    gm = transconductor(sim, float(sys.argv[1]) if len(sys.argv) > 1 else sim.vdd)
     print(f"Vb {gm.bias_v:.4f} V, supply {gm.supply_ma:.4f} mA, gm {1e3 * gm.gm:.4f} mS, go {1e3 * gm.go:.4f} mS")
-    for a, b in [(2, 0), (3, 0), (1, 1), (0, 2), (2, 1), (1, 2), (0, 3)]:
-        print(f"g[{a},{b}] {gm.g[a, b]:+.5e} A/V^{a + b}")
+    for a, b, c in [(2, 0, 0), (3, 0, 0), (1, 1, 0), (0, 2, 0), (2, 1, 0), (1, 2, 0), (0, 3, 0), (0, 0, 1), (1, 0, 1), (0, 1, 1)]:
+        print(f"g[{a},{b},{c}] {gm.g[a, b, c]:+.5e}  s[{a},{b},{c}] {gm.s[a, b, c]:+.5e} A/V^{a + b + c}")
 
     unit = switch_unit(sim, [0.0, 0.3, 0.5, 0.7, 0.9, 1.0])
     ratio = unit.noise / (4 * BOLTZMANN * (sim.temp + 273.15) * unit.g1)

@@ -6,13 +6,14 @@ from .switched import Network, fit_switched
 # The extracted core is held at each LO phase by DC sources on lop and lon, with its four ports held at 0 V
 # by voltage sources. Port currents then give its admittance, and the RF source and a current into xp its
 # short-circuit currents. Copies of the core in one deck share the gate sources and one operating point.
-# Differential mode (dm) drives p and n in antiphase, common mode (cm) in phase.
+# Differential mode (dm) drives p and n in antiphase, common mode (cm) in phase. nbias is held by one DC source
+# at its level in the conversion run, so the clamp's copies carry their own noise but not the reference's.
 
 PORTS = ("yp", "yn", "ifp", "ifn")
 DRIVES = {
     "r": {}, "x": {},
     "y": {"yp": 1, "yn": -1}, "i": {"ifp": 1, "ifn": -1},
-    "yc": {"yp": 1, "yn": 1}, "ic": {"ifp": 1, "ifn": 1}, "xc": {},
+    "yc": {"yp": 1, "yn": 1}, "ic": {"ifp": 1, "ifn": 1}, "xc": {}, "sc": {},
 }
 PHASED = ("y", "i", "yc", "ic")
 OUTER = {"tank": ("yp", "yn"), "tankc": ("yp", "yn"), "load": ("ifp", "ifn"), "loadc": ("ifp", "ifn")}
@@ -20,7 +21,7 @@ OUTER = {"tank": ("yp", "yn"), "tankc": ("yp", "yn"), "load": ("ifp", "ifn"), "l
 
 def core_copy(name):
     drive = DRIVES[name]
-    lines = [f"x{name} rfp_{name} rfn_{name} lop lon yp_{name} yn_{name} ifp_{name} ifn_{name} vdd 0 fold_core"]
+    lines = [f"x{name} rfp_{name} rfn_{name} lop lon yp_{name} yn_{name} ifp_{name} ifn_{name} nbias vdd 0 fold_core"]
     if name == "r":
         lines += ["vrf erf 0 dc 0 ac 1", "erfp erfp 0 erf 0 0.5", "erfn erfn 0 erf 0 -0.5",
                   "rrfp erfp rfp_r 25", "rrfn erfn rfn_r 25"]
@@ -32,6 +33,8 @@ def core_copy(name):
         lines += ["ixp_x 0 xx.xp dc 0 ac 1", "ixn_x 0 xx.xn dc 0 ac -1"]
     if name == "xc":
         lines += ["ixp_xc 0 xxc.xp dc 0 ac 1", "ixn_xc 0 xxc.xn dc 0 ac 1"]
+    if name == "sc":
+        lines += ["ivgm_sc 0 xsc.vgm dc 0 ac 1"]
     return lines
 
 
@@ -50,7 +53,7 @@ def outer_copy(name):
 
 def core_vectors(name):
     vectors = [f"i(v{port}_{name})" for port in PORTS]
-    vectors += [f"v(x{name}.{node})" for node in ("xp", "xn", "inp", "inn")]
+    vectors += [f"v(x{name}.{node})" for node in ("xp", "xn", "inp", "inn", "vgm")]
     return vectors + [f"v(rfp_{name})", f"v(rfn_{name})"]
 
 
@@ -73,9 +76,9 @@ def grid(base, lo, harmonics):
             f"ac lin {harmonics} {lo - base:.6g} {harmonics * lo - base:.6g}"]
 
 
-def deck(lo, harmonics, idle, phases, base=10e6, half_width=30e6, step=1e6):
+def deck(lo, harmonics, idle, phases, nbias, base=10e6, half_width=30e6, step=1e6):
     """Deck text: dense sweeps of every copy at the idle gate, then the phased copies at each LO phase."""
-    lines = ["vdd vdd 0 {vdd}", f"vlop lop 0 dc {idle:.6f}", f"vlon lon 0 dc {idle:.6f}"]
+    lines = ["vdd vdd 0 {vdd}", f"vnbias nbias 0 dc {nbias:.6f}", f"vlop lop 0 dc {idle:.6f}", f"vlon lon 0 dc {idle:.6f}"]
     for name in DRIVES:
         lines += core_copy(name)
     for name in OUTER:
@@ -108,6 +111,10 @@ def mode(table, name, kind):
                  for node in ("x", "in") if f"v(x{name}.{node}p)" in table}
     if f"v(rfp_{name})" in table:
         inner["pin"] = table[f"v(rfp_{name})"] - table[f"v(rfn_{name})"]
+
+    # vgm is one node of both halves, so it is read as it is in either mode.
+    if f"v(x{name}.vgm)" in table:
+        inner["s"] = table[f"v(x{name}.vgm)"]
     return y, i, inner
 
 

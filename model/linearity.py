@@ -5,8 +5,10 @@ from .spice import ModelError
 # Third-order intermodulation by a Volterra series on the switched network. The first-order solution gives
 # the transconductor's input (inp) and output (xp) voltages and the switch voltages over one period of the
 # tone spacing. Second-order currents of the transconductor are common mode, and their voltages at the beat and
-# sum frequencies come from the common-mode network. The third-order currents, from the cubic terms and from
-# the second-order voltages mixing with the first-order ones, are then carried to the IF like any other source.
+# sum frequencies come from the common-mode network. That includes the virtual supply vgm, which both
+# transconductors' vdd pins share: their second-order supply currents flow into it, and its impedance at the
+# beat is the clamp's, not the MIM's. The third-order currents, from the cubic terms and from the second-order
+# voltages mixing with the first-order ones, are then carried to the IF like any other source.
 
 
 class Grid:
@@ -55,19 +57,24 @@ def available_dbm(differential_amplitude, source_ohms=50.0):
     return 10 * np.log10(differential_amplitude**2 / (8 * source_ohms) / 1e-3)
 
 
-def polynomial(g, vi, vo, order):
-    """Terms of the transconductor's output current of one total order: sum of g[a, b] vi^a vo^b with a + b = order."""
-    return sum(g[a, order - a] * vi**a * vo ** (order - a) for a in range(order + 1))
+def polynomial(g, vi, vo, vs, order):
+    """Terms of one total order of a transconductor current: sum of g[a, b, c] vi^a vo^b vs^c with a + b + c = order."""
+    return sum(g[a, b, order - a - b] * vi**a * vo**b * vs ** (order - a - b)
+               for a in range(order + 1) for b in range(order + 1 - a))
 
 
 class Volterra:
     """Two-tone intermodulation of the folded mixer through its solved switched network."""
 
-    def __init__(self, core, transconductor, switch_lop, switch_lon, spacing, lo):
-        """switch_lop, switch_lon: [phase, m, n], current of a whole switch from its source-node terminal (vy^m)
+    def __init__(self, core, transconductor, supply, switch_lop, switch_lon, spacing, lo):
+        """transconductor, supply: [a, b, c], currents out of the out port and out of the vdd pin per vi^a vo^b vs^c.
+        switch_lop, switch_lon: [phase, m, n], current of a whole switch from its source-node terminal (vy^m)
         to its IF terminal (vi^n) at each LO phase, for the switches on lop and on lon."""
         self.core = core
         self.g = np.asarray(transconductor)
+        self.s = np.asarray(supply)
+        if self.g.shape != (4, 4, 4) or self.s.shape != (4, 4, 4):
+            raise ModelError("the transconductor surfaces must be cubic in vi, vo and vs")
         self.grid = Grid(spacing, lo)
         self.dm, self.cm = core.networks["dm"], core.networks["cm"]
         phase = (self.grid.time * lo) % 1.0
@@ -119,21 +126,22 @@ class Volterra:
             key, value = (float(f), v) if f >= 0 else (float(-f), np.conj(v))
             lines[key] = lines.get(key, 0) + value
 
-    def solve_lines(self, network, copy, spectrum, ports_spectrum, bases):
-        """Voltages of ports and inner nodes, base by base, for currents into xp (spectrum, FFT of the current) and
-        into the two ports (ports_spectrum, two FFTs)."""
-        result = {"y": {}, "i": {}, "x": {}, "in": {}}
-        inner_y, inner_i = ("y", "i") if copy == "x" else ("yc", "ic")
+    def solve_lines(self, network, sources, ports_spectrum, bases):
+        """Voltages of ports and inner nodes, base by base, for currents into inner nodes (sources: pairs of the
+        copy that injects them and the FFT of the current) and into the two ports (ports_spectrum, two FFTs)."""
+        result = {"y": {}, "i": {}, "x": {}, "in": {}, "s": {}}
         for base in bases:
             frequency = network.frequencies(base)
             bins = [self.grid.bin(f) for f in frequency]
-            current = spectrum[bins]
-            injection = self.core.source(copy, frequency) * current + ports_spectrum[:, bins]
+            injection = ports_spectrum[:, bins].astype(complex)
+            for copy, spectrum in sources:
+                injection = injection + self.core.source(copy, frequency) * spectrum[bins]
             ports = network.solve(base, injection)
-            for node in ("x", "in"):
-                self.add(result[node], frequency, self.core.inner(copy, node, frequency) * current
-                         + self.core.inner(inner_y, node, frequency) * ports[0]
-                         + self.core.inner(inner_i, node, frequency) * ports[1])
+            for node in ("x", "in", "s"):
+                values = self.core.inner("yc", node, frequency) * ports[0] + self.core.inner("ic", node, frequency) * ports[1]
+                for copy, spectrum in sources:
+                    values = values + self.core.inner(copy, node, frequency) * spectrum[bins]
+                self.add(result[node], frequency, values)
             self.add(result["y"], frequency, ports[0])
             self.add(result["i"], frequency, ports[1])
         return result
@@ -153,19 +161,27 @@ class Volterra:
         vi, vo = self.grid.waveform(waves["in"]), self.grid.waveform(waves["x"])
         vy, vif = self.grid.waveform(waves["y"]), self.grid.waveform(waves["i"])
 
+        # The first-order solution is differential, and vgm is common to both halves, so vgm is taken at AC
+        # ground at the tones and every LO harmonic. The linear gain and the noise rest on the same assumption.
+        vs = 0.0
+
         # SECOND ORDER, COMMON MODE
         bases = sorted({abs(a - b) for a in tones for b in tones} | {a + b for a in tones for b in tones})
-        quadratic = self.grid.spectrum(polynomial(self.g, vi, vo, 2))
+        quadratic = self.grid.spectrum(polynomial(self.g, vi, vo, vs, 2))
+        supply = self.grid.spectrum(2 * polynomial(self.s, vi, vo, vs, 2))  # both halves feed vgm
         # A switch on lon sees its IF terminal on ifn, which carries -vi
         switched = self.terminal(self.lop, vy, vif, 2) + self.terminal(self.lon, vy, -vif, 2)
         switched = self.grid.spectrum(switched)
-        common = self.solve_lines(self.cm, "xc", quadratic, np.array([-switched, switched]), bases)
-        vi2, vo2 = self.grid.waveform(common["in"]), self.grid.waveform(common["x"])
+        common = self.solve_lines(self.cm, (("xc", quadratic), ("sc", supply)), np.array([-switched, switched]), bases)
+        vi2, vo2, vs2 = (self.grid.waveform(common[node]) for node in ("in", "x", "s"))
         vy2, vif2 = self.grid.waveform(common["y"]), self.grid.waveform(common["i"])
+        self.supply_peak_v = float(np.max(np.abs(vs2)))
 
         # THIRD ORDER, DIFFERENTIAL
-        cubic = polynomial(self.g, vi, vo, 3)
-        mixed = 2 * self.g[2, 0] * vi * vi2 + self.g[1, 1] * (vi * vo2 + vi2 * vo) + 2 * self.g[0, 2] * vo * vo2
+        g = self.g
+        cubic = polynomial(g, vi, vo, vs, 3)
+        mixed = 2 * g[2, 0, 0] * vi * vi2 + g[1, 1, 0] * (vi * vo2 + vi2 * vo) + 2 * g[0, 2, 0] * vo * vo2
+        mixed = mixed + (g[1, 0, 1] * vi + g[0, 1, 1] * vo) * vs2
         transconductor = self.grid.spectrum(cubic + mixed)
         switch_a = self.grid.spectrum(self.terminal(self.lop, vy, vif, 3) + self.crossed(self.lop, vy, vif, vy2, vif2))
         switch_b = self.grid.spectrum(self.terminal(self.lon, vy, -vif, 3) + self.crossed(self.lon, vy, -vif, vy2, vif2))

@@ -14,50 +14,79 @@ SWITCHES, UNITS_PER_SWITCH = 4, 2
 
 # Each device's noise comes from .noise with the quad idle and the core's ports held at 0 V, so the output is
 # the short-circuit noise current into a port. The switches are left out there and carried as modulated white
-# sources from their own block run, because their conductance follows the LO phase.
+# sources from their own block run, because their conductance follows the LO phase. The clamp's devices all
+# sit on vgm, hgate or nbias, which both halves share, so their noise reaches the IF in common mode only and
+# the differential output carries what the core's asymmetry lets through.
 
 CLASSES = (
     ("transconductor NMOS", lambda kind, nets: kind == "sg13_lv_nmos" and nets[1] in ("inp", "inn")),
     ("transconductor PMOS", lambda kind, nets: kind == "sg13_lv_pmos" and nets[1] in ("inp", "inn")),
+    ("clamp header", lambda kind, nets: kind == "sg13_lv_pmos" and nets[1] == "hgate" and "vgm" in nets),
+    ("clamp diode and copies", lambda kind, nets: kind.startswith("sg13_lv") and nets[0] == "hgate"),
     ("quad switches", lambda kind, nets: kind.startswith("sg13_lv") and nets[1] in ("lop", "lon")),
     ("quad dummies", lambda kind, nets: kind.startswith("sg13_lv") and nets[1] == "vss"),
     ("feedback resistors", lambda kind, nets: kind == "rppd"),
     ("input capacitors", lambda kind, nets: kind == "cap_cmim" and {"rfp", "rfn"} & set(nets)),
     ("folding capacitors", lambda kind, nets: kind == "cap_cmim" and {"xp", "xn"} & set(nets)),
+    ("virtual supply capacitors", lambda kind, nets: kind == "cap_cmim" and "vgm" in nets),
     ("tuning capacitors", lambda kind, nets: kind == "cap_cmim" and "vss" in nets),
     ("extracted wiring", lambda kind, nets: kind == "resistor"),
 )
 
 
+def subcircuits(netlist_text):
+    """Ports and body lines of every .subckt in a netlist, keyed by lower-case name."""
+    found = {}
+    for match in re.finditer(r"^\.subckt\s+(\S+)([^\n]*)\n(.*?)^\.ends", netlist_text, re.M | re.S | re.I):
+        ports = [word.lower() for word in match.group(2).split() if "=" not in word]
+        found[match.group(1).lower()] = (ports, match.group(3).splitlines())
+    return found
+
+
 def core_devices(netlist_text):
-    """Class of each device of fold_core in the netlist, by its terminal nets, keyed by lower-case instance name."""
-    body = re.search(r"^\.subckt\s+fold_core\b.*?^\.ends", netlist_text, re.M | re.S | re.I)
-    if not body:
+    """Class of each device of fold_core in the netlist, by its terminal nets, keyed by lower-case instance path.
+
+    An extracted core is flat. A schematic core holds fold_gm, fold_clamp and fold_quad, which are opened here,
+    so that xgmp.xn is a device with the core's own nets on its terminals (and xclamp.hgate an inner net)."""
+    cells = subcircuits(netlist_text)
+    if "fold_core" not in cells:
         raise ModelError("the netlist holds no fold_core")
     devices = {}
-    for line in body.group(0).splitlines()[1:-1]:
-        words = line.split()
-        if not words or words[0][0] in "*+.":
-            continue
-        name = words[0].lower()
-        if name[0] == "x":
-            nets = [word for word in words[1:] if "=" not in word]
-            kind, nets = nets[-1], nets[:-1]
-        elif name[0] == "r":
-            kind, nets = "resistor", words[1:3]
-        else:
-            continue
-        devices[name] = next((label for label, test in CLASSES if test(kind, nets)), "other")
+
+    def walk(lines, prefix, nets_of):
+        for line in lines:
+            words = line.split(";")[0].split()
+            if not words or words[0][0] in "*+.":
+                continue
+            name = prefix + words[0].lower()
+            if words[0][0] in "xX":
+                nets = [word.lower() for word in words[1:] if "=" not in word]
+                kind, nets = nets[-1], [nets_of(net) for net in nets[:-1]]
+                if kind in cells:
+                    ports, body = cells[kind]
+                    if len(ports) != len(nets):
+                        raise ModelError(f"{name} gives {kind} {len(nets)} nets for {len(ports)} ports")
+                    inside = dict(zip(ports, nets))
+                    walk(body, name + ".", lambda net, inside=inside, name=name: inside.get(net, f"{name}.{net}"))
+                    continue
+            elif words[0][0] in "rR":
+                kind, nets = "resistor", [nets_of(net.lower()) for net in words[1:3]]
+            else:
+                continue
+            leaves = [net.rsplit(".", 1)[-1] for net in nets]
+            devices[name] = next((label for label, test in CLASSES if test(kind, leaves)), "other")
+
+    walk(cells["fold_core"][1], "", lambda net: net)
     return devices
 
 
 HALF_WIDTH, STEP = 30e6, 2e6  # swept band around each LO harmonic
 
 
-def deck(lo, harmonics, idle, half_width=HALF_WIDTH, step=STEP):
+def deck(lo, harmonics, idle, nbias, half_width=HALF_WIDTH, step=STEP):
     """Noise at the idle gate: the core's short-circuit current at y, the tank's at y and the load's at i."""
-    lines = ["vdd vdd 0 {vdd}", f"vlop lop 0 dc {idle:.6f}", f"vlon lon 0 dc {idle:.6f}",
-             "xr rfp rfn lop lon yp yn ifp ifn vdd 0 fold_core",
+    lines = ["vdd vdd 0 {vdd}", f"vlop lop 0 dc {idle:.6f}", f"vlon lon 0 dc {idle:.6f}", f"vnbias nbias 0 dc {nbias:.6f}",
+             "xr rfp rfn lop lon yp yn ifp ifn nbias vdd 0 fold_core",
              "vrf erf 0 dc 0 ac 1", "erfp erfp 0 erf 0 0.5", "erfn erfn 0 erf 0 -0.5",
              "rrfp erfp rfp 25", "rrfn erfn rfn 25"]
     lines += [f"v{port} {port} 0 dc 0" for port in ("yp", "yn", "ifp", "ifn")]
@@ -120,10 +149,13 @@ def read_sweeps(folder, output, count):
     return frequency, own, flicker
 
 
-def instance(vector):
-    """Instance name inside the copy of fold_core: onoise_n.xr.x17.nsg13_lv_nmos gives x17."""
+def instance(vector, devices):
+    """Device of the copy of fold_core that a vector belongs to, the longest path that names one:
+    onoise_n.xr.x17.nsg13_lv_nmos gives x17, onoise_n.xr.xgmp.xn.nsg13_lv_nmos gives xgmp.xn."""
     parts = vector[len("onoise_"):].split(".")
-    return parts[2] if len(parts) >= 3 and parts[1] == "xr" else None
+    if len(parts) < 3 or parts[1] != "xr":
+        return None
+    return next((".".join(parts[2:end]) for end in range(len(parts), 2, -1) if ".".join(parts[2:end]) in devices), None)
 
 
 def group_core(frequency, density, devices):
@@ -132,8 +164,8 @@ def group_core(frequency, density, devices):
     for vector, values in density.items():
         if vector in ("onoise_rrfp", "onoise_rrfn"):
             continue
-        name = instance(vector)
-        if name is None or name not in devices:
+        name = instance(vector, devices)
+        if name is None:
             raise ModelError(f"noise source {vector} is not a device of fold_core")
         label = devices[name]
         if label == "quad switches":
@@ -243,12 +275,12 @@ class NoiseRun:
     flicker: dict = field(default_factory=dict)  # 1/f parts of core, tank and load, grouped as they are
 
 
-def run(sim, lo, harmonics, idle):
+def run(sim, lo, harmonics, idle, nbias):
     """Every device's noise density at the idle gate, grouped by what it is."""
     sweeps = bands(lo, harmonics, HALF_WIDTH, STEP)
     for old in sim.folder.glob("noise_*.raw"):
         old.unlink()
-    sim.run("noise", deck(lo, harmonics, idle))
+    sim.run("noise", deck(lo, harmonics, idle, nbias))
     devices = core_devices(sim.netlist.read_text())
     frequency, density, flicker = read_sweeps(sim.folder, "core", len(sweeps))
     core, core_flicker = group_core(frequency, density, devices), group_core(frequency, flicker, devices)

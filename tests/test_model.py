@@ -215,6 +215,58 @@ X8 vss vss vss vss sg13_lv_nmos w=2.5u l=0.13u
         noise.core_devices(".subckt fold_gm in out vdd vss\n.ends\n")
 
 
+def test_clamp_devices_are_classed_through_the_schematic_hierarchy():
+    netlist = """.subckt fold_clamp nbias vgm vdd vss
+xheada vgm hgate vdd vdd sg13_lv_pmos w=600u l=0.3u ng=60
+xheadb vgm hgate vdd vdd sg13_lv_pmos w=600u l=0.3u ng=60
+xdiode hgate hgate vdd vdd sg13_lv_pmos w=36u l=0.3u ng=4
+xcopy1 hgate nbias vss vss sg13_lv_nmos w=4u l=2u ng=1
+xcapa vgm vss cap_cmim w=30u l=30u
+.ends fold_clamp
+.subckt fold_gm in out vdd vss
+xn out in vss vss sg13_lv_nmos w=30u l=0.3u ng=12
+xp out in vdd vdd sg13_lv_pmos w=84u l=0.3u ng=12
+xrf out in vss rppd w=0.5u l=23.11u b=7 ps=0.18u
+.ends fold_gm
+.subckt fold_core rfp rfn lop lon yp yn ifp ifn nbias vdd vss
+xclamp nbias vgm vdd vss fold_clamp
+xgmp inp xp vgm vss fold_gm
+xctp vss yp cap_cmim w=9u l=16u
+.ends fold_core
+"""
+    devices = noise.core_devices(netlist)
+    assert devices["xclamp.xheada"] == devices["xclamp.xheadb"] == "clamp header"
+    assert devices["xclamp.xdiode"] == devices["xclamp.xcopy1"] == "clamp diode and copies"
+    assert devices["xclamp.xcapa"] == "virtual supply capacitors"
+    assert devices["xgmp.xn"] == "transconductor NMOS"
+    assert devices["xgmp.xp"] == "transconductor PMOS"
+    assert devices["xgmp.xrf"] == "feedback resistors"
+    assert devices["xctp"] == "tuning capacitors"
+    assert noise.instance("onoise_n.xr.xgmp.xn.nsg13_lv_nmos", devices) == "xgmp.xn"
+    assert noise.instance("onoise_n.xr.xclamp.xheadb.nsg13_lv_pmos", devices) == "xclamp.xheadb"
+    assert noise.instance("onoise_n.xr.xgmq.xn.nsg13_lv_nmos", devices) is None
+    with pytest.raises(ModelError):
+        noise.core_devices(netlist.replace("xgmp inp xp vgm vss fold_gm", "xgmp inp xp vss fold_gm"))
+
+
+def test_flat_extracted_clamp_is_classed_by_its_labels():
+    netlist = """.subckt fold_core rfp rfn lop lon yp yn ifp ifn nbias vdd vss
+X3 vgm hgate vdd vdd sg13_lv_pmos w=600u l=0.3u ng=60
+X4 hgate nbias vss vss sg13_lv_nmos w=4u l=2u ng=1
+X5 hgate hgate vdd vdd sg13_lv_pmos w=36u l=0.3u ng=4
+X6 vgm vss cap_cmim w=30u l=30u
+X7 xp inp vgm vgm sg13_lv_pmos w=7u l=0.3u
+R1 vgm vgm_1 0.2
+.ends fold_core
+"""
+    devices = noise.core_devices(netlist)
+    assert [devices[name] for name in ("x3", "x4", "x5", "x6", "x7", "r1")] == [
+        "clamp header", "clamp diode and copies", "clamp diode and copies", "virtual supply capacitors",
+        "transconductor PMOS", "extracted wiring"]
+    assert noise.instance("onoise_r.xr.r1", devices) == "r1"
+    assert noise.instance("onoise_n.xr.x3.nsg13_lv_pmos", devices) == "x3"
+
+
 # SWITCH FLICKER
 
 def test_switch_flicker_follows_eq_4_1_at_the_mean_current():
@@ -337,3 +389,62 @@ def test_flicker_parts_keep_the_if_apart_from_the_lo_harmonics():
     assert parts["loads RL, at the IF"] == pytest.approx(4 * direct * 1e-18, rel=1e-3, abs=0)
     assert parts["quad switch flicker"] == pytest.approx(noise.switch_flicker(transfer[I, network.index(0)], pair, 1e-8), rel=1e-3, abs=0)
     assert 0 < parts["loads RL, around the LO harmonics"] < parts["loads RL, at the IF"]
+
+
+# VIRTUAL SUPPLY IN THE VOLTERRA SOLUTION
+
+class MemorylessCore:
+    """A core whose transconductor feeds an ideal quad with no memory and no feedback from the ports.
+
+    The half-circuit input is half the differential pin voltage, and vgm sits at ohms per ampere injected into it."""
+
+    def __init__(self, transconductance, ohms):
+        self.networks = {"dm": switched_pair(0.5, load=1000.0), "cm": switched_pair(0.5, load=1000.0)}
+        self.transconductance, self.ohms = transconductance, ohms
+
+    def source(self, name, frequency):
+        into_y = {"r": -0.5 * self.transconductance, "x": 1.0, "xc": 1.0}.get(name, 0.0)
+        currents = np.zeros((2,) + np.shape(frequency), dtype=complex)
+        currents[0] = into_y
+        return currents
+
+    def inner(self, name, node, frequency):
+        value = {("r", "in"): 0.5, ("r", "pin"): 1.0, ("sc", "s"): self.ohms}.get((name, node), 0.0)
+        return np.full(np.shape(frequency), value, dtype=complex)
+
+
+def supply_volterra(cubic, mixing, square, ohms):
+    """i_out = -gm vi + cubic vi^3 + mixing vi vs, i_supply = square vi^2 on each half."""
+    transconductance = 8e-3
+    g, s = np.zeros((4, 4, 4)), np.zeros((4, 4, 4))
+    g[1, 0, 0], g[3, 0, 0], g[1, 0, 1] = -transconductance, cubic, mixing
+    s[2, 0, 0] = square
+    switches = np.zeros((64, 4, 4))
+    core = MemorylessCore(transconductance, ohms)
+    return linearity.Volterra(core, g, s, switches, switches, 1 / 1200, 1.0), transconductance
+
+
+@pytest.mark.parametrize("cubic, ohms", [(0.0, 125.0), (-2e-3, 125.0), (1e-3, 40.0)])
+def test_supply_path_adds_its_known_cubic(cubic, ohms):
+    mixing, square = 4e-3, 6e-3
+    volterra, transconductance = supply_volterra(cubic, mixing, square, ohms)
+    first = 10 / 2400
+    low, high = volterra.intercepts(first, first + 1 / 1200, 1e-3)
+
+    # vs = ohms * 2 square vi^2 from both halves, so mixing vi vs adds 2 ohms square mixing to the cubic.
+    effective = cubic + 2 * ohms * square * mixing
+    expected = linearity.available_dbm(2 * linearity.cubic_intercept(transconductance, effective))
+    assert low == pytest.approx(expected, abs=0.02)
+    assert high == pytest.approx(expected, abs=0.02)
+    assert volterra.supply_peak_v == pytest.approx(ohms * 2 * square * (2 * 0.5e-3 * 2) ** 2, rel=0.02)
+
+
+def test_supply_path_held_leaves_the_own_cubic():
+    volterra, transconductance = supply_volterra(-2e-3, 0.0, 6e-3, 125.0)
+    low, _ = volterra.intercepts(10 / 2400, 12 / 2400, 1e-3)
+    assert low == pytest.approx(linearity.available_dbm(2 * linearity.cubic_intercept(transconductance, -2e-3)), abs=0.02)
+    with pytest.raises(ModelError):
+        supply_volterra(0.0, 4e-3, 6e-3, 0.0)[0].intercepts(10 / 2400, 12 / 2400, 1e-3)
+    with pytest.raises(ModelError):
+        linearity.Volterra(MemorylessCore(8e-3, 125.0), np.zeros((4, 4)), np.zeros((4, 4, 4)),
+                           np.zeros((64, 4, 4)), np.zeros((64, 4, 4)), 1 / 1200, 1.0)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model.blocks import fit_curve, fit_surface, switch_unit, transconductor
+from model.blocks import fit_curve, fit_surface, fit_volume, switch_unit, transconductor, virtual_supply
 from model.spice import ModelError, read_blocks
 
 
@@ -50,6 +50,26 @@ def test_surface_fit_recovers_a_known_polynomial():
     np.testing.assert_allclose(fit_surface(x, y, evaluate(c, x, y)), c, rtol=1e-6)
 
 
+def known_volume(seed):
+    rng = np.random.default_rng(seed)
+    c = np.zeros((6, 6, 6))
+    for a in range(6):
+        for b in range(6 - a):
+            for d in range(6 - a - b):
+                c[a, b, d] = rng.uniform(0.5, 2.0) * rng.choice([-1, 1]) * 1e-3
+    return c
+
+
+def evaluate_volume(c, x, y, z):
+    return sum(c[a, b, d] * x**a * y**b * z**d for a in range(6) for b in range(6) for d in range(6))
+
+
+def test_volume_fit_recovers_a_known_polynomial():
+    c = known_volume(11)
+    x, y, z = [grid.ravel() for grid in np.meshgrid(*[np.linspace(-0.1, 0.1, 9)] * 3)]
+    np.testing.assert_allclose(fit_volume(x, y, z, evaluate_volume(c, x, y, z)), c, rtol=1e-6)
+
+
 def test_curve_fit_recovers_a_known_cubic():
     v = np.linspace(-0.05, 0.05, 21)
     c = fit_curve(v, 5.7e-3 * v - 6.6e-3 * v**2 - 2.35e-2 * v**3)
@@ -76,28 +96,89 @@ def test_missing_table_raises(tmp_path):
 
 # BLOCKS ON SYNTHETIC TABLES
 
-def test_transconductor_signs_and_bias(tmp_path):
-    c = known_surface()
-    c[1, 0], c[0, 1], c[0, 0] = -7.9e-3, -2.9e-4, 0.0
+def supply_grids(c, s, supply, levels, points=21, span=0.1):
+    x, y = [grid.ravel() for grid in np.meshgrid(np.linspace(-span, span, points), np.linspace(-span, span, points))]
+    return [{"v(in)": 0.5524 + x, "v(out)": 0.5523 + y, "v(vgm)": np.full(x.size, supply + z),
+             "i(vout)": evaluate_volume(c, x, y, z), "i(vsup)": evaluate_volume(s, x, y, z)} for z in levels]
 
-    def grid():
-        x, y = [grid.ravel() for grid in np.meshgrid(np.linspace(-0.1, 0.1, 21), np.linspace(-0.1, 0.1, 21))]
-        return {"gm_grid.txt": [{"v(in)": 0.5524 + x, "v(out)": 0.5523 + y, "i(vout)": evaluate(c, x, y)}]}
 
+def test_transconductor_takes_the_supply_pin_as_a_third_terminal(tmp_path):
+    c, s = known_volume(3), known_volume(5)
+    c[1, 0, 0], c[0, 1, 0], c[0, 0, 1], c[0, 0, 0] = -7.9e-3, -2.9e-4, 1.3e-4, 0.0
+    s[0, 0, 0] = -5.4e-4
     bias = {"gm_bias.txt": [{"i(vsup)": [-5.4e-4], "v(in)": [0.5524], "v(out)": [0.5523]}]}
-    block = transconductor(TableSimulator(tmp_path, {"gm_bias": lambda: bias, "gm_grid": grid}))
+    grids = {"gm_grid.txt": supply_grids(c, s, 1.16, np.linspace(-0.1, 0.1, 11))}
+    block = transconductor(TableSimulator(tmp_path, {"gm_bias": lambda: bias, "gm_grid": lambda: grids}), 1.16)
     assert block.bias_v == pytest.approx(0.5523)
+    assert block.supply_v == pytest.approx(1.16)
     assert block.supply_ma == pytest.approx(0.54)
     assert block.gm == pytest.approx(7.9e-3, rel=1e-6)
     assert block.go == pytest.approx(2.9e-4, rel=1e-6)
-    np.testing.assert_allclose(block.g, c[:4, :4], rtol=1e-6, atol=1e-9)
+    kept = np.add.outer(np.add.outer(np.arange(4), np.arange(4)), np.arange(4)) <= 3
+    np.testing.assert_allclose(block.g[kept], c[:4, :4, :4][kept], rtol=1e-6, atol=1e-9)
+    s[0, 0, 0] = 0
+    np.testing.assert_allclose(block.s[kept], s[:4, :4, :4][kept], rtol=1e-6, atol=1e-9)
+    assert np.all(block.g[~kept] == 0) and np.all(block.s[~kept] == 0)
+
+    held = block.without_supply()
+    assert held.g[0, 0, 1] == block.g[0, 0, 1] and held.g[1, 0, 0] == block.g[1, 0, 0]
+    assert held.g[1, 0, 1] == 0 and held.g[0, 0, 2] == 0 and held.g[2, 0, 0] == block.g[2, 0, 0]
+    assert np.all(held.s == 0)
 
 
 def test_transconductor_needs_the_whole_grid(tmp_path):
     bias = {"gm_bias.txt": [{"i(vsup)": [-5.4e-4], "v(in)": [0.55], "v(out)": [0.55]}]}
-    grid = {"gm_grid.txt": [{"v(in)": np.full(20, 0.55), "v(out)": np.full(20, 0.55), "i(vout)": np.zeros(20)}]}
+    c, s = known_volume(3), known_volume(5)
+    levels = np.linspace(-0.1, 0.1, 11)
+    short = {"gm_grid.txt": supply_grids(c, s, 1.16, levels)[:-1]}
     with pytest.raises(ModelError):
-        transconductor(TableSimulator(tmp_path, {"gm_bias": lambda: bias, "gm_grid": lambda: grid}))
+        transconductor(TableSimulator(tmp_path, {"gm_bias": lambda: bias, "gm_grid": lambda: short}), 1.16)
+    cut = supply_grids(c, s, 1.16, levels)
+    cut[4] = {name: column[:-1] for name, column in cut[4].items()}
+    with pytest.raises(ModelError):
+        transconductor(TableSimulator(tmp_path, {"gm_bias": lambda: bias, "gm_grid": lambda: {"gm_grid.txt": cut}}), 1.16)
+    unstepped = {"gm_grid.txt": supply_grids(c, s, 1.16, np.zeros(11))}
+    with pytest.raises(ModelError):
+        transconductor(TableSimulator(tmp_path, {"gm_bias": lambda: bias, "gm_grid": lambda: unstepped}), 1.16)
+
+
+# VIRTUAL SUPPLY READING
+
+def conversion_nodes(vgm, nbias=0.62, drift=0.0, lo=2.4e9):
+    time = np.linspace(0, 300e-9, 30001)
+    ripple = 2e-3 * np.sin(2 * np.pi * lo * time)
+    return {"time": time, "v(ifp)": np.zeros_like(time), "v(xdut.xcore.vgm)": vgm + ripple + drift * time / 300e-9,
+            "v(xdut.nbias)": np.full_like(time, nbias)}
+
+
+def test_virtual_supply_is_read_over_the_gain_interval():
+    supply = virtual_supply(conversion_nodes(1.153), 1.2, 2.4e9, 100e-9, 300e-9)
+    assert supply.vgm == pytest.approx(1.153, abs=1e-5)
+    assert supply.nbias == pytest.approx(0.62)
+    assert abs(supply.drift_mv) < 0.05
+
+
+@pytest.mark.parametrize("nodes", [
+    {name: values for name, values in conversion_nodes(1.15).items() if name != "v(xdut.xcore.vgm)"},
+    {name: values for name, values in conversion_nodes(1.15).items() if name != "v(xdut.nbias)"},
+    {**conversion_nodes(1.15), "v(xdut.xcore.vgm)": np.full(30001, np.nan)},
+    conversion_nodes(0.0),
+    conversion_nodes(1.35),
+    conversion_nodes(1.15, nbias=1.4),
+    conversion_nodes(1.15, drift=0.1),
+    {**conversion_nodes(1.15), "time": np.linspace(0, 200e-9, 30001)},
+], ids=["no vgm", "no nbias", "nan", "at ground", "over vdd", "nbias over vdd", "drifting", "too short"])
+def test_missing_or_garbled_vgm_reading_fails(nodes):
+    with pytest.raises(ModelError):
+        virtual_supply(nodes, 1.2, 2.4e9, 100e-9, 300e-9)
+
+
+def test_garbled_vgm_column_fails(tmp_path):
+    from measure.waveform import MeasureError, load_table
+    path = tmp_path / "nodes.dat"
+    path.write_text(" time v(ifp) v(xdut.xcore.vgm) v(xdut.nbias)\n 0 0 1.15 0.62\n 1e-9 0 garbled 0.62\n")
+    with pytest.raises(MeasureError):
+        load_table(path)
 
 
 def terminal_grids(gates, surfaces, span=0.01, points=7):
