@@ -4,10 +4,10 @@ from .spice import ModelError, read_blocks
 from .switched import Network, fit_switched
 
 # The extracted core is held at each LO phase by DC sources on lop and lon, with its four ports held at 0 V
-# by voltage sources. Port currents then give its admittance, and the RF source and a current into xp its
-# short-circuit currents. Copies of the core in one deck share the gate sources and one operating point.
-# Differential mode (dm) drives p and n in antiphase, common mode (cm) in phase. nbias is held by one DC source
-# at its level in the conversion run, so the clamp's copies carry their own noise but not the reference's.
+# by voltage sources. Port currents then give its admittance, and the RF source, a current into xp and a current
+# into vgm its short-circuit currents. Copies of the core in one deck share the gate sources, one nbias source at
+# its level in the conversion run, and one operating point.
+# Differential mode (dm) drives p and n in antiphase, common mode (cm) in phase.
 
 PORTS = ("yp", "yn", "ifp", "ifn")
 DRIVES = {

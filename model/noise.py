@@ -85,6 +85,7 @@ HALF_WIDTH, STEP = 30e6, 2e6  # swept band around each LO harmonic
 
 def deck(lo, harmonics, idle, nbias, half_width=HALF_WIDTH, step=STEP):
     """Noise at the idle gate: the core's short-circuit current at y, the tank's at y and the load's at i."""
+    # nbias comes from a quiet source, because the reference's noise would reach the IF in common mode only.
     lines = ["vdd vdd 0 {vdd}", f"vlop lop 0 dc {idle:.6f}", f"vlon lon 0 dc {idle:.6f}", f"vnbias nbias 0 dc {nbias:.6f}",
              "xr rfp rfn lop lon yp yn ifp ifn nbias vdd 0 fold_core",
              "vrf erf 0 dc 0 ac 1", "erfp erfp 0 erf 0 0.5", "erfn erfn 0 erf 0 -0.5",

@@ -72,10 +72,10 @@ At tt, 1.2 V, 27 C the two-tone reads -3.5 dBm (`make iip3`) and the model -2.5 
 
 - the conversion deck itself, which gives the transistor gain and, over the same 100 to 300 ns, the gate waveforms lop and lon folded onto 64 LO phases, the unit threshold, and the source and IF node waveforms;
 - AC runs of the extracted core with the quad held at the gate voltages of each phase and its four ports held at 0 V, which give the core's admittance at the source node y and the IF node i, its short-circuit currents from the RF source and from xp, and the transfer to inp and xp (differential and common mode), together with the tank and the IF load;
-- .noise of the extracted core with the quad idle and its ports held, of the tank, of the load and of the LO buffer, with each device's density attributed by its terminal nets;
-- DC sweeps of fold_gm (its output current against input and output voltage) and of a quad unit (current against both terminal voltages, and its channel noise, at the gate voltage of each phase), from the schematic blocks.
+- .noise of the extracted core with the quad idle and its ports held, of the tank, of the load and of the LO buffer, with each device's density attributed by its terminal nets (nbias is held at its level in the conversion run, and the clamp's header, diode, copies and MIMs sit on nets that both halves share, so they reach the IF in common mode only);
+- DC sweeps of fold_gm and of a quad unit (current against both terminal voltages, and its channel noise, at the gate voltage of each phase), from the schematic blocks. fold_gm's vdd pin is held at the virtual supply vgm's level in the conversion run and swept as a third terminal, and both its output current and its supply-pin current are fitted in input, output and supply voltage. The header is left out of this sweep because at DC it would pin the PMOS current, which at RF carries about half of Gm.
 
-It solves the half circuit (ports y and i) as a periodically switched network over the LO harmonics up to the eighth. The conversion gain is the IF output of that solution, and the resonant-tail expression (2/pi) Gm k_in k_o [RL || (8/pi^2) Zt] is printed beside it (`expression_db`, 9.8 dB at tt against 12.0 dB, because the windows are 37% and not 50%). The noise figure carries every device's density from the frequencies around each LO harmonic to the IF through the solution, the switches as white sources that follow the LO, and the gate noise through eq. 4.1 and 4.2 of Low Flicker Noise Current-Folded Mixer (section 4.2) with the quad's real mean current (0.7 uA at tt). Beside the LO buffer's noise, eq. 4.1 carries each switch's own gate-referred flicker, from .noise of one quad unit at that mean current (138 nV/rtHz at 10 kHz at tt). IIP3 is a third-order Volterra solution on the same network: fold_gm's surface in its input and output, each switch's surface in both terminals, and the second-order currents of both carried through the common-mode network at the beat and sum frequencies before they mix again. The offset carries each quad unit's threshold and mobility mismatch, with the kit's coefficients, to the IF as a change of its rectified current.
+It solves the half circuit (ports y and i) as a periodically switched network over the LO harmonics up to the eighth. The conversion gain is the IF output of that solution, and the resonant-tail expression (2/pi) Gm k_in k_o [RL || (8/pi^2) Zt] is printed beside it (`expression_db`, 9.8 dB at tt against 12.0 dB, because the windows are 37% and not 50%). The noise figure carries every device's density from the frequencies around each LO harmonic to the IF through the solution, the switches as white sources that follow the LO, and the gate noise through eq. 4.1 and 4.2 of Low Flicker Noise Current-Folded Mixer (section 4.2) with the quad's real mean current (0.7 uA at tt). Beside the LO buffer's noise, eq. 4.1 carries each switch's own gate-referred flicker, from .noise of one quad unit at that mean current (138 nV/rtHz at 10 kHz at tt). IIP3 is a third-order Volterra solution on the same network: fold_gm's surface in its input, output and supply pin, each switch's surface in both terminals, and the second-order currents of both carried through the common-mode network at the beat and sum frequencies before they mix again. Both transconductors' second-order supply currents flow into vgm, whose impedance there comes from a common-mode AC run of the core with a current into vgm. The first-order solution is differential, so vgm is taken at AC ground at the tones and the LO harmonics, as in the gain and noise solutions. The model prints `iip3_vgm_held_dbm`, the same solution with vgm held, beside `iip3_dbm`. The offset carries each quad unit's threshold and mobility mismatch, with the kit's coefficients, to the IF as a change of its rectified current.
 
 | Comparison | Model | Transistors | Run |
 |---|---|---|---|
@@ -282,7 +282,7 @@ Bench times with the extracted core, on one thread each. Timed at tt with the ma
 - The stability bench measures each loop closed, at its own bias. A unit AC current goes into the loop's gate node and then its output node, the two runs give the impedance matrix, and its inverse gives the return ratio of the transconductance (the self-bias loops) or the loop product (the reference).
 - The start-up bench ramps the supply from 0 V with every node discharged, in 1 us and 20 us, and prints the worse time. It fails the run (1000 us) when the final reference current lies outside 3 to 25 uA or the start-up device still conducts at the end, so a reference that never starts, or a start-up that never lets go, cannot pass on flat end values. The project's own rows reference_live and startup_released hold the same two checks as figures.
 - The linesense bench starts the supply from 0 V, rests at vdd, steps to 0.9 vdd and rests again, and prints how far the settled reference current and vblo moved.
-- `model/` is the noise and error model (see Noise and error model above). `tests/test_model.py` checks it on cases with known answers: an ideal switched network with 50% square windows gives 2/pi, a resistor at the IF node gives 4kTR, a cubic with a known g3 gives its known intercept, a modulated white source gives its mean power, the worse product and the gain error's magnitude are taken in either order, and missing, cut or garbled simulation output fails. `tests/test_model_blocks.py` checks the fits of the block runs on synthetic tables with known coefficients.
+- `model/` is the noise and error model (see Noise and error model above). `tests/test_model.py` checks it on cases with known answers: an ideal switched network with 50% square windows gives 2/pi, a resistor at the IF node gives 4kTR, a cubic with a known g3 gives its known intercept, a supply-pin term mixing with vgm's second-order swing adds its known cubic, a modulated white source gives its mean power, the worse product and the gain error's magnitude are taken in either order, the clamp's devices are classed in a flat extracted core and through the schematic's hierarchy, and missing, cut or garbled simulation output fails, a missing, garbled or unsettled vgm reading among it. `tests/test_model_blocks.py` checks the fits of the block runs on synthetic tables with known coefficients, fold_gm's three-terminal surface among them.
 - Planted faults: `tests/faults/startup_gate.patch` ties the start-up device's gate to vdd, and the start-up row catches it. `tests/faults/quad_gate_swap.patch` puts quad unit a1's gate on lon in the layout script, and the core's LVS catches it. `tests/faults/lo_coupling_width.patch` retypes the width of the LO buffer's output capacitors as 1 um, so the window falls to 29% at tt and the typical gain row catches it (5.2 dB against at least 9 dB, in a conversion run on a patched copy). It was first aimed at the noise figure row, which caught it too (up to 23.0 dB at ss_cold, 1.08 V, -40 C), but that reruns the model at twelve ends and took 377 s of the CI run.
 - `make crossings` runs each block's shortest bench at the crossings of the ranges (`review/crossings.toml`), outside CI.
 - The I/Q pair's benches are `iq_conversion`, `iq_quick` (one 20 MHz IF period, for the mismatch and source-imbalance rows), `iq_flatness` (a command bench that runs one deck a tone, each on one thread), `iq_power`, `iq_divider`, `iq_startup` and `iq_stability`, with `lo_windows` (the divider and gates into the octet's gate load, with each window's width and centre), `divider` and `lo25` as block benches. They read nets only. `measure/quadrature.py` turns the I and Q tones into each channel's gain, the gain and phase errors and the image rejection, IRR = (1 + 2(1+e)cos p + (1+e)^2) / (1 - 2(1+e)cos p + (1+e)^2), and reads the gap between consecutive gates at a switch unit's threshold. `tests/test_quadrature.py` checks it on synthetic pairs of known gain and phase error, with Q leading I (a swapped sign must read far under 0 dB), the worse channel and the smallest gap picked in either order, an overlap read as a negative gap, and missing or garbled tables.
