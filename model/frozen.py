@@ -112,7 +112,9 @@ def mode(table, name, kind):
     if f"v(rfp_{name})" in table:
         inner["pin"] = table[f"v(rfp_{name})"] - table[f"v(rfn_{name})"]
 
-    # vgm is one node of both halves, so it is read as it is in either mode.
+    # vgm is one node of both halves, so it is read as it is in either mode. The dm half circuit has no vgm
+    # term: it takes vgm at AC ground at every LO harmonic, which holds while the halves are mirror images. Any
+    # swing that an extracted core's asymmetry leaves on vgm stays in its dm port currents.
     if f"v(x{name}.vgm)" in table:
         inner["s"] = table[f"v(x{name}.vgm)"]
     return y, i, inner

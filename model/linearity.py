@@ -162,7 +162,8 @@ class Volterra:
         vy, vif = self.grid.waveform(waves["y"]), self.grid.waveform(waves["i"])
 
         # The first-order solution is differential, and vgm is common to both halves, so vgm is taken at AC
-        # ground at the tones and every LO harmonic. The linear gain and the noise rest on the same assumption.
+        # ground at the tones and every LO harmonic, as the differential half circuit takes it for the gain and
+        # the noise.
         vs = 0.0
 
         # SECOND ORDER, COMMON MODE
