@@ -30,7 +30,7 @@ foreach ramp 1e-6 20e-6
   alterparam tramp=$ramp
   alterparam alo2=0
   reset
-  save v(vdd) v(xdut.nbias) v(xdut.xbias.nsrc) v(xdut.xcore.vgm) v(xdut.xcore.xclamp.hgate) v(xdut.xdiv.masterp) v(xdut.xdiv.mastern) v(xdut.xdiv.slavep) v(xdut.xdiv.slaven)
+  save v(vdd) v(xdut.nbias) v(xdut.xbias.nsrc) v(xdut.xcore.vgm) v(xdut.xcore.hgate) v(xdut.xdiv.masterp) v(xdut.xdiv.mastern) v(xdut.xdiv.slavep) v(xdut.xdiv.slaven)
   let tstop = $ramp + 4e-6
   let tmax = $ramp/400 + 10e-9
   tran $&tmax $&tstop 0 $&tmax uic
@@ -47,7 +47,7 @@ foreach ramp 1e-6 20e-6
   * slow ramp both track the supply by design. Their own settling is judged on the fast ramp.
   if $ramp lt 2e-6
     let vgm = v(xdut.xcore.vgm)
-    let hgate = v(xdut.xcore.xclamp.hgate)
+    let hgate = v(xdut.xcore.hgate)
     let outside = outside + (abs(vgm - vgm[last]) gt 0.01*abs(vgm[last]))
     let outside = outside + (abs(hgate - hgate[last]) gt 0.01*abs(hgate[last]))
   end

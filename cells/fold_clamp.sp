@@ -1,4 +1,4 @@
-.subckt fold_clamp nbias vgm vdd vss
+.subckt fold_clamp nbias hgate vgm vdd vss
 * HEADER
 * The clamp follows Iref, which is 17 % higher at ff than at tt (bcs rppd). The header's larger
 * drop at ff adds 5 % more at 0.3 um and 3 % at 0.6 um, so the header is 0.6 um long.

@@ -4,7 +4,7 @@ xcinp rfp inp cap_cmim w=48u l=48u   ; 3.5 pF against about 1 pF of gate and Mil
 xcinn rfn inn cap_cmim w=48u l=48u
 
 * TRANSCONDUCTORS
-xclamp nbias vgm vdd vss fold_clamp
+xclamp nbias hgate vgm vdd vss fold_clamp
 xgmp inp xp vgm vss fold_gm
 xgmn inn xn vgm vss fold_gm
 

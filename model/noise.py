@@ -47,7 +47,7 @@ def core_devices(netlist_text):
     """Class of each device of fold_core in the netlist, by its terminal nets, keyed by lower-case instance path.
 
     An extracted core is flat. A schematic core holds fold_gm, fold_clamp and fold_quad, which are opened here,
-    so that xgmp.xn is a device with the core's own nets on its terminals (and xclamp.hgate an inner net)."""
+    so that xgmp.xn is a device with the core's own nets on its terminals."""
     cells = subcircuits(netlist_text)
     if "fold_core" not in cells:
         raise ModelError("the netlist holds no fold_core")

@@ -216,7 +216,7 @@ X8 vss vss vss vss sg13_lv_nmos w=2.5u l=0.13u
 
 
 def test_clamp_devices_are_classed_through_the_schematic_hierarchy():
-    netlist = """.subckt fold_clamp nbias vgm vdd vss
+    netlist = """.subckt fold_clamp nbias hgate vgm vdd vss
 xheada vgm hgate vdd vdd sg13_lv_pmos w=600u l=0.3u ng=60
 xheadb vgm hgate vdd vdd sg13_lv_pmos w=600u l=0.3u ng=60
 xdiode hgate hgate vdd vdd sg13_lv_pmos w=36u l=0.3u ng=4
@@ -229,7 +229,7 @@ xp out in vdd vdd sg13_lv_pmos w=84u l=0.3u ng=12
 xrf out in vss rppd w=0.5u l=23.11u b=7 ps=0.18u
 .ends fold_gm
 .subckt fold_core rfp rfn lop lon yp yn ifp ifn nbias vdd vss
-xclamp nbias vgm vdd vss fold_clamp
+xclamp nbias hgate vgm vdd vss fold_clamp
 xgmp inp xp vgm vss fold_gm
 xctp vss yp cap_cmim w=9u l=16u
 .ends fold_core
