@@ -9,8 +9,8 @@ SIZE = {
     'gm_p': {'w': '140u', 'l': '0.3u', 'ng': '20'},
     'gm_r': {'w': '0.5u', 'l': '23.11u', 'b': '7', 'ps': '0.18u'},  # 190 um folded in eight; same leff as the straight bar
     'switch': {'w': '5u', 'l': '0.13u', 'ng': '2'},
-    'header': {'w': '1200u', 'l': '0.6u', 'ng': '120'},  # each half
-    'diode': {'w': '90u', 'l': '0.6u', 'ng': '9'},
+    'header': {'w': '1200u', 'l': '0.6u', 'ng': '30'},  # each half
+    'diode': {'w': '90u', 'l': '0.6u', 'ng': '2'},
     'copy': {'w': '4u', 'l': '2u', 'ng': '1'},
     'supply_cap': {'w': '30u', 'l': '30u'},  # each half
 }
