@@ -9,8 +9,8 @@ SIZE = {
     'gm_p': {'w': '140u', 'l': '0.3u', 'ng': '20'},
     'gm_r': {'w': '0.5u', 'l': '23.11u', 'b': '7', 'ps': '0.18u'},  # 190 um folded in eight; same leff as the straight bar
     'switch': {'w': '5u', 'l': '0.13u', 'ng': '2'},
-    'header': {'w': '1200u', 'l': '0.6u', 'ng': '30'},  # each half
-    'diode': {'w': '90u', 'l': '0.6u', 'ng': '2'},
+    'header': {'w': '600u', 'l': '0.3u', 'ng': '60'},  # each half
+    'diode': {'w': '45u', 'l': '0.3u', 'ng': '5'},
     'copy': {'w': '4u', 'l': '2u', 'ng': '1'},
     'supply_cap': {'w': '30u', 'l': '30u'},  # each half
 }
@@ -46,14 +46,8 @@ def pcell(name, params):
     return layout.create_cell(name, 'SG13_dev', params)
 
 
-def place(parent, cell, x, y, mirror=False, turn=False):
-    rotation = db.DTrans.R90 if turn else db.DTrans.M90 if mirror else db.DTrans.R0
-    parent.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(rotation, x, y)))
-
-
-def turned(items, x, y):
-    """Boxes of a cell placed with turn=True at x, y, in the parent's coordinates."""
-    return [item.transformed(db.DTrans(db.DTrans.R90, x, y)) for item in items]
+def place(parent, cell, x, y, mirror=False):
+    parent.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DTrans.M90 if mirror else db.DTrans.R0, x, y)))
 
 
 def rect(cell, layer, x1, y1, x2, y2):
@@ -89,10 +83,8 @@ diode_act, diode_strips, diode_fingers = boxes(diode, (1, 0))[0], boxes(diode, (
 copy_act, copy_strips, copy_fingers = boxes(copy, (1, 0))[0], boxes(copy, (8, 0)), boxes(copy, (5, 0))
 
 # HEIGHTS
-# The inverters and capacitors sit on the vss rail. Each header half is turned so that its
-# fingers run along the core, over the supply capacitor and C2 between a tap row above and one
-# below, since LU.a allows no P+ active more than 20 um from a tap. The diode lies across the
-# centre line, level with the header's top and under the vdd rail, and the copies sit under it.
+# The inverters and capacitors sit on the vss rail, the header row above them all under the
+# vdd rail, and the copies under the header's gate bar on the centre line.
 y_n = 2.0  # NMOS active bottom
 y_gap = y_n + n_act.height()
 y_p = y_gap + 1.6
@@ -100,17 +92,15 @@ y_gate, y_drain = y_gap + 0.45, y_gap + 1.0
 y_vgm = y_p + p_act.top + 0.6  # inverter sources and well
 y_cin = 2.0 - cin_box.bottom
 y_c2 = y_drain - 2.5
-y_supply = -supply_box.bottom  # over the vss rail, to lower the header
+y_supply = y_c2
 y_tuning = 13.0
 tuning_top = y_tuning + tuning.dbbox().top
-y_low_tap = max(y_supply + supply_box.top, y_c2 + c2_box.top, tuning_top) + 0.24  # tap well against the MIM boxes
-y_bus = y_low_tap - 0.7  # vgm bus under the header
-y_head = y_low_tap + 1.0 + 0.6
-y_head_tap = y_head + head_act.width() + 0.6
-y_diode = y_head + head_act.width() - diode_act.width()
-y_hgate = y_diode - 0.45
-y_copy = y_diode - 1.2 - copy_act.height()
+y_head = max(y_cin + cin_box.top, y_supply + supply_box.top, tuning_top + 2.4 + copy_act.height()) + 1.2
+y_copy = y_head - 1.2 - copy_act.height()
 y_copy_tap = y_copy - 1.75
+y_hgate = y_head - 0.45
+y_bus = y_head + head_act.center().y  # vgm bus over the header drains
+y_head_tap = y_head + head_act.top + 0.8
 HEIGHT = y_head_tap + RAIL - 0.1
 
 # ONE SIDE: CIN, TRANSCONDUCTOR, SUPPLY CAPACITOR, C2, HEADER HALF
@@ -180,51 +170,30 @@ side_right = x_c2 + c2_box.right
 middle = side_right + 1.5 + (len(ROW) * PITCH) / 2 + 1.0
 width = 2 * middle
 
-# HEADER HALF
-# Turned fingers: the strips run along the core, the gate bar is at the inner end, next to the
-# diode. Sources are strapped on Metal2 to both taps, drains on Metal2 down to the vgm bus.
-x_head = middle - diode_act.height() / 2 - 2.5  # inner end of the active
-place(side, header, x_head, y_head, turn=True)
-strips = turned(head_strips, x_head, y_head)
-x_outer = x_head - head_act.height()
-for y_tap in (y_low_tap, y_head_tap):
-    place(side, pcell('ntap1', {'w': '%gu' % head_act.height(), 'l': '1u'}), x_outer, y_tap)
-rect(side, 'm1', x_outer + 0.2, y_low_tap + 0.5, x_head - 0.2, strips[0].center().y)
-rect(side, 'm1', x_outer + 0.2, strips[-1].center().y, x_head - 0.2, y_head_tap + 0.5)
-sources = [x_outer + share * head_act.height() for share in (0.125, 0.375, 0.625, 0.875)]
-drains = [x_outer + share * head_act.height() for share in (0.25, 0.5, 0.75)]
-for x in sources:
-    rect(side, 'm2', x - 0.2, y_low_tap + 0.5, x + 0.2, y_head_tap + 0.5)
-    for y in [y_low_tap + 0.5, y_head_tap + 0.5] + [strip.center().y for strip in strips[2:-1:2]]:
-        via(side, x, y, 'Metal1', 'Metal2', 2, 1)
-for x in drains:
-    rect(side, 'm2', x - 0.2, y_bus, x + 0.2, strips[-2].center().y)
-    for strip in strips[1::2]:
-        via(side, x, strip.center().y, 'Metal1', 'Metal2', 2, 1)
-rect(side, 'm2', drains[0] - 0.35, y_bus - 0.5, middle, y_bus + 0.5)
+# header half across the top, drains on the vgm bus over its active, sources up to the vdd rail
+x_head = middle - diode.dbbox().width() / 2 - 1.0 - header.dbbox().right
+place(side, header, x_head, y_head)
+for number, strip in enumerate(head_strips):
+    if number % 2:
+        via(side, x_head + strip.center().x, y_bus, 'Metal1', 'Metal2', 1, 2)
+    else:
+        rect(side, 'm1', x_head + strip.left, y_head + head_act.top - 0.1, x_head + strip.right, y_head_tap + 0.5)
+for finger in head_fingers:
+    rect(side, 'poly', x_head + finger.left, y_head - 0.65, x_head + finger.right, y_head)
+rect(side, 'poly', x_head + head_fingers[0].left - 0.9, y_head - 0.65, middle, y_head - 0.25)
+rect(side, 'm1', x_head + head_fingers[0].left - 0.8, y_hgate - 0.15, middle, y_hgate + 0.15)
+for x in (x_head + head_fingers[0].left - 0.6, x_head + header.dbbox().right + 0.5):
+    via(side, x, y_hgate, 'GatPoly', 'Metal1')
+head_tap = pcell('ntap1', {'w': '%gu' % head_act.width(), 'l': '1u'})
+place(side, head_tap, x_head + head_act.left, y_head_tap)
+well = header.dbbox().moved(x_head, y_head) + head_tap.dbbox().moved(x_head + head_act.left, y_head_tap).enlarged(1.0, 0)
+rect(side, 'nwell', well.left, well.bottom, middle, well.top)
 
-# gate bar along the inner end, joined on poly to the diode's fingers
-fingers_head = turned(head_fingers, x_head, y_head)
-for finger in fingers_head:
-    rect(side, 'poly', x_head, finger.bottom, x_head + 0.65, finger.top)
-rect(side, 'poly', x_head + 0.25, fingers_head[0].bottom - 0.9, x_head + 0.65, fingers_head[-1].top)
-x_diode_end = middle - diode_act.height() / 2
-for finger in turned(diode_fingers, middle + diode_act.height() / 2, y_diode):
-    rect(side, 'poly', x_head + 0.25, finger.bottom, x_diode_end + 0.2, finger.top)
-rect(side, 'm1', x_head + 0.3, fingers_head[0].bottom - 0.75, x_head + 0.6, y_hgate + 0.15)
-for y in (fingers_head[0].bottom - 0.6, y_head + head_act.width() / 2):
-    via(side, x_head + 0.45, y, 'GatPoly', 'Metal1')
-rect(side, 'm1', x_head + 0.3, y_hgate - 0.15, middle, y_hgate + 0.15)
-
-# well on vdd over the header and its taps, with a band over the diode to the centre line
-rect(side, 'nwell', x_outer - 1.0, y_low_tap - 0.24, x_head + 1.0, y_head_tap + 1.24)
-rect(side, 'nwell', x_head, y_diode - 0.31, middle, y_head_tap + 1.24)
-
-# vgm from the supply capacitor's top plate up to a drain strap
-x_riser = min(drains, key=lambda x: abs(x - (x_supply + supply_plate.right - 1.0)))
-assert x_supply + supply_plate.left + 0.82 <= x_riser <= x_supply + supply_plate.right - 0.82
-rect(side, 'tm1', x_riser - 0.82, y_supply + supply_plate.top - 1.0, x_riser + 0.82, y_head + 1.5)
-via(side, x_riser, y_head + 1.5, 'Metal2', 'TopMetal1', 2)
+# vgm from the supply capacitor's top plate up to the bus, which runs on across the diode
+x_riser = x_supply + supply_plate.right - 1.0
+rect(side, 'tm1', x_riser - 0.82, y_supply + supply_plate.top - 1.0, x_riser + 0.82, y_bus)
+via(side, x_riser, y_bus, 'Metal2', 'TopMetal1', 2)
+rect(side, 'm2', min(x_riser - 0.35, x_head + head_act.left), y_bus - 0.5, middle, y_bus + 0.5)
 
 # TOP CELL
 top = layout.create_cell('fold_core')
@@ -282,21 +251,16 @@ rect(top, 'tm1', middle - 1.0, RAIL / 2 - 1.0, middle + 1.0, y_copy_tap + 0.4)
 via(top, middle, RAIL / 2, 'Metal1', 'TopMetal1', 2)
 
 # DIODE
-# Turned across the centre line under the vdd rail. The top source goes to the tap, the bottom
-# one up to it on Metal2, and the drain down to the hgate strap.
-x_diode = middle + diode_act.height() / 2
-place(top, diode, x_diode, y_diode, turn=True)
-bottom, drain, upper = turned(diode_strips, x_diode, y_diode)
-place(top, pcell('ntap1', {'w': '%gu' % diode_act.height(), 'l': '1u'}), x_diode - diode_act.height(), y_head_tap)
-rect(top, 'm1', x_diode - diode_act.height() + 0.2, upper.center().y, x_diode - 0.2, y_head_tap + 0.5)
-for sign in (-1, 1):
-    x = middle + sign * diode_act.height() / 3
-    rect(top, 'm2', x - 0.2, bottom.center().y, x + 0.2, upper.center().y)
-    for strip in (bottom, upper):
-        via(top, x, strip.center().y, 'Metal1', 'Metal2', 2, 1)
-via(top, middle, drain.center().y, 'Metal1', 'Metal2', 2, 1)
-via(top, middle, y_hgate, 'Metal1', 'Metal2', 2, 1)
-rect(top, 'm2', middle - 0.2, y_hgate, middle + 0.2, drain.center().y)
+# On the centre line between the header halves, in their well; drains down to the gate strap.
+x_diode = middle - diode.dbbox().center().x
+place(top, diode, x_diode, y_head)
+for number, strip in enumerate(diode_strips):
+    if number % 2:
+        rect(top, 'm1', x_diode + strip.left, y_hgate, x_diode + strip.right, y_head + 0.1)
+    else:
+        rect(top, 'm1', x_diode + strip.left, y_head + diode_act.top - 0.1, x_diode + strip.right, y_head_tap + 0.5)
+for finger in diode_fingers:
+    rect(top, 'poly', x_diode + finger.left, y_head - 0.65, x_diode + finger.right, y_head)
 
 # COPIES
 # A row under the diode, mirrored about the centre line: drains up to hgate, sources down to
@@ -348,7 +312,7 @@ if 'picture' in globals():
     sheet = layout.create_cell('sheet')
     sheet.insert(db.DCellInstArray(top.cell_index(), db.DTrans(0, 0)))
     x_sheet = 0.0
-    for window in (db.DBox(x_inv - 2.0, 0, middle + 12.0, 15.0), db.DBox(middle - 28.0, y_copy_tap - 1.0, middle + 28.0, HEIGHT)):
+    for window in (db.DBox(x_inv - 2.0, 0, middle + 12.0, 15.0), db.DBox(middle - 16.0, y_copy_tap - 1.0, middle + 16.0, HEIGHT)):
         detail = layout.clip(top.cell_index(), window)
         sheet.insert(db.DCellInstArray(detail, db.DCplxTrans(2.0, 0, False, x_sheet - 2.0 * window.left, -4.0 - 2.0 * window.top)))
         x_sheet += 2.0 * window.width() + 6.0

@@ -192,3 +192,9 @@ The clamp bench first judged the header saturated when the inverter current move
 
 ### Start-up held by the slow ramp
 Judged on both ramps, the clamp's nodes set the start-up time at 1.80 to 1.86 us, because the header gate sits a diode drop under vdd and follows the last 10% of the 20 us ramp. The start-up benches now judge vgm and hgate on the 1 us ramp only, where the supply has stopped, and read 0.50 to 0.61 us.
+
+### A drawn header five times the transient
+The 0.6 um header was first drawn as 120 fingers of 10 um a half, and the diode as nine. Magic extracts one device a finger, so the core grew from about 50 to 352 devices, and the conversion deck on the extracted core took 6.6 minutes against 78 s before, which would have put CI near an hour and a half.
+
+### Fingers past the model's range
+The header was then drawn with 40 um fingers (30 a half) and the diode with two of 45 um, 175 devices in all. The tt gain moved from 12.6 to 13.4 dB and the clamp current from 0.37 to 0.46 mA an inverter, with the same W/L. A direct run of sg13_lv_pmos at L = 0.6 um and a 0.45 V gate drive shows why: the current a micron is flat up to 15 um a finger (0.88 to 0.83 uA/um), falls by 35% at 20 um, and at 45 and 90 um a finger is 100 and 500 times too low. The kit's model is not valid there. The header went back to 10 um fingers at 0.3 um length (60 a half, the diode five of 9 um), which keeps the same W/L with half the fingers of the 0.6 um header: 228 devices.
