@@ -343,13 +343,63 @@ def divider_curve(roots):
     save(figure, "divider_curve.png")
 
 
+def ends(root):
+    """Noise figure and gain of the model's runs at every corner and end, against temperature."""
+    import json
+    points = []
+    for path in sorted(glob.glob(os.path.join(root, "*", "model.json"))):
+        try:
+            with open(path) as handle:
+                report = json.load(handle)
+            points.append((report["corner"], float(report["vdd"]), float(report["temp"]),
+                           float(report["noise"]["nf_dsb_db"]), float(report["gain"]["model_db"]),
+                           float(report["gain"]["transistor_db"])))
+        except (OSError, ValueError, KeyError, TypeError) as error:
+            sys.exit(f"plots: {path} cannot be read: {error}")
+    ended = [point for point in points if point[2] in (-40.0, 125.0)]
+    if len(ended) < 2:
+        print(f"ends: skipped, because {root} holds no model runs at the temperature ends. Run signoff run signoff/mixer.toml first.")
+        return
+    netlist = Run(os.path.dirname(glob.glob(os.path.join(root, "*", "model.json"))[0])).netlist
+    figure, (noise, gain) = plt.subplots(1, 2, figsize=(SIZE[0] * 1.4, SIZE[1]))
+    styles = {"tt": "C0", "ss_cold": "C1", "ff_hot": "C3"}
+    process = {"tt": "tt", "ss_cold": "ss", "ff_hot": "ff"}
+    for corner, color in styles.items():
+        for vdd, line in ((1.08, "--"), (1.32, "-")):
+            chosen = sorted(point for point in ended if point[0] == corner and point[1] == vdd)
+            if not chosen:
+                continue
+            temps = [point[2] for point in chosen]
+            name = f"{process[corner]}, {vdd:.2f} V"
+            noise.plot(temps, [point[3] for point in chosen], line, color=color, marker="o", label=name)
+            gain.plot(temps, [point[5] for point in chosen], line, color=color, marker="o", label=name)
+    noise.axhline(15, color="0.5", linestyle=":", label="limit")
+    gain.axhline(5, color="0.5", linestyle=":", label="limit")
+    noise.set_ylabel("DSB noise figure at 1 MHz IF (dB)")
+    gain.set_ylabel("conversion gain at 10 MHz IF (dB)")
+    noise.set_title(f"Model estimate from .noise, {netlist}", fontsize=9)
+    gain.set_title(f"Transistors, {netlist}", fontsize=9)
+    for axis in (noise, gain):
+        axis.set_xlabel("temperature (C)")
+        axis.set_xticks([-40, 125])
+        axis.grid(True, color="0.85")
+    noise.set_ylim(0, 16)
+    gain.set_ylim(0, 16)
+    gain.legend(fontsize=7, loc="lower right")
+    save(figure, "ends.png")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="doc/plots.py")
     parser.add_argument("--build", default="build/signoff", help="root of the run folders (default build/signoff)")
     parser.add_argument("--divider", nargs="+", help="draw doc/divider_curve.png alone from these run roots")
+    parser.add_argument("--ends", help="draw doc/ends.png alone from the model runs under this folder")
     args = parser.parse_args(argv)
     if args.divider:
         divider_curve(args.divider)
+        return
+    if args.ends:
+        ends(args.ends)
         return
 
     wanted = {
@@ -372,6 +422,7 @@ def main(argv=None):
         tank(runs["tank"])
         gain_rf(runs["flatness"])
         noise_if(args.build)
+        ends(os.path.join(args.build, "mixer", "spec", "model"))
         linearity(runs["compression"], runs["twotone"])
     except MeasureError as error:
         sys.exit(f"plots: {error}")

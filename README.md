@@ -254,7 +254,7 @@ One block a file in `cells/`, each a hand-written SPICE subcircuit on the kit's 
 | fold_tank | lumped symmetric inductor, 12.65 nH a side, k 0.5, grounded centre tap, oxide and substrate network, Q 7.5 at 2.44 GHz | yp yn ct |
 | fold_mixer | the blocks above and the estimated wire loads of the routes between them | rfp rfn loinp loinn ifp ifn vdd vss |
 
-fold_core is drawn by `layout/fold_core.py`, one klayout.db script on the kit's PCells. The two transconductor sides, each Cin, inverter, feedback resistor, one half of the virtual supply's MIM and C2, are mirrored about the centre line. The quad is one row, dummy a1 b1 c1 d1 d2 c2 b2 a2 dummy, so each switch's two units sit symmetric about the centre, and its lop, lon, ifp, yp, yn and ifn buses are crossed alike by every strip and riser. The tuning capacitors sit above the quad with their top plates on vss. The clamp's header halves, xheada on the rfp side and xheadb on the rfn side, are turned so that their 40 um fingers run along the core, and sit over the supply MIM and C2 under the vdd rail. Each has a tap row above and one below, because LU.a allows no P+ active more than 20 um from a tap. xdiode lies across the centre line between the halves' gate bars, level with their top and in their well, and its two fingers are joined on poly to both gate bars. The xcopy units sit under it. The header drains are strapped on Metal2 to a vgm bus under the header, which meets both inverters' PMOS sources and wells through the MIM halves' top plates. The extracted core carries one device a finger, so the few wide fingers keep its device count, and with it the conversion transient's time, down. The inverter wells are on vgm, so they are kept clear of the header's well on vdd. Sizes and the number of copies come from the script's SIZE table, and positions follow from the PCells' boxes. `make layout` writes `build/gds/fold_core.gds`.
+fold_core is drawn by `layout/fold_core.py`, one klayout.db script on the kit's PCells. The two transconductor sides, each Cin, inverter, feedback resistor, one half of the virtual supply's MIM and C2, are mirrored about the centre line. The quad is one row, dummy a1 b1 c1 d1 d2 c2 b2 a2 dummy, so each switch's two units sit symmetric about the centre, and its lop, lon, ifp, yp, yn and ifn buses are crossed alike by every strip and riser. The tuning capacitors sit above the quad with their top plates on vss. The clamp's header runs along the top under the vdd rail, xheada on the rfp side and xheadb on the rfn side, with xdiode between them on the centre line in the same well and the xcopy units below it. Its drains and both inverters' PMOS sources and wells meet on vgm through the MIM halves' top plates. Every finger is 10 um or less, because the kit's model holds only up to about 15 um a finger, and the extracted core carries one device a finger (see `doc/failures.md`). The inverter wells are on vgm, so they are kept clear of the header's well on vdd. Sizes and the number of copies come from the script's SIZE table, and positions follow from the PCells' boxes. `make layout` writes `build/gds/fold_core.gds`.
 
 The kit has inductor PCells for layout but no ngspice model of an inductor, so the tank is the project's own lumped model. It is not drawn, sits outside the core, and is tuned to the extracted source node. The wire loads use the kit's `cparasitic`, which follows the corner.
 
