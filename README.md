@@ -273,7 +273,7 @@ Each target that simulates draws the layout and installs NumPy and pytest first,
 
 After a signoff run of the mixer, `make budget` writes `doc/error_budget.md` from its model runs. `make plots` draws the curves of `doc/` from the runs of `make conversion tank compression iip3 flatness model`. The datasheet is `doc/datasheet.md`.
 
-Bench times with the extracted core, on one thread each. Timed at tt with the machine nearly idle: conversion 78 s, flatness 159 s (three tones of 53 s) and the model about 85 s, of which its own conversion run is 70 s. Timed within the full mixer run with every core busy: conversion 74 to 88 s, model 98 to 117 s, agreement 90 to 97 s, power 27 s, twotone 194 s (ff_hot, 1.08 V, -40 C), offset about 20 s a sample, and startup, stability and linesense 1 to 2 s. The flatness and twotone decks are over the 2 minute aim for one deck (see `doc/failures.md`). Compression takes 8.5 minutes (seven levels), `make iip3-ends` about 7 minutes and `make crossings` 7.6 minutes on 8 cores. A `signoff run signoff/mixer.toml` took 16.7 minutes on 8 cores, of which the rows took 710 s and the two planted faults 292 s. `.ci/run` took 32.3 minutes (1936 s) on 8 cores in a clean clone with an empty HOME on 2026-12-24, the last run before this text was written, over the 30 minute aim; a run of `make conversion` shared the machine for its first two minutes. Two earlier clean-clone runs of the same design took 29.9 and 28.3 minutes. In the last run the core's configuration took about 4 minutes, the I/Q pair's about 8.7 (rows 470 s, planted fault 51 s, against its 8 minute aim) and the mixer's about 19 (rows 782 s, faults 377 s), which is where most of the time goes. In the I/Q configuration the longest job is the flatness command bench (three one-tone decks of 53 to 96 s each, one after the other), and no deck runs over 2 minutes on one thread (the longest, a conversion run at ff_hot, 1.32 V, -40 C, takes 108 s; the start-up deck 62 to 69 s). The single mixer's figures in that run equal those above.
+Bench times with the extracted core, on one thread each. Timed at tt with the machine nearly idle: conversion 78 s, flatness 159 s (three tones of 53 s) and the model about 85 s, of which its own conversion run is 70 s. Timed within the full mixer run with every core busy: conversion 74 to 88 s, model 98 to 117 s, agreement 90 to 97 s, power 27 s, twotone 194 s (ff_hot, 1.08 V, -40 C), offset about 20 s a sample, and startup, stability and linesense 1 to 2 s. The flatness and twotone decks are over the 2 minute aim for one deck (see `doc/failures.md`). Compression takes 8.5 minutes (seven levels), `make iip3-ends` about 7 minutes and `make crossings` 7.6 minutes on 8 cores. A `signoff run signoff/mixer.toml` took 16.7 minutes on 8 cores, of which the rows took 710 s and the two planted faults 292 s. `.ci/run` took 28.1 minutes (1684 s) on 8 cores in a clean clone with an empty HOME on 2026-12-24, the last run before this text was written, under the 30 minute aim. In that run the core's configuration took about 3.5 minutes (rows 194 s), the I/Q pair's about 9.5 (rows 502 s, planted fault 66 s, over its 8 minute aim) and the mixer's about 15 (rows 783 s, faults 103 s). The faults took 377 s in the run before, when the LO coupling fault was aimed at the noise figure row and reran the model at twelve ends; aimed at the typical gain row it reruns one conversion. The I/Q rows were put in the order of their benches' length, longest first, which did not shorten that configuration (470 s of rows in the run before, 502 s in this one). In the mixer's rows the two-tone run at ff_hot, 1.08 V, -40 C starts last, because its row is the project's own and follows the locked ones, and runs alone for its last three minutes. In the I/Q configuration the longest job is the flatness command bench (three one-tone decks of 53 to 96 s each, one after the other), and no deck runs over 2 minutes on one thread (the longest, a conversion run at ff_hot, 1.32 V, -40 C, takes 108 s; the start-up deck 62 to 69 s). The single mixer's figures in that run equal those above.
 
 ## Verification
 
