@@ -327,7 +327,8 @@ cases from a later reading of the plan. R6 to R8 concern the noise and error mod
      - The two-tone deck runs to 800 ns and each figure is read from 200 to 700 ns and from
        300 to 800 ns, and fails unless the two agree within 1 dB. IIP3 agrees (-0.5 dBm at
        tt, -1.0 dBm at the highest-gain end) and the high-side and low-side products now agree
-       within 0.8 dB. IIP2 does not: every sample moves 1.2 to 8.0 dB between the windows, so
-       it stands as not measured until a longer deck. The conversion's image rejection reads
-       67.6 dB from 20 ns and 82.3 dB from 200 ns at tt.
+       within 0.8 dB. IIP2 does not: in every sample the 2 MHz beat lies within the floor of
+       the bins around it (fourth- and fifth-order products), so it stands as not measured,
+       bounded at 39.6 dBm or more. The conversion's image rejection reads 67.6 dB from 20 ns
+       and 82.3 dB from 200 ns at tt.
      - ``make iq-iip3``, ``make iq-iip2``, ``make iq-settling``

@@ -234,10 +234,10 @@ These are make targets, run once outside CI with `signoff sim` on the schematic 
 | `make iq-image` | RF at 2.41 GHz and at its image, 2.39 GHz, each read as I + jQ from 20 to 120 ns | image response 11.37 dB on I and Q, image rejection 68.2 dB read directly against 67.6 dB from the gain and phase errors |
 | `make iq-settling` | the conversion deck run to 320 ns, image rejection read from 20 ns and from 200 ns | 67.6 dB from 20 ns and 82.3 dB from 200 ns at tt without mismatch; the rows read from 20 ns, so their figures are the lower ones |
 | `make iq-iip3` | two tones at 2.410 and 2.412 GHz, -30 dBm each, worse product of I and Q | -0.5 dBm at tt (-0.2 dBm in the second window) and -1.0 dBm at ff_hot, 1.32 V, -40 C, the highest-gain end (14.6 dB), in both windows; the high-side and low-side products now agree within 0.8 dB |
-| `make iq-iip2` | the 2 MHz beat of the same tones, 20 mismatch samples at tt | not measured: in every sample the two windows differ by 1.2 to 8.0 dB (first window 43.4 to 60.0 dBm, median 50.2 dBm, 9 of 20 under 50 dBm), because the beat, a few microvolts, is still settling after 300 ns |
+| `make iq-iip2` | the 2 MHz beat of the same tones, 20 mismatch samples at tt | not measured: in all 20 samples the two windows differ by more than 1 dB, because the beat (1 to 16 uV) lies within the floor of the neighbouring 2 MHz bins (1 to 9 uV, their median), not above it. Taking the beat plus that floor as the largest product, IIP2 is at least 39.6 dBm in every sample (at least 45.5 dBm in half of them); this is a bound, not a reading |
 | `make iip2` | the same for the single mixer (extracted core), from an earlier run | 37.8 to 78.1 dBm, 11 of 20 samples under 50 dBm; read before the beat was read on the data's own time step, and not rerun |
 
-The IIP2 read first sampled each tone at 64 points a period, so the LO ripple still on the IF folded onto the microvolt beat; it now reads on the data's own time step (`doc/failures.md`), and the figures above were posted again from the stored waveforms with that read. Over the 20 samples IIP2 hardly follows the quadrature errors (correlation +0.14 with the gain error, +0.09 with the phase error, -0.30 with the image rejection), and I and Q differ from each other (correlation 0.18), so we read it as set by the mismatch local to each channel, its own switches and loads, rather than by the shared LO path. No run isolated those devices.
+The IIP2 read first sampled each tone at 64 points a period, so the LO ripple still on the IF folded onto the microvolt beat; it now reads on the data's own time step (`doc/failures.md`). `make iq-iip2` was run again on 2026-12-24 with that read (about 100 minutes on 2 cores). The same deck without mismatch reads a beat of 2 to 6 uV against 5 to 8 uV in the bins at 4, 6, 16 and 18 MHz, which hold fourth- and fifth-order products, so at -30 dBm a tone the beat is not resolved and a run here cannot show which mismatch sets the I/Q pair's IIP2. The earlier readings of 43.4 to 60.0 dBm and their correlations with the quadrature errors were readings of that floor, and are withdrawn.
 
 ## Blocks
 

@@ -168,5 +168,5 @@ Two restorer cuts with larger devices were run through the LO-path bench with 20
 ## IIP2 read on a coarse grid
 The two-tone post read every tone at 64 points a period of that tone, so for the 2 MHz beat the LO ripple that the IF still carries folded onto a product some 70 dB under the wanted tone: moving the read's start from 200 to 250 ns changed the beat from 3 uV to about 1 mV. The IIP2 read now samples on the data's own time step, and a test with an LO-rate ripple on a known beat fails on the old read.
 
-## I/Q IIP2 still settling at 800 ns
-With the two-tone deck run to 800 ns, the IIP2 of every one of 20 mismatch samples moved by 1.2 to 8.0 dB between the 200 to 700 ns and the 300 to 800 ns windows. One sample run again with reltol 1e-5 moved alike (48.96 against 54.03 dBm), so the beat itself is still settling at the microvolt level, and a settled IIP2 needs a longer deck. The figure is recorded as not measured.
+## I/Q IIP2 under the floor of its own deck
+With the two-tone deck run to 800 ns, the IIP2 of every one of 20 mismatch samples moved by more than 1 dB between the 200 to 700 ns and the 300 to 800 ns windows, and one sample run again with reltol 1e-5 moved alike (48.96 against 54.03 dBm). We first took this for a beat still settling. A spectrum of each sample's IF in 2 MHz bins shows otherwise: the beat (1 to 16 uV) sits within the bins around it at 4, 6, 16, 18 and 20 MHz (1 to 9 uV), which hold fourth- and fifth-order products of the 73 mV IF tones, and the run without mismatch reads 2 to 6 uV at the beat against 5 to 8 uV there. At -30 dBm a tone the beat is not resolved, so IIP2 stays not measured, with a bound of at least 39.6 dBm from the beat plus the floor. A lower tone level would lower the higher-order floor faster than the beat, but was not run.
