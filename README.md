@@ -237,7 +237,7 @@ These are make targets, run once outside CI with `signoff sim` on the schematic 
 | `make iq-iip2` | the 2 MHz beat of the same tones, 20 mismatch samples at tt | not measured: in all 20 samples the two windows differ by more than 1 dB, because the beat (1 to 16 uV) lies within the floor of the neighbouring 2 MHz bins (1 to 9 uV, their median), not above it. Taking the beat plus that floor as the largest product, IIP2 is at least 39.6 dBm in every sample (at least 45.5 dBm in half of them); this is a bound, not a reading |
 | `make iip2` | the same for the single mixer (extracted core), from an earlier run | 37.8 to 78.1 dBm, 11 of 20 samples under 50 dBm; read before the beat was read on the data's own time step, and not rerun |
 
-The IIP2 read first sampled each tone at 64 points a period, so the LO ripple still on the IF folded onto the microvolt beat; it now reads on the data's own time step (`doc/failures.md`). `make iq-iip2` was run again on 2026-12-24 with that read (about 100 minutes on 2 cores). The same deck without mismatch reads a beat of 2 to 6 uV against 5 to 8 uV in the bins at 4, 6, 16 and 18 MHz, which hold fourth- and fifth-order products, so at -30 dBm a tone the beat is not resolved and a run here cannot show which mismatch sets the I/Q pair's IIP2. The earlier readings of 43.4 to 60.0 dBm and their correlations with the quadrature errors were readings of that floor, and are withdrawn.
+The IIP2 read first sampled each tone at 64 points a period, so the LO ripple still on the IF folded onto the microvolt beat; it now reads on the data's own time step (`doc/failures.md`). `make iq-iip2` was run again on 2026-12-24 with that read (about 85 minutes on 2 cores). The same deck without mismatch reads a beat of 2 to 6 uV against 5 to 8 uV in the bins at 4, 6, 16 and 18 MHz, which hold fourth- and fifth-order products, so at -30 dBm a tone the beat is not resolved and a run here cannot show which mismatch sets the I/Q pair's IIP2. The earlier readings of 43.4 to 60.0 dBm and their correlations with the quadrature errors were readings of that floor, and are withdrawn.
 
 ## Blocks
 
