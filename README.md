@@ -234,10 +234,10 @@ These are make targets, run once outside CI with `signoff sim` on the schematic 
 | `make iq-image` | RF at 2.41 GHz and at its image, 2.39 GHz, each read as I + jQ from 20 to 120 ns | image response 11.37 dB on I and Q, image rejection 68.2 dB read directly against 67.6 dB from the gain and phase errors |
 | `make iq-settling` | the conversion deck run to 320 ns, image rejection read from 20 ns and from 200 ns | 67.6 dB from 20 ns and 82.3 dB from 200 ns at tt without mismatch; the rows read from 20 ns, so their figures are the lower ones |
 | `make iq-iip3` | two tones at 2.410 and 2.412 GHz, -30 dBm each, worse product of I and Q | -0.5 dBm at tt (-0.2 dBm in the second window) and -1.0 dBm at ff_hot, 1.32 V, -40 C, the highest-gain end (14.6 dB), in both windows; the high-side and low-side products now agree within 0.8 dB |
-| `make iq-iip2` | the 2 MHz beat of the same tones, 20 mismatch samples at tt | not measured: in every sample the two windows differ by 1.2 to 8.0 dB (first window 43.4 to 60.0 dBm, median 50.2 dBm, 9 of 20 under 50 dBm), because the beat, a few microvolts, is still settling after 300 ns |
+| `make iq-iip2` | the 2 MHz beat of the same tones, 20 mismatch samples at tt | not measured: in all 20 samples the two windows differ by more than 1 dB, because the beat (1 to 16 uV) lies within the floor of the neighbouring 2 MHz bins (1 to 9 uV, their median), not above it. Taking the beat plus that floor as the largest product, IIP2 is at least 39.6 dBm in every sample (at least 45.5 dBm in half of them); this is a bound, not a reading |
 | `make iip2` | the same for the single mixer (extracted core), from an earlier run | 37.8 to 78.1 dBm, 11 of 20 samples under 50 dBm; read before the beat was read on the data's own time step, and not rerun |
 
-The IIP2 read first sampled each tone at 64 points a period, so the LO ripple still on the IF folded onto the microvolt beat; it now reads on the data's own time step (`doc/failures.md`), and the figures above were posted again from the stored waveforms with that read. Over the 20 samples IIP2 hardly follows the quadrature errors (correlation +0.14 with the gain error, +0.09 with the phase error, -0.30 with the image rejection), and I and Q differ from each other (correlation 0.18), so we read it as set by the mismatch local to each channel, its own switches and loads, rather than by the shared LO path. No run isolated those devices.
+The IIP2 read first sampled each tone at 64 points a period, so the LO ripple still on the IF folded onto the microvolt beat; it now reads on the data's own time step (`doc/failures.md`). `make iq-iip2` was run again on 2026-12-24 with that read (about 85 minutes on 2 cores). The same deck without mismatch reads a beat of 2 to 6 uV against 5 to 8 uV in the bins at 4, 6, 16 and 18 MHz, which hold fourth- and fifth-order products, so at -30 dBm a tone the beat is not resolved and a run here cannot show which mismatch sets the I/Q pair's IIP2. The earlier readings of 43.4 to 60.0 dBm and their correlations with the quadrature errors were readings of that floor, and are withdrawn.
 
 ## Blocks
 
@@ -273,7 +273,7 @@ Each target that simulates draws the layout and installs NumPy and pytest first,
 
 After a signoff run of the mixer, `make budget` writes `doc/error_budget.md` from its model runs. `make plots` draws the curves of `doc/` from the runs of `make conversion tank compression iip3 flatness model`. The datasheet is `doc/datasheet.md`.
 
-Bench times with the extracted core, on one thread each. Timed at tt with the machine nearly idle: conversion 78 s, flatness 159 s (three tones of 53 s) and the model about 85 s, of which its own conversion run is 70 s. Timed within the full mixer run with every core busy: conversion 74 to 88 s, model 98 to 117 s, agreement 90 to 97 s, power 27 s, twotone 194 s (ff_hot, 1.08 V, -40 C), offset about 20 s a sample, and startup, stability and linesense 1 to 2 s. The flatness and twotone decks are over the 2 minute aim for one deck (see `doc/failures.md`). Compression takes 8.5 minutes (seven levels), `make iip3-ends` about 7 minutes and `make crossings` 7.6 minutes on 8 cores. A `signoff run signoff/mixer.toml` took 16.7 minutes on 8 cores, of which the rows took 710 s and the two planted faults 292 s. `.ci/run` took 32.3 minutes (1936 s) on 8 cores in a clean clone with an empty HOME on 2026-12-24, the last run before this text was written, over the 30 minute aim; a run of `make conversion` shared the machine for its first two minutes. Two earlier clean-clone runs of the same design took 29.9 and 28.3 minutes. In the last run the core's configuration took about 4 minutes, the I/Q pair's about 8.7 (rows 470 s, planted fault 51 s, against its 8 minute aim) and the mixer's about 19 (rows 782 s, faults 377 s), which is where most of the time goes. In the I/Q configuration the longest job is the flatness command bench (three one-tone decks of 53 to 96 s each, one after the other), and no deck runs over 2 minutes on one thread (the longest, a conversion run at ff_hot, 1.32 V, -40 C, takes 108 s; the start-up deck 62 to 69 s). The single mixer's figures in that run equal those above.
+Bench times with the extracted core, on one thread each. Timed at tt with the machine nearly idle: conversion 78 s, flatness 159 s (three tones of 53 s) and the model about 85 s, of which its own conversion run is 70 s. Timed within the full mixer run with every core busy: conversion 74 to 88 s, model 98 to 117 s, agreement 90 to 97 s, power 27 s, twotone 194 s (ff_hot, 1.08 V, -40 C), offset about 20 s a sample, and startup, stability and linesense 1 to 2 s. The flatness and twotone decks are over the 2 minute aim for one deck (see `doc/failures.md`). Compression takes 8.5 minutes (seven levels), `make iip3-ends` about 7 minutes and `make crossings` 7.6 minutes on 8 cores. A `signoff run signoff/mixer.toml` took 16.7 minutes on 8 cores, of which the rows took 710 s and the two planted faults 292 s. `.ci/run` took 28.1 minutes (1684 s) on 8 cores in a clean clone with an empty HOME on 2026-12-24, the last run before this text was written, under the 30 minute aim. In that run the core's configuration took about 3.5 minutes (rows 194 s), the I/Q pair's about 9.5 (rows 502 s, planted fault 66 s, over its 8 minute aim) and the mixer's about 15 (rows 783 s, faults 103 s). The faults took 377 s in the run before, when the LO coupling fault was aimed at the noise figure row and reran the model at twelve ends; aimed at the typical gain row it reruns one conversion. The I/Q rows were put in the order of their benches' length, longest first, which did not shorten that configuration (470 s of rows in the run before, 502 s in this one). In the mixer's rows the two-tone run at ff_hot, 1.08 V, -40 C starts last, because its row is the project's own and follows the locked ones, and runs alone for its last three minutes. In the I/Q configuration the longest job is the flatness command bench (three one-tone decks of 53 to 96 s each, one after the other), and no deck runs over 2 minutes on one thread (the longest, a conversion run at ff_hot, 1.32 V, -40 C, takes 108 s; the start-up deck 62 to 69 s). The single mixer's figures in that run equal those above.
 
 ## Verification
 
