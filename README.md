@@ -2,16 +2,18 @@
 
 akimbo-fold is a double-balanced current-folded downconversion mixer for 2.40 to 2.48 GHz on IHP SG13G2, delivered as hard IP for low-IF and direct-conversion receivers. It runs from one 1.2 V supply (1.08 to 1.32 V) over -40 to 125 C, takes RF from a 50 ohm source and a 0 dBm differential LO, and drives the next stage's input directly from rppd loads.
 
-Two complementary inverters with resistive self-bias turn the RF voltage into current. Each output is AC-coupled by a MIM capacitor into one source node of an NMOS switching quad. The quad has no tail source: a centre-tapped inductor to ground holds both source nodes at 0 V and resonates with their capacitance at 2.44 GHz. A 216 fF MIM on each source node sets that capacitance and keeps the tank impedance low, because the RF swing on the source nodes sets the intercept. The loads also return to ground, so the quad carries no DC current and each switch is a resistor while its gate is high and open otherwise. An AC-coupled CMOS buffer drives the gates with a rounded pulse around vblo, a bias that a replica of one quad unit holds 0.25 V under the unit's threshold.
+Two complementary inverters with resistive self-bias turn the RF voltage into current. Their PMOS sources hang from a PMOS header that clamps the pair's current to a copy of the reference, so that the current, and with it the noise figure and the gain, holds over process, supply and temperature; where the inverters would draw less than the clamp, the header falls into triode and they run self-biased. Each output is AC-coupled by a MIM capacitor into one source node of an NMOS switching quad. The quad has no tail source: a centre-tapped inductor to ground holds both source nodes at 0 V and resonates with their capacitance at 2.44 GHz. A 147 fF MIM on each source node sets that capacitance and keeps the tank impedance low, because the RF swing on the source nodes sets the intercept. The loads also return to ground, so the quad carries no DC current and each switch is a resistor while its gate is high and open otherwise. An AC-coupled CMOS buffer drives the gates with a rounded pulse around vblo, a bias that a replica of one quad unit holds 0.25 V under the unit's threshold.
 
 ```
+          vdd ──[fold_clamp: header, its diode fed by 3 x nbias]── vgm (2.7 pF to vss)
+                                 │ vgm feeds both inverters' PMOS sources
  rfp ──Cin──[fold_gm]── xp ──C2── yp ──┬──────────────────────┐                      ┌── ifp ──┬── RL ── vss
  rfn ──Cin──[fold_gm]── xn ──C2── yn ──┼──┬───────────────────┤ fold_quad            ├── ifn ──┼── RL ── vss
                                        Ct Ct                  │ (4 switches x 2 units)│         └── next stage, 1 pF a side
           fold_tank: yp ── L ── vss ── L ── yn               lop, lon ◄── fold_lobuf ◄── loinp, loinn
                                                                   ▲ vblo
-                                                       fold_bias: cascoded constant-gm reference, start-up, quad replica
- |<──────────────────── fold_core, drawn (Cin, fold_gm, C2, Ct, fold_quad) ────────────────────>|
+                                                       fold_bias: cascoded constant-gm reference, start-up, quad replica; nbias
+ |<────────────── fold_core, drawn (fold_clamp, Cin, fold_gm, C2, Ct, fold_quad) ──────────────>|
 ```
 
 ## Results
@@ -145,13 +147,13 @@ The LO path is in its second form. The track and hold clock devices of each latc
  lo2p,lo2n ──C──┬─ clockp ─[master latch: track/hold on one tail]── masterp,n ──[fold_restore]── i, ib ──┐
  (2 x LO, 0 dBm)└─ clockn ─[slave latch: track/hold on one tail]─── slavep,n ───[fold_restore]── q, qb ──┴─[fold_lo25]
                               ▲ tails and sense tails from fold_bias (nbias)
- |<────────── fold_core_iq: Cin, fold_gm, C2, Ct, fold_octet ──────────>|   |<──── fold_div ────>|
+ |<────── fold_core_iq: fold_clamp, Cin, fold_gm, C2, Ct, fold_octet ──────>|   |<──── fold_div ────>|
 ```
 
 | Cell | Contents | Ports |
 |---|---|---|
 | fold_octet | eight switches of two 2.5 um / 0.13 um units each, four row-end dummies | lo0 lo90 lo180 lo270 yp yn ifip ifin ifqp ifqn vss |
-| fold_core_iq | Cin, two fold_gm, C2, Ct (about 223 fF), fold_octet, estimated wire loads on xp, xn, yp, yn (20 fF) | rfp rfn lo0 lo90 lo180 lo270 yp yn ifip ifin ifqp ifqn vdd vss |
+| fold_core_iq | fold_clamp, Cin, two fold_gm on vgm, C2, Ct (about 153 fF), fold_octet, estimated wire loads on xp, xn, yp, yn (20 fF) | rfp rfn lo0 lo90 lo180 lo270 yp yn ifip ifin ifqp ifqn nbias vdd vss |
 | fold_div | AC-coupled clock with its bias from 2 Iref, two CML latches (2.2 kohm loads) whose track and hold clock devices share one tail, two fold_restore | lo2p lo2n nbias i ib q qb vdd vss |
 | fold_restore | two crossed mirror-load sense amplifiers with tails of 16 reference units, inverters and a weak cross-coupled pair | inp inn nbias out outb vdd vss |
 | fold_lo25 | four input inverters, four NAND gates with skewed drivers | i ib q qb lo0 lo90 lo180 lo270 vdd vss |
@@ -245,12 +247,13 @@ One block a file in `cells/`, each a hand-written SPICE subcircuit on the kit's 
 
 | Cell | Contents | Ports |
 |---|---|---|
-| fold_gm | sg13_lv inverter (20 um / 56 um, L 0.3 um), 100 kohm rppd self-bias drawn in eight bars | in out vdd vss |
+| fold_gm | sg13_lv inverter (50 um / 140 um, L 0.3 um, 20 fingers), 100 kohm rppd self-bias drawn in eight bars; its vdd pin is the clamp's virtual supply vgm | in out vdd vss |
+| fold_clamp | PMOS header in two halves (600 um / 0.3 um each) from vdd to vgm, its diode (45 um / 0.3 um) fed by three copies of the reference's diode unit, and 2.7 pF of MIM from vgm to vss | nbias hgate vgm vdd vss |
 | fold_quad | four switches of two 5 um / 0.13 um units each, two row-end dummies | lop lon yp yn ifp ifn vss |
-| fold_core | Cin (1.5 pF), two fold_gm, C2 (1 pF), tuning capacitors Ct (216 fF), fold_quad | rfp rfn lop lon yp yn ifp ifn vdd vss |
+| fold_core | fold_clamp, Cin (3.5 pF), two fold_gm on vgm, C2 (1 pF), tuning capacitors Ct (147 fF), fold_quad | rfp rfn lop lon yp yn ifp ifn nbias vdd vss |
 | fold_load | two 7.8 kohm rppd loads to vss | ifp ifn vss |
 | fold_lobuf | per phase: input MIM, self-biased inverter, skewed inverter, series rppd, output MIM, rppd bias from vblo | loinp loinn vblo lop lon vdd vss |
-| fold_bias | beta-multiplier reference with a cascoded large device and start-up, quad-unit replica and divider for vblo, 1 pF filter; nbias (the gate of its diode device) brings the reference out for the I/Q divider | vblo nbias vdd vss |
+| fold_bias | beta-multiplier reference with a cascoded large device and start-up, quad-unit replica and divider for vblo, 1 pF filter; nbias (the gate of its diode device) brings the reference out for the clamp and the I/Q divider | vblo nbias vdd vss |
 | fold_tank | lumped symmetric inductor, 12.65 nH a side, k 0.5, grounded centre tap, oxide and substrate network, Q 7.5 at 2.44 GHz | yp yn ct |
 | fold_mixer | the blocks above and the estimated wire loads of the routes between them | rfp rfn loinp loinn ifp ifn vdd vss |
 

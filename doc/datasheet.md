@@ -9,13 +9,15 @@ The drawn part is fold_core (input capacitors, transconductors, folding and tuni
 ## Block diagram
 
 ```
+          vdd ──[fold_clamp: header, its diode fed by 3 x nbias]── vgm (2.7 pF to vss)
+                                 │ vgm feeds both inverters' PMOS sources
  rfp ──Cin──[fold_gm]── xp ──C2── yp ──┬──────────────────────┐                      ┌── ifp ──┬── RL ── vss
  rfn ──Cin──[fold_gm]── xn ──C2── yn ──┼──┬───────────────────┤ fold_quad            ├── ifn ──┼── RL ── vss
                                        Ct Ct                  │ (4 switches x 2 units)│         └── next stage, 1 pF a side
           fold_tank: yp ── L ── vss ── L ── yn               lop, lon ◄── fold_lobuf ◄── loinp, loinn
                                                                   ▲ vblo
-                                                       fold_bias: cascoded constant-gm reference, start-up, quad replica
- |<──────────────────── fold_core, drawn (Cin, fold_gm, C2, Ct, fold_quad) ────────────────────>|
+                                                       fold_bias: cascoded constant-gm reference, start-up, quad replica; nbias
+ |<────────────── fold_core, drawn (fold_clamp, Cin, fold_gm, C2, Ct, fold_quad) ──────────────>|
 ```
 
 ## Pins
@@ -24,8 +26,8 @@ The ports are those of the top level, fold_mixer, in this order.
 
 | Pin | Direction | DC level | Connect to |
 |---|---|---|---|
-| rfp | input | none inside (AC-coupled by 1.5 pF MIM) | RF source, 50 ohm differential (25 ohm a side), positive side |
-| rfn | input | none inside (AC-coupled by 1.5 pF MIM) | RF source, negative side |
+| rfp | input | none inside (AC-coupled by 3.5 pF MIM) | RF source, 50 ohm differential (25 ohm a side), positive side |
+| rfn | input | none inside (AC-coupled by 3.5 pF MIM) | RF source, negative side |
 | loinp | input | none inside (AC-coupled by 600 fF MIM) | LO source, 0 dBm available from 50 ohm differential (0.632 V peak differential EMF), positive side |
 | loinn | input | none inside (AC-coupled by 600 fF MIM) | LO source, negative side |
 | ifp | output | 0 V (7.8 kohm rppd to vss) | next stage input, positive side |
