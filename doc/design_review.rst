@@ -3,7 +3,8 @@ Design review findings
 
 The plan was reviewed twice before design work, and the first netlist and the revised plan
 were reviewed again before the core was drawn. The I/Q pair's plan and both forms of its LO
-path were reviewed in turn. The table keeps each finding with its failing case, its severity,
+path were reviewed in turn, and so was the plan to hold the transconductor over supply and
+temperature (R26 to R30). The table keeps each finding with its failing case, its severity,
 what was done, and the row, bench or make target that covers it. The two rows after D15 are
 cases from a later reading of the plan. R6 to R8 concern the noise and error model.
 
@@ -321,6 +322,48 @@ cases from a later reading of the plan. R6 to R8 concern the noise and error mod
        read one 20 MHz IF period (checked against the 10 MHz read within 0.9 dB), and the
        planted fault reruns only the three source-balance runs.
      - CI time in the README
+   * - R26
+     - A clamp header copied from pgate would put a few hundred pF on the reference's loop
+       and stretch its start-up to about 9 us at ss_cold.
+     - high
+     - The header's gate comes from a PMOS diode of its own length and finger width beside it,
+       fed by three copies of the reference's diode unit from nbias. pgate and fold_bias's ports
+       are unchanged. The start-up bench also waits for vgm and hgate on the fast ramp, and
+       reads 0.50 to 0.62 us at the three corners.
+     - rows ``startup``, ``reference_live``, ``stability_reference``; ``iq_startup``
+   * - R27
+     - A header at the reference's density would drop 75 to 135 mV in triode at the weak ends,
+       so the noise figure would stay over the 12 dB target.
+     - high
+     - The header is 1200 um by 0.3 um, 26.7 times its diode, near weak inversion; the inverter
+       is 2.5 times wider and Cin grew to 3.5 pF, so k_in holds at 0.74 to 0.82. gm k_in^2 at
+       the 125 C ends is at least 0.97 of tt's on the extracted core. The header still drops
+       84 mV at ss, 1.08 V, -40 C, where gm k_in^2 is 0.83 of tt's. TBD_NF
+     - rows ``noise_figure`` and ``gain_corners``; ``make clamp``
+   * - R28
+     - The model's DC sweep of fold_gm with the header inside would pin the PMOS current and
+       miss the supply path of the intermodulation.
+     - medium
+     - fold_gm is swept with its vdd pin held at vgm's level and stepped as a third terminal,
+       with its supply-pin current fitted too; both inverters' second-order supply currents
+       reach vgm through its impedance from a common-mode AC run of the core (about 200 ohm at
+       the 2 MHz beat at tt). TBD_IIP3
+     - row ``iip3``; ``tests/test_model.py``; ``make iip3-ends`` and row ``iip3_transistors``
+   * - R29
+     - The reference's current rises about 17% from tt to ff with the bcs rppd, so a clamp that
+       follows it cannot hold the pair's power at ff within 10% of tt.
+     - medium
+     - Target set at 20%. It is missed: the pair draws 22.3% more at ff than at tt (1.09
+       against 0.89 mW, clamp bench, extracted core). A 0.6 um header gave 20.6% and a 1.0 um
+       one 20.1% on the schematic, but the 0.3 um header was kept (``doc/failures.md``).
+     - ``make clamp``; row ``power``
+   * - R30
+     - fold_core_iq uses fold_gm at vdd, so a wider inverter without the clamp would run
+       unclamped at 5.5 to 8.8 mW.
+     - medium
+     - The clamp is its own cell, fold_clamp, in both cores, and both retuned their tuning
+       capacitors (147 and 153 fF). The I/Q core's share at ff is 1.07 mW (1.86 before).
+     - I/Q rows, ``iq_power``
    * - R31
      - The I/Q two-tone runs read their products during the IF's settling.
      - high

@@ -85,13 +85,15 @@ def deck(lo, harmonics, idle, phases, nbias, base=10e6, half_width=30e6, step=1e
         lines += outer_copy(name)
     idle_vectors = " ".join(sum((core_vectors(name) for name in DRIVES), []) + sum((outer_vectors(n) for n in OUTER), []))
     phased_vectors = " ".join(f"i(v{port}_{name})" for name in PHASED for port in PORTS)
+    # Each sweep's plot is destroyed once written. ngspice keeps every plot with every node of the eight
+    # extracted copies, which took over 10 GB a run and had parallel runs killed for memory.
     control = [".control", "set wr_singlescale", "set wr_vecnames", "set appendwrite"]
     for sweep in bands(lo, harmonics, half_width, step):
-        control += [sweep, f"wrdata idle.dat {idle_vectors}"]
+        control += [sweep, f"wrdata idle.dat {idle_vectors}", "destroy all"]
     for index, (positive, negative) in enumerate(phases):
         control += [f"alter vlop = {positive:.6f}", f"alter vlon = {negative:.6f}"]
         for sweep in grid(base, lo, harmonics):
-            control += [sweep, f"wrdata phase{index // 16}.dat {phased_vectors}"]
+            control += [sweep, f"wrdata phase{index // 16}.dat {phased_vectors}", "destroy all"]
     control += [".endc"]
     return "\n".join(lines + control)
 
