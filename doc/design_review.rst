@@ -338,7 +338,8 @@ cases from a later reading of the plan. R6 to R8 concern the noise and error mod
      - The header is 1200 um by 0.3 um, 26.7 times its diode, near weak inversion; the inverter
        is 2.5 times wider and Cin grew to 3.5 pF, so k_in holds at 0.74 to 0.82. gm k_in^2 at
        the 125 C ends is at least 0.97 of tt's on the extracted core. The header still drops
-       84 mV at ss, 1.08 V, -40 C, where gm k_in^2 is 0.83 of tt's. TBD_NF
+       84 mV at ss, 1.08 V, -40 C, where gm k_in^2 is 0.83 of tt's. The noise figure runs
+       7.8 to 11.0 dB over the ends (13.7 dB worst before), 3.1 dB of spread against 3 dB.
      - rows ``noise_figure`` and ``gain_corners``; ``make clamp``
    * - R28
      - The model's DC sweep of fold_gm with the header inside would pin the PMOS current and
@@ -347,7 +348,8 @@ cases from a later reading of the plan. R6 to R8 concern the noise and error mod
      - fold_gm is swept with its vdd pin held at vgm's level and stepped as a third terminal,
        with its supply-pin current fitted too; both inverters' second-order supply currents
        reach vgm through its impedance from a common-mode AC run of the core (about 200 ohm at
-       the 2 MHz beat at tt). TBD_IIP3
+       the 2 MHz beat at tt). The model reads -7.5 dBm and the two-tone -8.1 dBm at the new
+       worst end, ss, 1.08 V, 125 C.
      - row ``iip3``; ``tests/test_model.py``; ``make iip3-ends`` and row ``iip3_transistors``
    * - R29
      - The reference's current rises about 17% from tt to ff with the bcs rppd, so a clamp that

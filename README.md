@@ -18,36 +18,54 @@ Two complementary inverters with resistive self-bias turn the RF voltage into cu
 
 ## Results
 
-The rows come from `signoff run signoff/mixer.toml` and `signoff run signoff/fold_core.toml` as `.ci/run` ran them in a clean clone on 2026-12-23. In both configurations fold_core is the netlist extracted from its layout, and the other blocks are schematics with estimated wire loads on the routes between them. The mixer's configuration is of kind models, and signoff labels its rows "met on the schematic" because the blocks around the core are schematics; its run folders hold the extracted core. Both configurations ended in SIGNOFF PASS.
+The rows come from `signoff run signoff/mixer.toml` and `signoff run signoff/fold_core.toml` as `.ci/run` ran them in a clean clone on 2026-12-24, with the clamped transconductor. In both configurations fold_core is the netlist extracted from its layout, and the other blocks are schematics with estimated wire loads on the routes between them. The mixer's configuration is of kind models, and signoff labels its rows "met on the schematic" because the blocks around the core are schematics; its run folders hold the extracted core. Both configurations ended in SIGNOFF PASS.
 
 The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives wcs) and ff_hot (ff, 1.32 V, 125 C, passives bcs). The gain, noise figure and IIP3 rows also run each corner at both supply ends and both temperature ends. The noise figure is an estimate: the model takes each device's noise density from .noise at frozen switch states, because ngspice has no periodic noise analysis.
 
 | Row | Limit | tt | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| gain_typical | at least 9 dB | 11.9 dB | 11.9 dB | tt | transistors, extracted core | met |
-| gain_corners | at least 5 dB | 10.1 to 13.5 dB | 8.7 dB | ss_cold, 1.08 V, -40 C | transistors, extracted core | met in both configurations |
-| gain_flatness | at most 1.5 dB | 0.22 dB | 0.45 dB | ss_cold | transistors, extracted core | met |
-| power | at most 4 mW | 2.15 mW | 2.89 mW | ff_hot at 1.2 V, 27 C | transistors, extracted core | met |
-| noise_figure | at most 15 dB | 9.9 dB | 13.7 dB | ss_cold, 1.08 V, 125 C | model, extracted core (estimate) | met |
-| noise_typical (stretch) | at most 13 dB | 9.9 dB | | tt | model, extracted core (estimate) | met |
-| iip3 | at least -10 dBm | -2.5 dBm | -5.6 dBm | ff_hot, 1.08 V, -40 C | model, extracted core | met |
-| model_agreement | at most 1 dB | 0.06 dB | 0.11 dB | ss_cold | model against transistors | met |
-| startup | at most 2 us | 0.49 us | 0.60 us | ss_cold | transistors, extracted core | met |
-| stability_transconductor | at least 60 deg | 87.9 deg | 68.3 deg | ss_cold | transistors, extracted core | met |
+| gain_typical | at least 9 dB | 12.5 dB | 12.5 dB | tt | transistors, extracted core | met |
+| gain_corners | at least 5 dB | 12.3 to 12.8 dB | 11.9 dB | ff_hot, 1.08 V, -40 C | transistors, extracted core | met in both configurations |
+| gain_flatness | at most 1.5 dB | | 0.44 dB | ff_hot | transistors, extracted core | met |
+| power | at most 4 mW | | 2.11 mW (1.50 mW least) | ff_hot at 1.2 V, 27 C | transistors, extracted core | met |
+| noise_figure | at most 15 dB | 9.2 dB | 11.0 dB | ss_cold, 1.08 V, 125 C | model, extracted core (estimate) | met |
+| noise_typical (stretch) | at most 13 dB | 9.2 dB | | tt | model, extracted core (estimate) | met |
+| iip3 | at least -10 dBm | -3.5 dBm | -7.5 dBm | ss_cold, 1.08 V, 125 C | model, extracted core | met |
+| model_agreement | at most 1 dB | 0.06 dB | 0.08 dB | ss_cold | model against transistors | met |
+| startup | at most 2 us | | 0.62 us (0.50 us least) | ss_cold | transistors, extracted core | met |
+| stability_transconductor | at least 60 deg | | 98.8 deg | ss_cold | transistors, extracted core | met |
 | stability_lo_buffer | at least 60 deg | 104.9 deg | 87.9 deg | ss_cold | transistors, extracted core | met |
 | stability_reference | at most -2 dB | -5.7 dB | -5.5 dB | ff_hot | transistors, extracted core | met |
 | reference_live (project) | 3 to 25 uA | 8.30 uA | 5.13 uA | ss_cold | transistors, extracted core | met |
 | startup_released (project) | -1.5 to -0.1 V | -0.61 V | -0.51 V | ff_hot | transistors, extracted core | met |
 | reference_line (project) | at most 1% | 0.46% | 0.55% | ss_cold | transistors, extracted core | met |
 | vblo_line (project) | at most 1% | 0.13% | 0.55% | ff_hot | transistors, extracted core | met |
-| iip3_transistors (project) | at least -10 dBm | | -5.9 dBm | ff_hot, 1.08 V, -40 C | transistors, extracted core | met |
-| offset (stretch) | within 30 mV, 3 sigma | -0.05 to 0.02 mV | | tt, 20 mismatch samples | transistors, extracted core | met |
+| iip3_transistors (project) | at least -10 dBm | | -8.1 dBm | ss_cold, 1.08 V, 125 C | transistors, extracted core | met |
+| offset (stretch) | within 30 mV, 3 sigma | -0.06 to 0.03 mV | | tt, 20 mismatch samples | transistors, extracted core | met |
 
-The drawn core passes DRC with no errors and matches its schematic in LVS. In `signoff run signoff/fold_core.toml --only drc,lvs,pex` it covers 19658 um2 (302.5 um by 65.0 um), extracts to 175 devices and carries 671 fF of wiring capacitance, of which 23.6 fF is on each of yp and yn, 29.3 fF on each of xp and xn and 250 fF on vgm. The conversion bench also prints the measured conduction window. It lies between 31.4% (ss_cold, 125 C, 1.08 V) and 39.4% (ff_hot, -40 C, 1.32 V) over the thirteen gain runs, and is 36.6% at tt with 0.05 ps of lop-lon skew.
+The drawn core passes DRC with no errors and matches its schematic in LVS. covers 19615 um2 (302.5 um by 64.8 um) in the clean-clone run and extracts to 228 devices. The previous, unclamped core covered 6964 um2. The conversion bench also prints the measured conduction window. It lies between 31.4% (ss_cold, 125 C, 1.08 V) and 39.4% (ff_hot, -40 C, 1.32 V) over the thirteen gain runs, and is 36.6% at tt with 0.05 ps of lop-lon skew.
 
 ![Drawn core, with the rfp side's transconductor and the quad, and the clamp's centre, enlarged below](doc/layout.png)
 
+### The transconductor held over supply and temperature
+
+Both cores feed their inverters' PMOS sources from fold_clamp, a PMOS header (two 600 um by 0.3 um halves, 10 um fingers) whose gate comes from a diode 1/26.7 of its size fed by three copies of the reference's diode unit. Where the inverters would draw more, the header holds the pair at that copy and takes the excess supply (227 to 455 mV at 1.2 to 1.32 V); at ss, 1.08 V, 125 C it is in triode and the inverters run self-biased. The inverter is 2.5 times wider than before and Cin grew to 3.5 pF, so k_in stays at 0.74 to 0.82. The targets were set against the unclamped design's clean-clone run of 2026-12-24.
+
+| Target | Before (unclamped) | Clamped | Source and run | Status |
+|---|---|---|---|---|
+| gm k_in^2 at the 125 C ends, at least 0.9 of tt's | not measured | 0.97 (5.10 against 5.26 mS) | clamp bench, extracted core, `make clamp` on 2026-12-24 | met |
+| Pair power at ff, 1.2 V, 27 C, at most 20% over tt's | +44% (1.86 against 1.29 mW) | +22.3% (1.09 against 0.89 mW) | clamp bench, extracted core | missed |
+| Gain spread over the 12 ends, at most 3 dB | 5.1 dB (8.7 to 13.8 dB) | 0.97 dB (11.9 to 12.9 dB) | gain_corners rows, clean-clone CI runs | met |
+| Noise figure at the worst end, at most 12 dB | 13.7 dB | 11.0 dB (ss, 1.08 V, 125 C) | model, extracted core, clean-clone CI runs | met |
+| Noise figure spread over all ends, at most 3 dB | 6.7 dB | 3.1 dB (7.8 to 11.0 dB) | model, extracted core, clean-clone CI runs | missed by 0.1 dB |
+
+The power target misses because the reference's current, which the clamp copies, is 17% higher at ff with the bcs rppd; a 0.6 um header gave 20.6% and a 1.0 um one 20.1% on the schematic, but the 0.3 um header was kept so that every finger stays within the kit model's range and the extracted core's transient stays near 5 minutes (`doc/failures.md`). At ss, 1.08 V, -40 C the header drops 84 mV in triode against about 20 mV planned, and gm k_in^2 there is 0.83 of tt's. The clamp lowered IIP3 at the 1.08 V ends, and the worst two-tone end moved from ff, 1.08 V, -40 C (-5.9 dBm) to ss, 1.08 V, 125 C (-8.1 dBm), where iip3_transistors now stands.
+
+![Noise figure and gain at every corner and end](doc/ends.png)
+
 ### IIP3 at every corner and end
+
+The table below is from the unclamped design and was not rerun in full. With the clamp, `make iip3-ends` (2026-12-24, extracted core) reads -0.9 to -8.1 dBm on transistors, worst at ss, 1.08 V, 125 C, and the model -7.5 to +1.5 dBm, worst at the same end, 0.2 to 1.2 dB above the two-tone.
 
 `make iip3-ends` runs the two-tone bench (2.410 and 2.412 GHz, -30 dBm each, products read over 200 to 700 ns) at every corner and end with the extracted core. Each figure is the worse of the two third-order products. The model's IIP3 and the gain are from the same point of the mixer's signoff run.
 
@@ -276,7 +294,7 @@ Each target that simulates draws the layout and installs NumPy and pytest first,
 
 After a signoff run of the mixer, `make budget` writes `doc/error_budget.md` from its model runs. `make plots` draws the curves of `doc/` from the runs of `make conversion tank compression iip3 flatness model`. The datasheet is `doc/datasheet.md`.
 
-Bench times with the extracted core, on one thread each. Timed at tt with the machine nearly idle: conversion 78 s, flatness 159 s (three tones of 53 s) and the model about 85 s, of which its own conversion run is 70 s. Timed within the full mixer run with every core busy: conversion 74 to 88 s, model 98 to 117 s, agreement 90 to 97 s, power 27 s, twotone 194 s (ff_hot, 1.08 V, -40 C), offset about 20 s a sample, and startup, stability and linesense 1 to 2 s. The flatness and twotone decks are over the 2 minute aim for one deck (see `doc/failures.md`). Compression takes 8.5 minutes (seven levels), `make iip3-ends` about 7 minutes and `make crossings` 7.6 minutes on 8 cores. A `signoff run signoff/mixer.toml` took 16.7 minutes on 8 cores, of which the rows took 710 s and the two planted faults 292 s. `.ci/run` took 28.1 minutes (1684 s) on 8 cores in a clean clone with an empty HOME on 2026-12-24, the last run before this text was written, under the 30 minute aim. In that run the core's configuration took about 3.5 minutes (rows 194 s), the I/Q pair's about 9.5 (rows 502 s, planted fault 66 s, over its 8 minute aim) and the mixer's about 15 (rows 783 s, faults 103 s). The faults took 377 s in the run before, when the LO coupling fault was aimed at the noise figure row and reran the model at twelve ends; aimed at the typical gain row it reruns one conversion. The I/Q rows were put in the order of their benches' length, longest first, which did not shorten that configuration (470 s of rows in the run before, 502 s in this one). In the mixer's rows the two-tone run at ff_hot, 1.08 V, -40 C starts last, because its row is the project's own and follows the locked ones, and runs alone for its last three minutes. In the I/Q configuration the longest job is the flatness command bench (three one-tone decks of 53 to 96 s each, one after the other), and no deck runs over 2 minutes on one thread (the longest, a conversion run at ff_hot, 1.32 V, -40 C, takes 108 s; the start-up deck 62 to 69 s). The single mixer's figures in that run equal those above.
+Bench times with the extracted core, on one thread each. Timed at tt with the machine nearly idle: conversion 78 s, flatness 159 s (three tones of 53 s) and the model about 85 s, of which its own conversion run is 70 s. Timed within the full mixer run with every core busy: conversion 74 to 88 s, model 98 to 117 s, agreement 90 to 97 s, power 27 s, twotone 194 s (ff_hot, 1.08 V, -40 C), offset about 20 s a sample, and startup, stability and linesense 1 to 2 s. The flatness and twotone decks are over the 2 minute aim for one deck (see `doc/failures.md`). Compression takes 8.5 minutes (seven levels), `make iip3-ends` about 7 minutes and `make crossings` 7.6 minutes on 8 cores. A `signoff run signoff/mixer.toml` took 16.7 minutes on 8 cores, of which the rows took 710 s and the two planted faults 292 s. `.ci/run` took 63.0 minutes (3781 s) on 8 cores in a clean clone with an empty HOME on 2026-12-24, with the clamped core, far over the 30 minute aim: the core's configuration took about 9 minutes (rows 539 s), the I/Q pair's about 7.5 (rows 398 s, fault 50 s) and the mixer's about 46 (rows 2454 s, faults 307 s). The drawn clamp's header has 120 fingers of 10 um, and the extracted core now carries 228 devices against about 50 before, so a conversion run on it takes about 4.8 minutes against 78 s, and the model's and two-tone runs grow alike. The bench times given above are from the unclamped core. Before the clamp, the last clean-clone run took 28.1 minutes (1684 s). In the I/Q configuration the longest job is the flatness command bench (three one-tone decks of 53 to 96 s each, one after the other), and no deck runs over 2 minutes on one thread (the longest, a conversion run at ff_hot, 1.32 V, -40 C, takes 108 s; the start-up deck 62 to 69 s). The single mixer's figures in that run equal those above.
 
 ## Verification
 

@@ -54,6 +54,10 @@ The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives wcs) and 
 
 ## Results
 
+The core now holds its transconductor with a current clamp (see the project overview, section The transconductor held over supply and temperature). The clean-clone run of 2026-12-24 with the clamp reads: gain 12.5 dB at tt and 11.9 to 12.9 dB over the ends, flatness 0.44 dB worst, power 1.50 to 2.11 mW, noise figure (model, estimate) 9.2 dB at tt and 11.0 dB worst, IIP3 (model) -7.5 dBm worst and -8.1 dBm on transistors at ss, 1.08 V, 125 C, core area 19615 um2. The tables below are from the unclamped design of 2026-12-23 and were not rerun.
+
+![Noise figure and gain at every corner and end, model and transistors, extracted core](ends.png)
+
 The transistor figures below are those of the Results section of the project overview, each with the run that made it. "Extracted core" means fold_core extracted from its layout, with the other blocks as schematics and estimated wire loads on the routes between them. The signoff runs are those that `.ci/run` made in a clean clone on 2026-12-23.
 
 | Figure | Limit | tt | Worst | Where | Netlist | Run |
