@@ -43,7 +43,7 @@ The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives wcs) and 
 | iip3_transistors (project) | at least -10 dBm | | -8.1 dBm | ss_cold, 1.08 V, 125 C | transistors, extracted core | met |
 | offset (stretch) | within 30 mV, 3 sigma | -0.06 to 0.03 mV | | tt, 20 mismatch samples | transistors, extracted core | met |
 
-The drawn core passes DRC with no errors and matches its schematic in LVS. covers 19615 um2 (302.5 um by 64.8 um) in the clean-clone run and extracts to 228 devices. The previous, unclamped core covered 6964 um2. The conversion bench also prints the measured conduction window. It lies between 31.4% (ss_cold, 125 C, 1.08 V) and 39.4% (ff_hot, -40 C, 1.32 V) over the thirteen gain runs, and is 36.6% at tt with 0.05 ps of lop-lon skew.
+The drawn core passes DRC with no errors and matches its schematic in LVS. covers 19615 um2 (302.5 um by 64.8 um) in the clean-clone run and extracts to 228 devices. The previous, unclamped core covered 6964 um2. The conversion bench also prints the measured conduction window. It lies between 31.4% (ss_cold, 125 C, 1.08 V) and 39.4% (ff_hot, -40 C, 1.32 V) over the thirteen gain runs, and is 36.7% at tt with 0.05 ps of lop-lon skew (clean-clone run of 2026-12-24).
 
 ![Drawn core, with the rfp side's transconductor and the quad, and the clamp's centre, enlarged below](doc/layout.png)
 
