@@ -4,11 +4,11 @@ PYTHON ?= python3
 KLAYOUT ?= klayout
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: conversion test unit signoff pending review tank iip3 compression window rnoise flatness model budget plots iip3-ends iip2 clamp iq iq-image iq-iip3 iq-iip2 iq-settling lo-windows crossings divider-curve layout layout-picture python-packages plot-packages
+.PHONY: conversion test unit signoff pending review tank iip3 compression window rnoise flatness model budget plots iip3-ends iip2 clamp iq iq-image iq-iip3 iq-iip2 iq-settling lo-windows crossings divider-curve layout extracted layout-picture python-packages plot-packages
 
 # Every target that simulates draws the layouts and installs the Python packages of the
 # post-processing first, so that each works alone in a fresh clone.
-SIMULATE := layout python-packages
+SIMULATE := layout extracted python-packages
 
 # main bench at typical
 conversion: $(SIMULATE)
@@ -121,6 +121,14 @@ plots: plot-packages
 layout:
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/fold_core.py
+
+# The netlist that every configuration simulates: Magic's netlist of the drawn core (signoff
+# extract, with the configuration's own netlist set aside), with each group of parallel fingers
+# of equal size merged into one device with m. Rebuilt from the layout on every run.
+extracted: layout
+	rm -f build/extracted/fold_core.spice build/extracted/fold_core.merged.spice
+	$(SIGNOFF) extract -D netlist= signoff/fold_core.toml fold_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/fold_core.spice build/extracted/fold_core.merged.spice
 
 layout-picture:
 	mkdir -p build/gds
