@@ -59,10 +59,10 @@ iip2: $(SIMULATE)
 iq-image: $(SIMULATE)
 	$(SIGNOFF) sim review/iq.toml iq_image --corner tt --at vdd=1.2 --at temp=27
 
-# the I/Q pair's highest-gain end in its signoff run, where the single mixer also read its worst IIP3
-IQ_WORST_CORNER ?= ff_hot
-IQ_WORST_VDD ?= 1.32
-IQ_WORST_TEMP ?= -40
+# the end where the single mixer reads its worst two-tone IIP3 with the clamp (make iip3-ends)
+IQ_WORST_CORNER ?= ss_cold
+IQ_WORST_VDD ?= 1.08
+IQ_WORST_TEMP ?= 125
 
 iq-iip3: $(SIMULATE)
 	$(SIGNOFF) sim review/iq.toml iq_twotone --corner tt --at vdd=1.2 --at temp=27 --out build/iq-iip3-tt

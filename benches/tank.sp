@@ -21,8 +21,11 @@ xtank tp tn 0 fold_tank
 itp 0 tp dc 0 ac 0.5
 itn 0 tn dc 0 ac -0.5
 
-* TRANSCONDUCTOR ALONE, OUTPUT SHORTED FOR AC
-xgm gin gout vdd 0 fold_gm
+* TRANSCONDUCTOR ALONE, OUTPUT SHORTED FOR AC, ON THE CORE'S VIRTUAL SUPPLY
+* The clamp feeds the inverters from vgm, not vdd; egm copies that node's level (its AC is
+* common mode and near zero under the differential drive).
+xgm gin gout gvdd 0 fold_gm
+egm gvdd 0 xdut.xcore.vgm 0 1
 vgin sgin 0 dc 0 ac 1
 cgin sgin gin 1
 cgout gout short 1
