@@ -358,6 +358,8 @@ cases from a later reading of the plan. R6 to R8 concern the noise and error mod
      - Target set at 20%. It is missed: the pair draws 22.3% more at ff than at tt (1.09
        against 0.89 mW, clamp bench, extracted core). A 0.6 um header gave 20.6% and a 1.0 um
        one 20.1% on the schematic, but the 0.3 um header was kept (``doc/failures.md``).
+       It was kept for the transient time of its fingers, which the merged netlist has since
+       removed; a 0.6 um header was not redrawn.
      - ``make clamp``; row ``power``
    * - R30
      - fold_core_iq uses fold_gm at vdd, so a wider inverter without the clamp would run
@@ -370,10 +372,10 @@ cases from a later reading of the plan. R6 to R8 concern the noise and error mod
      - The I/Q two-tone runs read their products during the IF's settling.
      - high
      - The two-tone deck runs to 800 ns and each figure is read from 200 to 700 ns and from
-       300 to 800 ns, and fails unless the two agree within 1 dB. IIP3 agrees (-0.5 dBm at
-       tt, -1.0 dBm at the highest-gain end) and the high-side and low-side products now agree
-       within 0.8 dB. IIP2 does not: in every sample the 2 MHz beat lies within the floor of
+       300 to 800 ns, and fails unless the two agree within 1 dB. IIP3 agrees: with the clamp
+       -1.6 dBm at tt (windows within 0.1 dB, high-side products 0.9 to 1.0 dB worse than
+       low-side) and -6.1 dBm at ss, 1.08 V, 125 C (windows within 0.03 dB). IIP2 does not: in every sample the 2 MHz beat lies within the floor of
        the bins around it (fourth- and fifth-order products), so it stands as not measured,
-       bounded at 39.6 dBm or more. The conversion's image rejection reads 67.6 dB from 20 ns
-       and 82.3 dB from 200 ns at tt.
+       bounded at 39.6 dBm or more (run before the clamp, not rerun). The conversion's image
+       rejection read 67.6 dB from 20 ns and 82.3 dB from 200 ns at tt before the clamp.
      - ``make iq-iip3``, ``make iq-iip2``, ``make iq-settling``

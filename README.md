@@ -18,7 +18,7 @@ Two complementary inverters with resistive self-bias turn the RF voltage into cu
 
 ## Results
 
-The rows come from `signoff run signoff/mixer.toml` and `signoff run signoff/fold_core.toml` as `.ci/run` ran them in a clean clone on 2026-12-24, with the clamped transconductor. In both configurations fold_core is the netlist extracted from its layout, and the other blocks are schematics with estimated wire loads on the routes between them. The mixer's configuration is of kind models, and signoff labels its rows "met on the schematic" because the blocks around the core are schematics; its run folders hold the extracted core. Both configurations ended in SIGNOFF PASS.
+The rows come from `signoff run signoff/mixer.toml` and `signoff run signoff/fold_core.toml` as `.ci/run` ran them in a clean clone on 2026-12-24 (commit fb79535), with the clamped transconductor. In both configurations fold_core is the netlist extracted from its layout, and the other blocks are schematics with estimated wire loads on the routes between them. The extracted netlist is Magic's with each group of parallel fingers of equal size merged into one device with m (`make extracted`, see The drawn core below); against the clean-clone run before the merge every row's figure moved by at most 0.006 dB (the model's IIP3), 0.002 dB for the gains and 0.005 us for the start-up, the offset row's excepted. The mixer's configuration is of kind models, and signoff labels its rows "met on the schematic" because the blocks around the core are schematics; its run folders hold the extracted core. Both configurations ended in SIGNOFF PASS.
 
 The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives wcs) and ff_hot (ff, 1.32 V, 125 C, passives bcs). The gain, noise figure and IIP3 rows also run each corner at both supply ends and both temperature ends. The noise figure is an estimate: the model takes each device's noise density from .noise at frozen switch states, because ngspice has no periodic noise analysis.
 
@@ -31,7 +31,7 @@ The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives wcs) and 
 | noise_figure | at most 15 dB | 9.2 dB | 11.0 dB | ss_cold, 1.08 V, 125 C | model, extracted core (estimate) | met |
 | noise_typical (stretch) | at most 13 dB | 9.2 dB | | tt | model, extracted core (estimate) | met |
 | iip3 | at least -10 dBm | -3.5 dBm | -7.5 dBm | ss_cold, 1.08 V, 125 C | model, extracted core | met |
-| model_agreement | at most 1 dB | 0.06 dB | 0.08 dB | ss_cold | model against transistors | met |
+| model_agreement | at most 1 dB | 0.07 dB | 0.08 dB | ss_cold | model against transistors | met |
 | startup | at most 2 us | | 0.62 us (0.50 us least) | ss_cold | transistors, extracted core | met |
 | stability_transconductor | at least 60 deg | | 98.8 deg | ss_cold | transistors, extracted core | met |
 | stability_lo_buffer | at least 60 deg | 104.9 deg | 87.9 deg | ss_cold | transistors, extracted core | met |
@@ -41,9 +41,9 @@ The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives wcs) and 
 | reference_line (project) | at most 1% | 0.46% | 0.55% | ss_cold | transistors, extracted core | met |
 | vblo_line (project) | at most 1% | 0.13% | 0.55% | ff_hot | transistors, extracted core | met |
 | iip3_transistors (project) | at least -10 dBm | | -8.1 dBm | ss_cold, 1.08 V, 125 C | transistors, extracted core | met |
-| offset (stretch) | within 30 mV, 3 sigma | -0.06 to 0.03 mV | | tt, 20 mismatch samples | transistors, extracted core | met |
+| offset (stretch) | within 30 mV, 3 sigma | -0.07 to 0.05 mV | | tt, 20 mismatch samples | transistors, extracted core | met |
 
-The drawn core passes DRC with no errors and matches its schematic in LVS. covers 19615 um2 (302.5 um by 64.8 um) in the clean-clone run and extracts to 228 devices. The previous, unclamped core covered 6964 um2. The conversion bench also prints the measured conduction window. It lies between 31.4% (ss_cold, 125 C, 1.08 V) and 39.4% (ff_hot, -40 C, 1.32 V) over the thirteen gain runs, and is 36.7% at tt with 0.05 ps of lop-lon skew (clean-clone run of 2026-12-24).
+The drawn core passes DRC with no errors and matches its schematic in LVS. It covers 19615 um2 (302.5 um by 64.8 um) in the clean-clone run, and Magic extracts it to 228 transistors, one a finger. The configurations simulate that netlist with each group of fingers that share all four nets, model and size merged into one device with m (`layout/merge_fingers.py`, run by `make extracted` before every simulation): 12 transistors, with the sum of each group's diffusion areas and perimeters kept and every capacitor and wiring capacitance copied unchanged. With no wire resistance extracted the merged fingers are exactly parallel. signoff matches the merged netlist against the schematic and still runs LVS on the layout itself (with the quad gate fault planted and the merged netlist left from before, lvs failed). At tt and its four ends the conversion gain moved by at most 0.001 dB and a conversion run went from 262 s to 45 s on one thread; the model's noise figure did not move and its IIP3 moved by at most 0.001 dB (work-tree runs of 2026-12-24 against the clean-clone run before the merge). Under mismatch a merged device draws one width and length error for all its fingers, as a multi-finger device of the schematic does, where Magic's netlist drew one a finger; the kit's threshold and mobility terms scale with the device's whole area either way. The offset row's 3 sigma spread read 0.061 mV against 0.045 mV before the merge. The previous, unclamped core covered 6964 um2. The conversion bench also prints the measured conduction window. It lies between 31.4% (ss_cold, 125 C, 1.08 V) and 39.4% (ff_hot, -40 C, 1.32 V) over the thirteen gain runs, and is 36.7% at tt with 0.05 ps of lop-lon skew (clean-clone run of 2026-12-24).
 
 ![Drawn core, with the rfp side's transconductor and the quad, and the clamp's centre, enlarged below](doc/layout.png)
 
@@ -59,32 +59,30 @@ Both cores feed their inverters' PMOS sources from fold_clamp, a PMOS header (tw
 | Noise figure at the worst end, at most 12 dB | 13.7 dB | 11.0 dB (ss, 1.08 V, 125 C) | model, extracted core, clean-clone CI runs | met |
 | Noise figure spread over all ends, at most 3 dB | 6.7 dB | 3.1 dB (7.8 to 11.0 dB) | model, extracted core, clean-clone CI runs | missed by 0.1 dB |
 
-The power target misses because the reference's current, which the clamp copies, is 17% higher at ff with the bcs rppd; a 0.6 um header gave 20.6% and a 1.0 um one 20.1% on the schematic, but the 0.3 um header was kept so that every finger stays within the kit model's range and the extracted core's transient stays near 5 minutes (`doc/failures.md`). At ss, 1.08 V, -40 C the header drops 84 mV in triode against about 20 mV planned, and gm k_in^2 there is 0.83 of tt's. The clamp lowered IIP3 at the 1.08 V ends, and the worst two-tone end moved from ff, 1.08 V, -40 C (-5.9 dBm) to ss, 1.08 V, 125 C (-8.1 dBm), where iip3_transistors now stands.
+The power target misses because the reference's current, which the clamp copies, is 17% higher at ff with the bcs rppd; a 0.6 um header gave 20.6% and a 1.0 um one 20.1% on the schematic, still over 20%. The 0.3 um header was kept when each of its 10 um fingers still cost transient time in the extracted core (`doc/failures.md`); since the fingers are merged that cost is gone, and a 0.6 um header, with four times the gate area, was not redrawn. At ss, 1.08 V, -40 C the header drops 84 mV in triode against about 20 mV planned, and gm k_in^2 there is 0.83 of tt's. The clamp lowered IIP3 at the 1.08 V ends, and the worst two-tone end moved from ff, 1.08 V, -40 C (-5.9 dBm) to ss, 1.08 V, 125 C (-8.1 dBm), where iip3_transistors now stands.
 
 ![Noise figure and gain at every corner and end](doc/ends.png)
 
 ### IIP3 at every corner and end
 
-The table below is from the unclamped design and was not rerun in full. With the clamp, `make iip3-ends` (2026-12-24, extracted core) reads -0.9 to -8.1 dBm on transistors, worst at ss, 1.08 V, 125 C, and the model -7.5 to +1.5 dBm, worst at the same end, 0.2 to 1.2 dB above the two-tone.
-
-`make iip3-ends` runs the two-tone bench (2.410 and 2.412 GHz, -30 dBm each, products read over 200 to 700 ns) at every corner and end with the extracted core. Each figure is the worse of the two third-order products. The model's IIP3 and the gain are from the same point of the mixer's signoff run.
+`make iip3-ends` runs the two-tone bench (2.410 and 2.412 GHz, -30 dBm each, products read over 200 to 700 ns) at every corner and end with the extracted core (run of 2026-12-24 on Magic's netlist of the clamped core, before the fingers were merged; the merged netlist reads -8.132 dBm at the worst end against -8.133 dBm). Each figure is the worse of the two third-order products. The model's IIP3 and the gain are from the same point of the mixer's signoff run in the clean-clone `.ci/run` of 2026-12-24 (commit fb79535).
 
 | Corner | Supply | Temperature | IIP3, two-tone | IIP3, model | Model minus two-tone | Gain |
 |---|---|---|---|---|---|---|
-| tt | 1.08 V | -40 C | -3.8 dBm | -3.2 dBm | +0.6 dB | 10.7 dB |
-| tt | 1.32 V | -40 C | -2.0 dBm | -1.8 dBm | +0.2 dB | 13.5 dB |
-| tt | 1.08 V | 125 C | -5.1 dBm | -4.7 dBm | +0.4 dB | 10.1 dB |
-| tt | 1.32 V | 125 C | -3.5 dBm | -2.8 dBm | +0.7 dB | 12.1 dB |
-| ss | 1.08 V | -40 C | -2.3 dBm | -1.4 dBm | +0.9 dB | 8.7 dB |
-| ss | 1.32 V | -40 C | +2.0 dBm | +2.2 dBm | +0.3 dB | 12.8 dB |
-| ss | 1.08 V | 125 C | -4.2 dBm | -3.6 dBm | +0.6 dB | 9.0 dB |
-| ss | 1.32 V | 125 C | -2.8 dBm | -1.9 dBm | +0.9 dB | 11.6 dB |
-| ff | 1.08 V | -40 C | -5.9 dBm | -5.6 dBm | +0.3 dB | 11.4 dB |
-| ff | 1.32 V | -40 C | -4.9 dBm | -4.5 dBm | +0.4 dB | 13.8 dB |
-| ff | 1.08 V | 125 C | -5.5 dBm | -5.5 dBm | 0.0 dB | 10.2 dB |
-| ff | 1.32 V | 125 C | -4.4 dBm | -4.2 dBm | +0.2 dB | 11.9 dB |
+| tt | 1.08 V | -40 C | -6.2 dBm | -5.6 dBm | +0.6 dB | 12.3 dB |
+| tt | 1.32 V | -40 C | -0.9 dBm | +0.2 dBm | +1.2 dB | 12.3 dB |
+| tt | 1.08 V | 125 C | -7.9 dBm | -7.4 dBm | +0.5 dB | 12.7 dB |
+| tt | 1.32 V | 125 C | -4.2 dBm | -3.5 dBm | +0.7 dB | 12.8 dB |
+| ss | 1.08 V | -40 C | -6.8 dBm | -6.0 dBm | +0.8 dB | 12.1 dB |
+| ss | 1.32 V | -40 C | +0.1 dBm | +1.5 dBm | +1.5 dB | 12.2 dB |
+| ss | 1.08 V | 125 C | -8.1 dBm | -7.5 dBm | +0.7 dB | 12.7 dB |
+| ss | 1.32 V | 125 C | -4.1 dBm | -3.2 dBm | +0.9 dB | 12.9 dB |
+| ff | 1.08 V | -40 C | -6.4 dBm | -6.0 dBm | +0.4 dB | 11.9 dB |
+| ff | 1.32 V | -40 C | -2.5 dBm | -2.0 dBm | +0.5 dB | 12.2 dB |
+| ff | 1.08 V | 125 C | -7.6 dBm | -7.5 dBm | +0.2 dB | 12.4 dB |
+| ff | 1.32 V | 125 C | -4.7 dBm | -4.5 dBm | +0.2 dB | 12.6 dB |
 
-At tt, 1.2 V, 27 C the two-tone reads -3.5 dBm (`make iip3`) and the model -2.5 dBm. The worst end, ff at 1.08 V and -40 C, stands as the project row iip3_transistors. The first netlist read -10.5 dBm there, and the change is described in `doc/failures.md` (IIP3 at the highest-gain end). The two-tone bench first read its products from 100 ns, while the gain was still settling, and the settling put sidebands as large as the products into their bins. The figures above are read from 200 ns, where the two products lie within 0.6 dB of each other (`doc/failures.md`, two-tone products read over a settling gain). The gain spreads 5.1 dB over the corners and ends. The tank sets most of the IF impedance, so the gain follows the transconductance of the self-biased inverters, which follows the supply.
+At tt, 1.2 V, 27 C the two-tone reads -4.4 dBm (`make iip3`, merged netlist, 2026-12-24) and the model -3.5 dBm. Every 1.08 V end reads under -6 dBm with the clamp (the cause was not isolated); the worst end, ss at 1.08 V and 125 C (-8.1 dBm), stands as the project row iip3_transistors, 1.9 dB over its -10 dBm limit. Before the clamp the worst end was ff at 1.08 V and -40 C (-5.9 dBm), and the first netlist read -10.5 dBm there (`doc/failures.md`, IIP3 at the highest-gain end). The two-tone bench first read its products from 100 ns, while the gain was still settling, and the settling put sidebands as large as the products into their bins; the figures above are read from 200 ns (`doc/failures.md`, two-tone products read over a settling gain). The model stands 0.2 to 1.5 dB above the two-tone at every end, most at the 1.32 V, -40 C ends, where the intercept is highest.
 
 ### Noise and error model
 
@@ -95,20 +93,20 @@ At tt, 1.2 V, 27 C the two-tone reads -3.5 dBm (`make iip3`) and the model -2.5 
 - .noise of the extracted core with the quad idle and its ports held, of the tank, of the load and of the LO buffer, with each device's density attributed by its terminal nets (nbias is held at its level in the conversion run, and the clamp's header, diode, copies and MIMs sit on nets that both halves share, so they reach the IF in common mode only);
 - DC sweeps of fold_gm and of a quad unit (current against both terminal voltages, and its channel noise, at the gate voltage of each phase), from the schematic blocks. fold_gm's vdd pin is held at the virtual supply vgm's level in the conversion run and swept as a third terminal, and both its output current and its supply-pin current are fitted in input, output and supply voltage. The header is left out of this sweep because at DC it would pin the PMOS current, which at RF carries about half of Gm.
 
-It solves the half circuit (ports y and i) as a periodically switched network over the LO harmonics up to the eighth. The conversion gain is the IF output of that solution, and the resonant-tail expression (2/pi) Gm k_in k_o [RL || (8/pi^2) Zt] is printed beside it (`expression_db`, 9.8 dB at tt against 12.0 dB, because the windows are 37% and not 50%). The noise figure carries every device's density from the frequencies around each LO harmonic to the IF through the solution, the switches as white sources that follow the LO, and the gate noise through eq. 4.1 and 4.2 of Low Flicker Noise Current-Folded Mixer (section 4.2) with the quad's real mean current (0.7 uA at tt). Beside the LO buffer's noise, eq. 4.1 carries each switch's own gate-referred flicker, from .noise of one quad unit at that mean current (138 nV/rtHz at 10 kHz at tt). IIP3 is a third-order Volterra solution on the same network: fold_gm's surface in its input, output and supply pin, each switch's surface in both terminals, and the second-order currents of both carried through the common-mode network at the beat and sum frequencies before they mix again. Both transconductors' second-order supply currents flow into vgm, whose impedance there comes from a common-mode AC run of the core with a current into vgm. The first-order solution is differential, so vgm is taken at AC ground at the tones and the LO harmonics, as in the gain and noise solutions. The model prints `iip3_vgm_held_dbm`, the same solution with vgm held, beside `iip3_dbm`. The offset carries each quad unit's threshold and mobility mismatch, with the kit's coefficients, to the IF as a change of its rectified current.
+It solves the half circuit (ports y and i) as a periodically switched network over the LO harmonics up to the eighth. The conversion gain is the IF output of that solution, and the resonant-tail expression (2/pi) Gm k_in k_o [RL || (8/pi^2) Zt] is printed beside it (`expression_db`, 10.1 dB at tt against 12.6 dB, because the windows are 37% and not 50%). The noise figure carries every device's density from the frequencies around each LO harmonic to the IF through the solution, the switches as white sources that follow the LO, and the gate noise through eq. 4.1 and 4.2 of Low Flicker Noise Current-Folded Mixer (section 4.2) with the quad's real mean current (0.64 uA at tt). Beside the LO buffer's noise, eq. 4.1 carries each switch's own gate-referred flicker, from .noise of one quad unit at that mean current (138 nV/rtHz at 10 kHz at tt). IIP3 is a third-order Volterra solution on the same network: fold_gm's surface in its input, output and supply pin, each switch's surface in both terminals, and the second-order currents of both carried through the common-mode network at the beat and sum frequencies before they mix again. Both transconductors' second-order supply currents flow into vgm, whose impedance there comes from a common-mode AC run of the core with a current into vgm. The first-order solution is differential, so vgm is taken at AC ground at the tones and the LO harmonics, as in the gain and noise solutions. The model prints `iip3_vgm_held_dbm`, the same solution with vgm held, beside `iip3_dbm`. The offset carries each quad unit's threshold and mobility mismatch, with the kit's coefficients, to the IF as a change of its rectified current.
 
 | Comparison | Model | Transistors | Run |
 |---|---|---|---|
-| conversion gain at tt, -40 dBm | 11.99 dB | 11.93 dB | same conversion run (agreement bench) |
-| gain at tt, -20.2 dBm | 11.86 dB | 11.74 dB | `make compression` (fourth level) |
-| IIP3 at tt, worse product | -2.5 dBm | -3.5 dBm | `make iip3` |
-| IIP3 at the worst end, ff 1.08 V -40 C | -5.6 dBm | -5.9 dBm | `make iip3-ends` |
-| IF offset at tt, mean | +0.008 mV | -0.016 mV | offset row, 20 mismatch samples |
-| IF offset at tt, 3 sigma | 0.039 mV | 0.033 mV | offset row, 20 mismatch samples |
+| conversion gain at tt, -40 dBm | 12.59 dB | 12.52 dB | same conversion run (agreement bench) |
+| gain at tt at the fourth compression level (-20.5 dBm by the model's reading) | 12.43 dB | 12.31 dB | `make compression` (fourth level) |
+| IIP3 at tt, worse product | -3.5 dBm | -4.4 dBm | `make iip3` |
+| IIP3 at the worst end, ss 1.08 V 125 C | -7.5 dBm | -8.1 dBm | `make iip3-ends` |
+| IF offset at tt, mean | +0.010 mV | -0.007 mV | offset row, 20 mismatch samples |
+| IF offset at tt, 3 sigma | 0.051 mV | 0.061 mV | offset row, 20 mismatch samples |
 
-The model's gain lies within 0.2 dB of the transistors at all 13 points of the model bench (largest +0.19 dB at ff, 1.08 V, -40 C), and its IIP3 within 1 dB of the two-tone at each end, always on the optimistic side by 0.0 to 0.9 dB, and by 1.0 dB at tt. The offset's sensitivity was checked once by hand: the offset deck at tt, with the gate of one finger of a switch A unit driven 10 mV below lop, moved the output by -1.8 uV where the model predicts -4.4 uV. Both offsets are under 0.2% of the 30 mV limit.
+Model figures are from the clean-clone `.ci/run` of 2026-12-24 (commit fb79535); `make compression` and `make iip3` ran in the work tree on the same day on the same netlist. The model's gain lies within 0.17 dB of the transistors at all 13 points of the model bench (largest +0.17 dB at ff, 1.08 V, -40 C; -0.08 dB at ss, 1.08 V, -40 C), and its IIP3 0.2 to 1.5 dB above the two-tone at each end, always on the optimistic side. The offset's sensitivity was checked once by hand, on the unclamped core: the offset deck at tt, with the gate of one finger of a switch A unit driven 10 mV below lop, moved the output by -1.8 uV where the model predicts -4.4 uV. Both offsets are under 0.3% of the 30 mV limit.
 
-The noise figure is 9.9 dB at tt (estimate) and 7.0 to 13.7 dB over the corners and ends, highest at ss_cold with 1.08 V and 125 C. The transconductor's channel noise is three quarters of the output noise at tt. The noise figure stays within 0.001 dB from 10 kHz to 10 MHz IF, so the flicker corner lies below 10 kHz: C2 blocks the transconductor's flicker noise, the tank shorts it at the IF, and the switches carry 0.7 uA. At 10 kHz every flicker source the model carries together makes under 0.3% of the output noise at tt and at the worst end (`doc/error_budget.md`, from `signoff sim signoff/mixer.toml model` at the three corners and their ends, run in the work tree). `doc/error_budget.md` gives each source's share of the noise figure, of the offset and of the gain error at tt and at the worst end (`make budget`, from the signoff run).
+The noise figure is 9.2 dB at tt (estimate) and 7.8 to 11.0 dB over the corners and ends, highest at ss_cold with 1.08 V and 125 C (13.7 dB before the clamp). The transconductor's channel noise is 73% of the output noise at tt. The noise figure at 10 kHz IF stays within 0.005 dB of its 1 MHz value, so the flicker corner lies below 10 kHz: C2 blocks the transconductor's flicker noise, the tank shorts it at the IF, and the switches carry 0.64 uA at tt and 0.86 uA at the worst end. At 10 kHz every flicker source the model carries together makes under 0.3% of the output noise at tt and at the worst end (`doc/error_budget.md`). `doc/error_budget.md` gives each source's share of the noise figure, of the offset and of the gain error at tt and at the worst end (`make budget`, from the model runs of the same clean-clone run).
 
 ![DSB noise figure against IF frequency at tt, model](doc/noise_if.png)
 
@@ -118,35 +116,35 @@ The noise figure is 9.9 dB at tt (estimate) and 7.0 to 13.7 dB over the corners 
 
 | Figure | ss cold, bcs | ss cold, wcs | ff hot 1.08 V, bcs | ff hot 1.08 V, wcs |
 |---|---|---|---|---|
-| gain at the crossing | 7.5 dB | 8.7 dB | 10.2 dB | 11.1 dB |
-| gain over its four ends | 7.5 to 12.0 dB | 8.7 to 12.8 dB | 10.2 to 13.8 dB | 11.1 to 14.3 dB |
+| gain at the crossing | 11.5 dB | 12.1 dB | 12.4 dB | 12.6 dB |
+| gain over its four ends | 11.5 to 12.8 dB | 12.1 to 12.9 dB | 11.9 to 12.6 dB | 12.1 to 12.7 dB |
 | window at the crossing | 31.9% | 31.8% | 36.3% | 36.3% |
-| tank resonance, node a side | 2.533 GHz, 305 fF | 2.364 GHz, 351 fF | 2.528 GHz, 306 fF | 2.360 GHz, 352 fF |
-| start-up | 0.60 us | 0.60 us | 0.90 us | 0.66 us |
+| tank resonance, node a side | 2.517 GHz, 309 fF | 2.389 GHz, 343 fF | 2.501 GHz, 313 fF | 2.378 GHz, 346 fF |
+| start-up | 0.61 us | 0.62 us | 0.96 us | 0.67 us |
 | reference current | 6.91 uA | 5.13 uA | 14.66 uA | 10.88 uA |
 | start-up device drive | -0.76 V | -0.72 V | -0.52 V | -0.47 V |
-| transconductor phase margin | 67.4 deg | 68.3 deg | 92.5 deg | 92.6 deg |
+| transconductor phase margin | 101.7 deg | 98.8 deg | 110.7 deg | 107.0 deg |
 | LO buffer phase margin | 85.7 deg | 87.9 deg | 107.1 deg | 106.3 deg |
 | reference loop peak | -5.5 dB | -5.7 dB | -6.1 dB | -5.8 dB |
 | LO buffer testbench window, power | 33.2%, 0.57 mW | 32.9%, 0.57 mW | 37.0%, 0.85 mW | 37.0%, 0.84 mW |
 
-Every block works at every crossing, and every row limit that applies there is met. The tuning capacitors are two thirds of the source node, so the resonance now follows the MIM corner by about 3.5% either way, against 1.5% before they were added. The lowest gain, 7.5 dB at ss with bcs passives, 1.08 V and -40 C, has that detuning on top of the slow transconductor and a 32% window. The target exits non-zero, because `signoff sim` holds the typical-only gain_typical row (9 dB) at every corner it is given. The row that applies at these corners is gain_corners (5 dB).
+The run is of 2026-12-24 in the work tree, with the clamped core on the merged netlist. Every block works at every crossing, and every row limit that applies there is met; the run ended with each row met, gain_typical's 9 dB too, which `signoff sim` holds at every corner it is given. The tuning capacitors are two thirds of the source node, so the resonance follows the MIM corner by 2 to 3% either way. The lowest gain, 11.5 dB at ss with bcs passives, 1.08 V and -40 C, has that detuning on top of the slow transconductor and a 32% window; before the clamp it was 7.5 dB there, and the gain over the sixteen ends of the crossings now spans 1.4 dB against 6.8 dB.
 
 ### Review runs at tt
 
-These are make targets, run once at tt outside CI with `signoff sim`, each on the extracted core.
+These are make targets, run once at tt outside CI with `signoff sim`, each on the extracted core. Each ran in the work tree on 2026-12-24 with the clamped core on the merged netlist, except `make rnoise` (fold_load alone, unchanged since it ran).
 
 | Target | What it shows | Result |
 |---|---|---|
-| `make iip3` | two tones at 2.410 and 2.412 GHz, -30 dBm each | IIP3 -3.5 dBm from the 8 MHz product and -3.3 dBm from the 14 MHz product |
-| `make compression` | gain from -40 to -5 dBm available | 11.9 dB small-signal, 1 dB compression at -14.7 dBm |
-| `make tank` | resonance of the source node with the quad idle, and the resonant-tail gain expression | 2.440 GHz, 329 fF a side, tank Q 7.50, Zt 1.49 kohm, k_in 0.77, Gm 7.96 mS, k_o 0.71, RL 7.78 kohm: (2/pi) Gm k_in k_o [RL ∥ (8/pi^2) Zt] gives 9.2 dB against 11.9 dB from the conversion bench |
-| `make window` | conduction window and lop-lon skew | 36.6% and 0.05 ps |
+| `make iip3` | two tones at 2.410 and 2.412 GHz, -30 dBm each | IIP3 -4.4 dBm from the 8 MHz product and -4.3 dBm from the 14 MHz product |
+| `make compression` | gain from -40 to -5 dBm available | 12.5 dB small-signal, 1 dB compression at -15.3 dBm |
+| `make tank` | resonance of the source node with the quad idle, and the resonant-tail gain expression | 2.444 GHz, 328 fF a side, tank Q 7.50, Zt 1.49 kohm, k_in 0.77, Gm 9.26 mS (fold_gm alone on the core's vgm level), k_o 0.67, RL 7.78 kohm: (2/pi) Gm k_in k_o [RL ∥ (8/pi^2) Zt] gives 10.1 dB against 12.5 dB from the conversion bench |
+| `make window` | conduction window and lop-lon skew | 36.7% and 0.05 ps |
 | `make rnoise` | .noise of an rppd load against 4kTR at 1 MHz | ratio 1.000 for 7.78 kohm (schematic of fold_load) |
-| `make flatness` | gain at 2.40, 2.44 and 2.48 GHz, LO tracking | 11.94, 12.10 and 12.16 dB |
+| `make flatness` | gain at 2.40, 2.44 and 2.48 GHz, LO tracking | 12.52, 12.73 and 12.84 dB |
 | `make model` | the model at tt and its four ends | as the model rows of the signoff run |
 
-The expression reads 2.7 dB under the transistors. It assumes 50% windows and a square commutation, while the quad conducts for 36.6% of the period with rounded edges. The model solves the switched network over the LO harmonics and prints its own reading of the expression (9.8 dB), with Gm k_in taken as the short-circuit current into the source node.
+The expression reads 2.4 dB under the transistors. It assumes 50% windows and a square commutation, while the quad conducts for 36.7% of the period with rounded edges. The tank bench first powered fold_gm alone from vdd, which with the clamp read 19.9 mS and an expression of 16.7 dB; it now copies the core's vgm level. The model solves the switched network over the LO harmonics and prints its own reading of the expression (10.1 dB), with Gm k_in taken as the short-circuit current into the source node.
 
 ![Gate drive and IF output at tt](doc/conversion.png)
 
@@ -181,23 +179,23 @@ The I/Q pair is on schematics: no block of it is drawn yet, and the source node 
 
 ### Results of the I/Q pair
 
-The rows come from `signoff run signoff/iq.toml` (kind models, project rows), every block a schematic, run in the work tree on 2026-12-24 and again by `.ci/run` in a clean clone, with identical figures. The configuration ends in SIGNOFF OPEN: four rows are missed and stand in `signoff/pending` with their best figures. The first form's figures are given for comparison, from the same configuration before this change.
+The rows come from `signoff run signoff/iq.toml` (kind models, project rows), every block a schematic, as `.ci/run` ran it in a clean clone on 2026-12-24 (commit fb79535), with the clamped transconductor in fold_core_iq. The configuration ends in SIGNOFF OPEN: four rows are missed and stand in `signoff/pending` with their best figures. The first form's figures are given for comparison, from the same configuration before the LO path's second form and the clamp. Where the tt column gives a range, it spans tt and its four supply and temperature ends.
 
 | Row | Limit | tt | Worst | Where | First form, worst | Status |
 |---|---|---|---|---|---|---|
-| iq_gain_typical | at least 9 dB | 11.48 dB | | tt | 11.86 dB | met |
-| iq_gain_corners | at least 5 dB | 9.1 to 14.3 dB | 6.8 dB | ss_cold, 1.08 V, -40 C | 6.0 dB | met |
-| iq_flatness | at most 1.5 dB | 0.15 dB | 1.33 dB | ss_cold | 8.28 dB | met |
-| iq_image_rejection | at least 40 dB | 69.7 dB | 69.7 dB | tt | 47.4 dB | met |
-| iq_source_balance | at least 35 dB with 0.5 dB and 3 degrees of source imbalance | 50.3 dB | 41.3 dB | ss_cold | 29.0 dB | met |
-| iq_image_rejection_mismatch | at least 30 dB in each of 20 samples | 20.6 to 51.6 dB | 20.6 dB | tt, sample 10 | 21.8 dB (7 under 30) | missed (3 under 30) |
-| iq_gap | at least 3 ps | 10.5 ps | -6.5 ps | ff_hot, 1.32 V, 125 C | -12.4 ps | missed at the 125 C ends |
-| iq_power | at most 4 mW | 4.78 mW | 5.72 mW | ff at 1.2 V, 27 C | 5.10 mW | missed |
+| iq_gain_typical | at least 9 dB | 12.33 dB | | tt | 11.86 dB | met |
+| iq_gain_corners | at least 5 dB | 11.7 to 13.2 dB | 11.2 dB | ss_cold, 1.08 V, -40 C | 6.0 dB | met |
+| iq_flatness | at most 1.5 dB | 0.21 dB | 0.89 dB | ss_cold | 8.28 dB | met |
+| iq_image_rejection | at least 40 dB | 68.3 to 82.4 dB | 62.7 dB | ff_hot, 1.32 V, 125 C | 47.4 dB | met |
+| iq_source_balance | at least 35 dB with 0.5 dB and 3 degrees of source imbalance | 51.1 dB | 42.2 dB | ss_cold | 29.0 dB | met |
+| iq_image_rejection_mismatch | at least 30 dB in each of 20 samples | 23.6 to 48.8 dB | 23.6 dB | tt, sample 16 | 21.8 dB (7 under 30) | missed (10 under 30) |
+| iq_gap | at least 3 ps | -5.4 to 28.8 ps | -6.5 ps | ff_hot, 1.32 V, 125 C | -12.4 ps | missed at the 125 C ends |
+| iq_power | at most 4 mW | 4.37 mW | 4.93 mW | ff at 1.2 V, 27 C | 5.10 mW | missed |
 | iq_divider | 1 | 1 | 0 | ss_cold | 0 | missed at the slow corners |
-| iq_startup | at most 2 us | 1.74 us | 1.80 us | ss_cold and ff_hot | 1.74 us | met |
-| iq_stability | at least 60 deg | 87.7 deg | 67.9 deg | ss_cold | 67.9 deg | met |
+| iq_startup | at most 2 us | 1.74 us | 1.80 us | ff_hot | 1.74 us | met |
+| iq_stability | at least 60 deg | 106.5 deg | 98.1 deg | ss_cold | 67.9 deg | met |
 
-The image rejection without mismatch is 70 to 88 dB over the thirteen corners and ends, and the four windows agree within 0.01% at each of them (15.9 to 26.5%). The gap is 11 to 38 ps at every -40 C end and -1.8 to -6.5 ps at every 125 C end, where the switch threshold is lowest. The divider passes every point at tt and ff_hot; at ss_cold and at ss, 1.08 V, 125 C it divides 4.0 and 4.80 GHz, but not 6.0 GHz (the restorers do not toggle at 3 GHz there), and 4.96 GHz at -6 dBm comes out with 41.7% duty at ss_cold. The mismatch and image-rejection-under-imbalance rows read one 20 MHz IF period (RF at 2.42 GHz, 20 to 70 ns); that short read was checked against the 10 MHz read at tt and in four mismatch samples of the first form and agreed within 0.9 dB.
+The image rejection without mismatch is 62.7 to 82.4 dB over the thirteen corners and ends. The gap is 11 to 38 ps at every -40 C end and -1.8 to -6.5 ps at every 125 C end, where the switch threshold is lowest. The divider passes every point at tt and ff_hot; at ss_cold and at ss, 1.08 V, 125 C it divides 4.0 and 4.80 GHz, but not 6.0 GHz (the restorers do not toggle at 3 GHz there), and 4.96 GHz at -6 dBm comes out with 41.7% duty at ss_cold. Under mismatch 10 of the 20 samples read under 30 dB (the median 30.1 dB); before the clamp 3 did (median 33.0 dB). The samples draw other values since the netlist changed, so no sample follows its earlier figure, and the change is not explained further. The mismatch and image-rejection-under-imbalance rows read one 20 MHz IF period (RF at 2.42 GHz, 20 to 70 ns); that short read was checked against the 10 MHz read at tt and in four mismatch samples of the first form and agreed within 0.9 dB.
 
 With the 2 x LO source 0.5 dB and 3 degrees out of balance, q moves from 90.0 to 89.7 degrees after i at tt and to 90.2 degrees at ss_cold (`benches/divider.sp`). The shared tail's common-mode rejection at 4.8 GHz is only 3.9 dB at tt and 6.0 dB at ss_cold, measured as the clock devices' gate-source swing under a differential input against that under a common one, but the crossing follows the difference because both clock devices of a latch share the tail.
 
@@ -205,13 +203,13 @@ The power bench gives each block its own supply in a copy of fold_iq and prints 
 
 | Block | tt | ss | ff |
 |---|---|---|---|
-| transconductor pair | 1.29 mW | 0.85 mW | 1.86 mW |
+| transconductor pair with its clamp | 0.88 mW | 0.72 mW | 1.07 mW |
 | divider, latches and restorers | 1.95 mW | 1.72 mW | 2.22 mW |
 | gates and drivers | 1.51 mW | 1.41 mW | 1.60 mW |
 | reference | 0.03 mW | 0.03 mW | 0.04 mW |
-| total | 4.78 mW | 4.00 mW | 5.72 mW |
+| total | 4.37 mW | 3.87 mW | 4.93 mW |
 
-The latches take 0.30 mA each at tt and the restorers' four sense tails 0.53 mA. Cheaper cuts of the gates and of the sense tails were measured at 4.29 and 4.09 mW at tt, and both lost the windows at ss_cold (`doc/failures.md`), so the power row stays open at every corner.
+The shares are from the same clean-clone run. Before the clamp the transconductor pair took 1.29, 0.85 and 1.86 mW and the totals were 4.78, 4.00 and 5.72 mW. The latches take 0.30 mA each at tt and the restorers' four sense tails 0.53 mA. Cheaper cuts of the gates and of the sense tails were measured at 4.29 and 4.09 mW at tt, and both lost the windows at ss_cold (`doc/failures.md`), so the power row stays open at tt and ff (the ss corner, 3.87 mW, is under the limit).
 
 `make divider-curve` records the least 2 x LO power at which the divider locks (output at half the input within 0.1%) with q a quarter period after i, from 3 to 7 GHz, on the schematic (`review/divider.toml`, run in the work tree on 2026-12-24, 26 minutes on 3 cores). The restorers' duty is not part of this test; it is printed at the top power and drawn hollow where it is off 50 +- 5%.
 
@@ -247,13 +245,13 @@ Every figure is over its budget, the widths about seven times. About 3.4 ps of t
 
 ### Review runs of the I/Q pair
 
-These are make targets, run once outside CI with `signoff sim` on the schematic of the I/Q pair with the second LO path, in the work tree on 2026-12-24. The two-tone deck runs to 800 ns and each figure is read from 200 to 700 ns and again from 300 to 800 ns; a figure whose two readings differ by more than 1 dB is not reported as measured. The IIP2 rows are review figures against the 50 dBm a direct-conversion receiver usually asks; the specification sets no IIP2 limit.
+These are make targets, run once outside CI with `signoff sim` on the schematic of the I/Q pair with the second LO path, in the work tree on 2026-12-24. `make iq-image` and `make iq-iip3` ran again with the clamped transconductor; `make iq-settling`, `make iq-iip2` and `make iip2` were not rerun with it. The two-tone deck runs to 800 ns and each figure is read from 200 to 700 ns and again from 300 to 800 ns; a figure whose two readings differ by more than 1 dB is not reported as measured. The IIP2 rows are review figures against the 50 dBm a direct-conversion receiver usually asks; the specification sets no IIP2 limit.
 
 | Target | What it shows | Result |
 |---|---|---|
-| `make iq-image` | RF at 2.41 GHz and at its image, 2.39 GHz, each read as I + jQ from 20 to 120 ns | image response 11.37 dB on I and Q, image rejection 68.2 dB read directly against 67.6 dB from the gain and phase errors |
-| `make iq-settling` | the conversion deck run to 320 ns, image rejection read from 20 ns and from 200 ns | 67.6 dB from 20 ns and 82.3 dB from 200 ns at tt without mismatch; the rows read from 20 ns, so their figures are the lower ones |
-| `make iq-iip3` | two tones at 2.410 and 2.412 GHz, -30 dBm each, worse product of I and Q | -0.5 dBm at tt (-0.2 dBm in the second window) and -1.0 dBm at ff_hot, 1.32 V, -40 C, the highest-gain end (14.6 dB), in both windows; the high-side and low-side products now agree within 0.8 dB |
+| `make iq-image` | RF at 2.41 GHz and at its image, 2.39 GHz, each read as I + jQ from 20 to 120 ns | image response 11.94 dB on I and Q, image rejection 67.2 dB read directly against 72.3 dB from the gain and phase errors (before the clamp 68.2 against 67.6 dB) |
+| `make iq-settling` | the conversion deck run to 320 ns, image rejection read from 20 ns and from 200 ns | 67.6 dB from 20 ns and 82.3 dB from 200 ns at tt without mismatch, before the clamp; the rows read from 20 ns, so their figures are the lower ones |
+| `make iq-iip3` | two tones at 2.410 and 2.412 GHz, -30 dBm each, worse product of I and Q | -1.6 dBm at tt (the two windows within 0.1 dB) and -6.1 dBm at ss_cold, 1.08 V, 125 C, the single mixer's worst two-tone end with the clamp (windows within 0.03 dB); at tt the high-side products read 0.9 to 1.0 dB worse than the low-side ones, at ss_cold within 0.04 dB. Before the clamp: -0.5 dBm at tt and -1.0 dBm at ff_hot, 1.32 V, -40 C |
 | `make iq-iip2` | the 2 MHz beat of the same tones, 20 mismatch samples at tt | not measured: in all 20 samples the two windows differ by more than 1 dB, because the beat (1 to 16 uV) lies within the floor of the neighbouring 2 MHz bins (1 to 9 uV, their median), not above it. Taking the beat plus that floor as the largest product, IIP2 is at least 39.6 dBm in every sample (at least 45.5 dBm in half of them); this is a bound, not a reading |
 | `make iip2` | the same for the single mixer (extracted core), from an earlier run | 37.8 to 78.1 dBm, 11 of 20 samples under 50 dBm; read before the beat was read on the data's own time step, and not rerun |
 
@@ -275,7 +273,7 @@ One block a file in `cells/`, each a hand-written SPICE subcircuit on the kit's 
 | fold_tank | lumped symmetric inductor, 12.65 nH a side, k 0.5, grounded centre tap, oxide and substrate network, Q 7.5 at 2.44 GHz | yp yn ct |
 | fold_mixer | the blocks above and the estimated wire loads of the routes between them | rfp rfn loinp loinn ifp ifn vdd vss |
 
-fold_core is drawn by `layout/fold_core.py`, one klayout.db script on the kit's PCells. The two transconductor sides, each Cin, inverter, feedback resistor, one half of the virtual supply's MIM and C2, are mirrored about the centre line. The quad is one row, dummy a1 b1 c1 d1 d2 c2 b2 a2 dummy, so each switch's two units sit symmetric about the centre, and its lop, lon, ifp, yp, yn and ifn buses are crossed alike by every strip and riser. The tuning capacitors sit above the quad with their top plates on vss. The clamp's header runs along the top under the vdd rail, xheada on the rfp side and xheadb on the rfn side, with xdiode between them on the centre line in the same well and the xcopy units below it. Its drains and both inverters' PMOS sources and wells meet on vgm through the MIM halves' top plates. Every finger is 10 um or less, because the kit's model holds only up to about 15 um a finger, and the extracted core carries one device a finger (see `doc/failures.md`). The inverter wells are on vgm, so they are kept clear of the header's well on vdd. Sizes and the number of copies come from the script's SIZE table, and positions follow from the PCells' boxes. `make layout` writes `build/gds/fold_core.gds`.
+fold_core is drawn by `layout/fold_core.py`, one klayout.db script on the kit's PCells. The two transconductor sides, each Cin, inverter, feedback resistor, one half of the virtual supply's MIM and C2, are mirrored about the centre line. The quad is one row, dummy a1 b1 c1 d1 d2 c2 b2 a2 dummy, so each switch's two units sit symmetric about the centre, and its lop, lon, ifp, yp, yn and ifn buses are crossed alike by every strip and riser. The tuning capacitors sit above the quad with their top plates on vss. The clamp's header runs along the top under the vdd rail, xheada on the rfp side and xheadb on the rfn side, with xdiode between them on the centre line in the same well and the xcopy units below it. Its drains and both inverters' PMOS sources and wells meet on vgm through the MIM halves' top plates. Every finger is 10 um or less, because the kit's model holds only up to about 15 um a finger (see `doc/failures.md`). Magic extracts one device a finger; `make extracted` merges each group of parallel fingers of equal size into one device with m (`layout/merge_fingers.py`), and that netlist is the one every configuration simulates. The inverter wells are on vgm, so they are kept clear of the header's well on vdd. Sizes and the number of copies come from the script's SIZE table, and positions follow from the PCells' boxes. `make layout` writes `build/gds/fold_core.gds`.
 
 The kit has inductor PCells for layout but no ngspice model of an inductor, so the tank is the project's own lumped model. It is not drawn, sits outside the core, and is tuned to the extracted source node. The wire loads use the kit's `cparasitic`, which follows the corner.
 
@@ -288,13 +286,13 @@ make conversion    # main bench at tt: prints gain_db and window_pct
 make test          # unit tests, the pending list, the layout, and signoff run on every configuration
 ```
 
-Each target that simulates draws the layout and installs NumPy and pytest first, so either command works alone in a fresh clone. `make iq` runs the I/Q pair's conversion bench at tt, `make divider-curve` the divider's sensitivity curve (26 minutes on 3 cores) and `make lo-windows` the LO path's window spread over 20 mismatch samples (about 5 minutes on 3 cores).
+Each target that simulates draws the layout, extracts and merges it (`make extracted`) and installs NumPy and pytest first, so either command works alone in a fresh clone. `make iq` runs the I/Q pair's conversion bench at tt, `make divider-curve` the divider's sensitivity curve (26 minutes on 3 cores) and `make lo-windows` the LO path's window spread over 20 mismatch samples (about 5 minutes on 3 cores).
 
 `signoff` is the project's sign-off, and its last line is its verdict. Only SIGNOFF PASS is signed off. While a row stands in `signoff/pending`, a clean run of its configuration ends in SIGNOFF OPEN, as the I/Q pair's does today.
 
 After a signoff run of the mixer, `make budget` writes `doc/error_budget.md` from its model runs. `make plots` draws the curves of `doc/` from the runs of `make conversion tank compression iip3 flatness model`. The datasheet is `doc/datasheet.md`.
 
-Bench times with the extracted core, on one thread each. Timed at tt with the machine nearly idle: conversion 78 s, flatness 159 s (three tones of 53 s) and the model about 85 s, of which its own conversion run is 70 s. Timed within the full mixer run with every core busy: conversion 74 to 88 s, model 98 to 117 s, agreement 90 to 97 s, power 27 s, twotone 194 s (ff_hot, 1.08 V, -40 C), offset about 20 s a sample, and startup, stability and linesense 1 to 2 s. The flatness and twotone decks are over the 2 minute aim for one deck (see `doc/failures.md`). Compression takes 8.5 minutes (seven levels), `make iip3-ends` about 7 minutes and `make crossings` 7.6 minutes on 8 cores. A `signoff run signoff/mixer.toml` took 16.7 minutes on 8 cores, of which the rows took 710 s and the two planted faults 292 s. `.ci/run` took 63.0 minutes (3781 s) on 8 cores in a clean clone with an empty HOME on 2026-12-24, with the clamped core, far over the 30 minute aim: the core's configuration took about 9 minutes (rows 539 s), the I/Q pair's about 7.5 (rows 398 s, fault 50 s) and the mixer's about 46 (rows 2454 s, faults 307 s). The drawn clamp's header has 120 fingers of 10 um, and the extracted core now carries 228 devices against about 50 before, so a conversion run on it takes about 4.8 minutes against 78 s, and the model's and two-tone runs grow alike. The bench times given above are from the unclamped core. Before the clamp, the last clean-clone run took 28.1 minutes (1684 s). In the I/Q configuration the longest job is the flatness command bench (three one-tone decks of 53 to 96 s each, one after the other), and no deck runs over 2 minutes on one thread (the longest, a conversion run at ff_hot, 1.32 V, -40 C, takes 108 s; the start-up deck 62 to 69 s). The single mixer's figures in that run equal those above.
+Bench times with the extracted core (merged netlist), on one thread each, read from the run folders of the clean-clone `.ci/run` of 2026-12-24 with every core busy: conversion 39 to 57 s, model 48 to 65 s, agreement 48 to 51 s, flatness 83 to 88 s (three tones), power 13 to 16 s, twotone 73 s (ss_cold, 1.08 V, 125 C), offset 18 to 29 s a sample, and startup, stability and linesense 0 to 2 s. Outside CI, `make compression` (seven levels), `make crossings` and `make iip3-ends` each take a few minutes on 8 cores. `.ci/run` took 18.1 minutes (1083 s) on 8 cores in that clean clone with an empty HOME, within the 30 minute aim: the core's configuration about 2 minutes (rows 100 s), the I/Q pair's about 9.5 (rows 504 s, fault 50 s) and the mixer's about 6.5 (rows 349 s, faults 43 s). With Magic's netlist of one device a finger (228 transistors) the same CI took 63.0 minutes (3781 s), a conversion run about 4.8 minutes, and before the clamp 28.1 minutes (1684 s). The I/Q pair, all schematics, is now the longest configuration: its flatness command bench runs three one-tone decks one after the other (215 to 307 s in all), and its longest single deck is a conversion run of 139 s.
 
 ## Verification
 
@@ -315,7 +313,7 @@ Bench times with the extracted core, on one thread each. Timed at tt with the ma
 
 `signoff/pending` lists what is not met or not built, and `make test` prints it. Every row, cell and fault of the specification is built and met for the single mixer. The I/Q pair's missed rows stand there with their best figures (power, the divider at the slow corners, the gate gap at the 125 C ends, and image rejection under mismatch), and so does the model's IIP2, which is not written yet. The design review findings and their coverage are in `doc/design_review.rst`, and the failures met on the way are in `doc/failures.md`.
 
-- The gain spreads 5.1 dB over the corners and ends, because the self-biased transconductor follows the supply. A supply-independent bias would be an architecture change.
+- The transconductor clamp misses two of its own targets: the pair's power at ff is 22.3% over tt's (20% aimed for) and the noise figure spreads 3.1 dB over the ends (3 dB aimed for); see The transconductor held over supply and temperature.
 - The tuning capacitors make the resonance follow the MIM corner by about 3.5% either way.
-- The model's IIP3 is 0.0 to 1.0 dB optimistic against the two-tone runs, and its offset sensitivity to one unit's threshold reads about 2.5 times the transistors' in the one check made.
-- The flatness deck takes 159 s on one thread, over the 2 minute aim for one deck.
+- The model's IIP3 is 0.2 to 1.5 dB optimistic against the two-tone runs, and its offset sensitivity to one unit's threshold reads about 2.5 times the transistors' in the one check made.
+- The I/Q pair's flatness command bench runs its three one-tone decks one after the other, 215 to 307 s in the clean-clone run.

@@ -198,3 +198,9 @@ The 0.6 um header was first drawn as 120 fingers of 10 um a half, and the diode 
 
 ### Fingers past the model's range
 The header was then drawn with 40 um fingers (30 a half) and the diode with two of 45 um, 175 devices in all. The tt gain moved from 12.6 to 13.4 dB and the clamp current from 0.37 to 0.46 mA an inverter, with the same W/L. A direct run of sg13_lv_pmos at L = 0.6 um and a 0.45 V gate drive shows why: the current a micron is flat up to 15 um a finger (0.88 to 0.83 uA/um), falls by 35% at 20 um, and at 45 and 90 um a finger is 100 and 500 times too low. The kit's model is not valid there. The header went back to 10 um fingers at 0.3 um length (60 a half, the diode five of 9 um), which keeps the same W/L with half the fingers of the 0.6 um header: 228 devices.
+
+### The header's fingers merged for simulation
+With the 0.3 um header the extracted core still carried 228 transistors, one a finger, and the clean-clone `.ci/run` took 63 minutes, a conversion run about 4.8 minutes. Fingers that share all four nets, model and size are exactly parallel in a netlist without wire resistance, so `make extracted` now takes Magic's netlist (`signoff extract` with the configuration's own netlist set aside) and merges each such group into one device with m, keeping the group's total diffusion areas and perimeters (`layout/merge_fingers.py`, 12 transistors). At tt and its four ends the conversion gain moved by at most 0.001 dB and a run went from 262 to 45 s on one thread; over every row of the next clean-clone run the figures moved by at most 0.006 dB, and that run took 18.1 minutes. The offset row moved more (3 sigma 0.061 against 0.045 mV): a merged device draws one width and length error for all its fingers, as the schematic's multi-finger devices do, where Magic's netlist drew one a finger.
+
+### Noise-figure spread just over its target
+The noise figure spreads 3.13 dB over the ends (7.83 dB at ff, 1.32 V, -40 C to 10.96 dB at ss, 1.08 V, 125 C), against 3 dB aimed for. The worst end is where the header sits in triode and the inverters run self-biased from 1.08 V, so it follows the inverter's own current there and not the clamp. The three sizings recorded above (the first sizes, the 2.5 times inverter with the clamp lowered to 26.7 times the diode, and the drawn core with 0.3 um header fingers) were judged on gm k_in^2 at the 125 C ends, which sets that end's noise; the model's noise figure over all ends was read on the last one only. Raising gm at that end further needs a wider inverter, which raises the pair's current at every other end as well.
