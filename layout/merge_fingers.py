@@ -16,7 +16,8 @@ import re
 import sys
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
-JUNCTION = ("ad", "as", "pd", "ps")  # drain-side and source-side pairs follow a swap
+JUNCTION = ("ad", "as", "pd", "ps")
+MIRROR = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}  # the other side of a member drawn the other way
 SCALE = {"": 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
          "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?$", re.I)
@@ -101,8 +102,7 @@ def merge(text, source="the netlist"):
         for key in JUNCTION:
             # ad and pd belong to the first member's drain net d; a member drawn the other
             # way round has them on its source side.
-            mirror = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}[key]
-            mean[key] = sum(m * value(p[key] if md == d else p[mirror])
+            mean[key] = sum(m * value(p[key] if md == d else p[MIRROR[key]])
                             for _, md, _, p, m in members) / total
         words = [name, d, g, s, b, model]
         words += [f"{key}={mean[key]:.6g}" for key in JUNCTION]
