@@ -105,7 +105,7 @@ budget: python-packages
 
 # shortest bench of each block at the crossings of the ranges, once, outside CI
 crossings: $(SIMULATE)
-	$(SIGNOFF) sim review/crossings.toml stability startup lobuf tank conversion \
+	$(SIGNOFF) sim review/crossings.toml stability startup linesense lobuf tank conversion \
 		--corner ss_cold_bcs,ss_cold_wcs,ss_cold_highv_bcs,ss_cold_highv_wcs,ff_lowv_hot_bcs,ff_lowv_hot_wcs -j 6 --out build/crossings
 
 # the divider's least 2 x LO power against frequency at three corners and the slow hot end, outside CI

@@ -14,11 +14,14 @@ xpdiode pgate pgate vdd vdd sg13_lv_pmos w=24u l=6u ng=3 ; W/L 4 for Vsg 0.56 to
 xpmirror ncas pgate vdd vdd sg13_lv_pmos w=24u l=6u ng=3 ; matches xpdiode
 
 * START-UP
-* xstart pulls pgate into nbias while kick is high. xsense takes kick low once one eighth
-* of Iref beats the pull-up, which at full supply is 33 to 67 % of the final Iref.
-xpullup kick vss vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 ; 0.45 to 0.65 uA, minimum width and long
-xsense kick nbias vss vss sg13_lv_nmos w=1u l=4u ng=1 ; Iref/8, 1 um wide to avoid the narrow-width threshold shift
-xstart pgate kick nbias vss sg13_lv_nmos w=1u l=1u ng=1 ; short and 1 um wide for a strong kick
+* xstart pulls pgate into nbias while kick is high. xsense takes kick low once a quarter of
+* Iref beats the pull-up, at 10 to 64 % of the final Iref over the corners and ends. The pull-up
+* is strongest cold at 1.32 V, where Iref is lowest, so xsense is sized for that end. The I/Q
+* divider on nbias can rest free-running, and with a 1 um xstart it left the 1 us ramp at ff_hot
+* that way, so xstart is 2 um wide.
+xpullup kick vss vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 ; 0.28 to 1.06 uA, minimum width and long
+xsense kick nbias vss vss sg13_lv_nmos w=2u l=4u ng=1 ; Iref/4, 1.55 times the pull-up at ss, 1.32 V, -40 C
+xstart pgate kick nbias vss sg13_lv_nmos w=2u l=1u ng=1 ; short for a strong kick
 
 * QUAD REPLICA
 * vblo = 2/3*(Vgs(xreplica) - Iref*xrdrop). The ratio alone lets the offset below the quad

@@ -379,3 +379,8 @@ cases from a later reading of the plan. R6 to R8 concern the noise and error mod
        bounded at 39.6 dBm or more (run before the clamp, not rerun). The conversion's image
        rejection read 67.6 dB from 20 ns and 82.3 dB from 200 ns at tt before the clamp.
      - ``make iq-iip3``, ``make iq-iip2``, ``make iq-settling``
+   * - R32
+     - At 1.32 V and -40 C the start-up device never turned off, so Iref followed the supply.
+     - medium
+     - xsense and xstart are 2 um wide; xstart ends at least 0.53 V under threshold.
+     - rows ``startup_ends``, ``startup_released``, ``reference_line``

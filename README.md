@@ -20,7 +20,7 @@ Two complementary inverters with resistive self-bias turn the RF voltage into cu
 
 The rows come from `signoff run signoff/mixer.toml` and `signoff run signoff/fold_core.toml` as `.ci/run` ran them in a clean clone on 2026-12-24 (commit fb79535), with the clamped transconductor. In both configurations fold_core is the netlist extracted from its layout, and the other blocks are schematics with estimated wire loads on the routes between them. The extracted netlist is Magic's with each group of parallel fingers of equal size merged into one device with m (`make extracted`, see The drawn core below); against the clean-clone run before the merge every row's figure moved by at most 0.006 dB (the model's IIP3), 0.002 dB for the gains and 0.005 us for the start-up, the offset row's excepted. The mixer's configuration is of kind models, and signoff labels its rows "met on the schematic" because the blocks around the core are schematics; its run folders hold the extracted core. Both configurations ended in SIGNOFF PASS.
 
-The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives wcs) and ff_hot (ff, 1.32 V, 125 C, passives bcs). The gain, noise figure and IIP3 rows also run each corner at both supply ends and both temperature ends. The noise figure is an estimate: the model takes each device's noise density from .noise at frozen switch states, because ngspice has no periodic noise analysis.
+The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives wcs) and ff_hot (ff, 1.32 V, 125 C, passives bcs). The gain, noise figure, IIP3 and start-up rows also run each corner at both supply ends and both temperature ends, and the line rows run each corner at 1.32 V at both temperature ends, where 0.9 vdd stays inside the supply range. The noise figure is an estimate: the model takes each device's noise density from .noise at frozen switch states, because ngspice has no periodic noise analysis.
 
 | Row | Limit | tt | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|
@@ -112,23 +112,25 @@ The noise figure is 9.2 dB at tt (estimate) and 7.8 to 11.0 dB over the corners 
 
 ### Crossings
 
-`make crossings` runs each block's shortest bench once at the crossings that the ranges allow: slow and cold (ss, 1.08 V, -40 C) and fast and hot at low supply (ff, 1.08 V, 125 C), each with the bcs and with the wcs passives (`review/crossings.toml`). The conversion bench also ran at the four supply and temperature ends of each crossing. Every figure is with the extracted core.
+`make crossings` runs each block's shortest bench once at the crossings that the ranges allow: slow and cold (ss, -40 C) at 1.08 V and at 1.32 V, and fast and hot at low supply (ff, 1.08 V, 125 C), each with the bcs and with the wcs passives (`review/crossings.toml`). The conversion, start-up and line benches also ran at the supply and temperature ends of their rows at each crossing. Every figure is with the extracted core.
 
-| Figure | ss cold, bcs | ss cold, wcs | ff hot 1.08 V, bcs | ff hot 1.08 V, wcs |
-|---|---|---|---|---|
-| gain at the crossing | 11.5 dB | 12.1 dB | 12.4 dB | 12.6 dB |
-| gain over its four ends | 11.5 to 12.8 dB | 12.1 to 12.9 dB | 11.9 to 12.6 dB | 12.1 to 12.7 dB |
-| window at the crossing | 31.9% | 31.8% | 36.3% | 36.3% |
-| tank resonance, node a side | 2.517 GHz, 309 fF | 2.389 GHz, 343 fF | 2.501 GHz, 313 fF | 2.378 GHz, 346 fF |
-| start-up | 0.61 us | 0.62 us | 0.96 us | 0.67 us |
-| reference current | 6.91 uA | 5.13 uA | 14.66 uA | 10.88 uA |
-| start-up device drive | -0.76 V | -0.72 V | -0.52 V | -0.47 V |
-| transconductor phase margin | 101.7 deg | 98.8 deg | 110.7 deg | 107.0 deg |
-| LO buffer phase margin | 85.7 deg | 87.9 deg | 107.1 deg | 106.3 deg |
-| reference loop peak | -5.5 dB | -5.7 dB | -6.1 dB | -5.8 dB |
-| LO buffer testbench window, power | 33.2%, 0.57 mW | 32.9%, 0.57 mW | 37.0%, 0.85 mW | 37.0%, 0.84 mW |
+| Figure | ss cold 1.08 V, bcs | ss cold 1.08 V, wcs | ss cold 1.32 V, bcs | ss cold 1.32 V, wcs | ff hot 1.08 V, bcs | ff hot 1.08 V, wcs |
+|---|---|---|---|---|---|---|
+| gain at the crossing | 11.5 dB | 12.1 dB | 12.1 dB | 12.0 dB | 12.4 dB | 12.6 dB |
+| gain over its four ends | 11.5 to 12.8 dB | 12.0 to 12.9 dB | 11.5 to 12.8 dB | 12.0 to 12.9 dB | 11.9 to 12.6 dB | 11.8 to 12.6 dB |
+| window at the crossing | 31.9% | 31.8% | 37.1% | 37.0% | 36.3% | 36.3% |
+| tank resonance, node a side | 2.517 GHz, 309 fF | 2.389 GHz, 343 fF | 2.512 GHz, 310 fF | 2.386 GHz, 344 fF | 2.501 GHz, 313 fF | 2.378 GHz, 346 fF |
+| start-up | 0.74 us | 0.80 us | 0.57 us | 0.60 us | 0.96 us | 0.79 us |
+| start-up, worst of its four ends | 1.50 us | 1.03 us | 1.50 us | 1.03 us | 0.96 us | 0.79 us |
+| reference current | 6.91 uA | 5.13 uA | 6.98 uA | 5.18 uA | 14.66 uA | 10.88 uA |
+| start-up device drive | -0.78 V | -0.76 V | -0.77 V | -0.73 V | -0.54 V | -0.49 V |
+| reference current change at 1.32 V, -40 C and 125 C | 0.48%, 1.61% | 0.46%, 0.57% | 0.48%, 1.61% | 0.46%, 0.57% | 0.39%, 0.53% | 0.38%, 0.40% |
+| transconductor phase margin | 101.7 deg | 98.8 deg | 105.9 deg | 101.9 deg | 110.7 deg | 107.0 deg |
+| LO buffer phase margin | 85.7 deg | 87.9 deg | 102.3 deg | 103.1 deg | 107.1 deg | 106.3 deg |
+| reference loop peak | -5.5 dB | -5.7 dB | -5.5 dB | -5.7 dB | -6.1 dB | -5.8 dB |
+| LO buffer testbench window, power | 33.2%, 0.57 mW | 32.9%, 0.57 mW | 38.1%, 0.93 mW | 37.9%, 0.94 mW | 37.0%, 0.85 mW | 37.0%, 0.84 mW |
 
-The run is of 2026-12-24 in the work tree, with the clamped core on the merged netlist. Every block works at every crossing, and every row limit that applies there is met; the run ended with each row met, gain_typical's 9 dB too, which `signoff sim` holds at every corner it is given. The tuning capacitors are two thirds of the source node, so the resonance follows the MIM corner by 2 to 3% either way. The lowest gain, 11.5 dB at ss with bcs passives, 1.08 V and -40 C, has that detuning on top of the slow transconductor and a 32% window; before the clamp it was 7.5 dB there, and the gain over the sixteen ends of the crossings now spans 1.4 dB against 6.8 dB.
+The run is of 2026-12-24 in the work tree, with the clamped core on the merged netlist and the 2 um sense and start-up devices in fold_bias. The ends of the two ss crossings with the same passives are the same points, so their rows of ends agree. Every block works at every crossing. One row limit is missed: with the bcs passives at ss, 1.32 V and 125 C the reference current moves 1.61% from vdd to 0.9 vdd, because the low rppd raises Iref to 15 uA and leaves xncas 88 mV at 0.9 vdd. That case is listed in `signoff/pending` and described in `doc/failures.md`. Every other row that applies there is met. The tuning capacitors are two thirds of the source node, so the resonance follows the MIM corner by 2 to 3% either way. The lowest gain, 11.5 dB at ss with bcs passives, 1.08 V and -40 C, has that detuning on top of the slow transconductor and a 32% window; before the clamp it was 7.5 dB there. The slowest start-up, 1.50 us at ss with bcs passives, 1.08 V and 125 C, is read on the 20 us ramp.
 
 ### Review runs at tt
 

@@ -50,7 +50,7 @@ The IF outputs sit at ground, so the next stage must have a PMOS input or be AC-
 | IF | 10 MHz for the gain figures, 1 MHz for the noise figure |
 | IF load | 1 pF a side to vss |
 
-The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives wcs) and ff_hot (ff, 1.32 V, 125 C, passives bcs). The gain rows also run each corner at both supply ends and both temperature ends. The crossings (ss at 1.08 V and -40 C, ff at 1.08 V and 125 C, each with bcs and with wcs passives) were run once outside CI.
+The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives wcs) and ff_hot (ff, 1.32 V, 125 C, passives bcs). The gain rows also run each corner at both supply ends and both temperature ends. The start-up rows run each corner at both supply ends and both temperature ends, and the line rows at 1.32 V and both temperature ends, where 0.9 vdd stays inside the supply range. The crossings (ss at -40 C with 1.08 V and with 1.32 V, ff at 1.08 V and 125 C, each with bcs and with wcs passives) were run once outside CI.
 
 ## Results
 
@@ -80,7 +80,7 @@ Every figure below is from the clamped transconductor. "Extracted core" means fo
 | Lowest gain at the crossings | | | 11.5 dB | ss, bcs passives, 1.08 V, -40 C | extracted core | make crossings |
 | Core area | | 19615 um2 (302.5 um by 64.8 um) | | | layout | signoff run signoff/fold_core.toml, clean clone |
 
-The drawn core has no DRC errors, matches its schematic in LVS and carries 458 fF of extracted wiring capacitance (signoff run signoff/fold_core.toml). At the crossings the gain_corners limit of 5 dB applies, and every block works there.
+The drawn core has no DRC errors, matches its schematic in LVS and carries 458 fF of extracted wiring capacitance (signoff run signoff/fold_core.toml). At the crossings the gain_corners limit of 5 dB applies, and every block works there. The reference current change misses its 1% there once, at ss with bcs passives, 1.32 V and 125 C (1.61%, make crossings).
 
 ### IIP3, noise figure and gain at every corner and end
 

@@ -21,7 +21,7 @@ The reference current moves 3 to 5% over the last 10% of the supply ramp because
 The reference starts from leakage at tt and on the hot corners, but took 5.4 us at ss_cold without the start-up device. With it ss_cold starts in 0.05 us after a 1 us ramp. This is also why the planted start-up fault is a device that never turns off, not one that never injects.
 
 ## Narrow sense device
-The sense device that turns the start-up off was 0.5 um wide, and its narrow-width threshold shift left the start-up's gate at 0.55 V at ss_cold. It is now 1 um wide and 4 um long.
+The sense device that turns the start-up off was 0.5 um wide, and its narrow-width threshold shift left the start-up's gate at 0.55 V at ss_cold. It was made 1 um wide and 4 um long (2 um wide since, see Start-up device held on cold at 1.32 V).
 
 ## ngspice names
 A net named `ng` collided with the MOS parameter, a parameter named `ln` with the log function, and a vector named `c` with the speed of light. `pi` is not defined in `.param` expressions. `{vdd}` is not replaced inside `.control`, so the power bench multiplies by `v(vdd)` instead.
@@ -204,3 +204,18 @@ With the 0.3 um header the extracted core still carried 228 transistors, one a f
 
 ### Noise-figure spread just over its target
 The noise figure spreads 3.13 dB over the ends (7.83 dB at ff, 1.32 V, -40 C to 10.96 dB at ss, 1.08 V, 125 C), against 3 dB aimed for. The worst end is where the header sits in triode and the inverters run self-biased from 1.08 V, so it follows the inverter's own current there and not the clamp. The three sizings recorded above (the first sizes, the 2.5 times inverter with the clamp lowered to 26.7 times the diode, and the drawn core with 0.3 um header fingers) were judged on gm k_in^2 at the 125 C ends, which sets that end's noise; the model's noise figure over all ends was read on the last one only. Raising gm at that end further needs a wider inverter, which raises the pair's current at every other end as well.
+
+## Start-up device held on cold at 1.32 V
+At 1.32 V and -40 C xstart never turned off at tt, ss or ff. The pull-up (0.15 um by 10 um, gate on vss) sources most there, 0.90 uA at tt and 0.77 uA at ss, while Iref is lowest, and the 1 um xsense sank only Iref/8 of the current the loop would settle to. kick rested at 0.67 to 0.76 V, xstart fed 82 to 93 nA into the loop, and Iref followed the pull-up and with it the supply: the start-up device's drive read -0.03 to -0.06 V, the reference current moved 1.46 to 3.75% from vdd to 0.9 vdd, and the start-up deck failed its release check. The start-up and line rows had run at tt, ss_cold and ff_hot only, and the crossings at 1.08 V only, so that end was never simulated. The rows now run there.
+
+Three cuts were run on the extracted core with the other blocks as schematics:
+- xsense 2 um wide (Iref/4, 1.55 times the pull-up at the worst end) released xstart everywhere, by 0.53 to 0.76 V, with the reference line at most 0.57%. But the I/Q divider came out of the 1 us ramp free-running at ff_hot (see the next entry), and that deck then took 982 s for its 1 us ramp alone, so iq_startup could not finish. Left out.
+- xsense 1.5 um released xstart with 1.16 times the pull-up, too little margin for a corner the rows do not run. Left out.
+- xsense 2 um with xstart 2 um wide is kept. Every mixer row holds, the worst start-up over the ends is 1.03 us (0.87 us before, because the loop now finishes its rise alone from 10 to 64% of Iref), and iq_startup reads 1.74 to 1.80 us at its corners as before.
+A pull-up 20 um long with the 1 um xsense also left the divider free-running at ff_hot and was not run further. xstart still conducts 100 to 1700 nA on both ramps at -40 C. At 125 C the reference starts from leakage before the pull-up can lift kick, as it did before.
+
+## Divider left free-running by the start-up ramp
+With the LO quiet the divider has a free-running state beside its held one at tt, ss_cold and ff_hot. A 50 uA pulse of 100 ps into one master node, with the start-up as it was before, sets it running at full swing (1.0 V at tt, 1.4 V at ff_hot), and it keeps running. Which state the supply ramp leaves it in depends on how nbias comes up. With the kept start-up, the 1 us ramp leaves it running at tt and ss at 1.32 V and 125 C and at ff at 1.32 V and -40 C. The iq_startup row does not run at those ends, and its deck would not finish there. This is not mended and stands in signoff/pending.
+
+## Reference cascode squeezed hot with the bcs passives
+At ss with bcs passives, 1.32 V and 125 C, the reference current moves 1.61% from vdd to 0.9 vdd (vblo 0.90%), against 1%. The low rppd raises Iref to 15 uA, and with it the drop on xrcas, so at 1.19 V only 88 mV is left across xncas and it leaves saturation. The same squeeze gives 1.32 to 1.52% from 1.2 V down to 1.08 V at 125 C at tt, ss and ff, where no row runs. This is not mended and stands in signoff/pending.
