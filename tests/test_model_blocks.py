@@ -74,7 +74,10 @@ def test_curve_fit_recovers_a_known_cubic():
     v = np.linspace(-0.05, 0.05, 21)
     c = fit_curve(v, 5.7e-3 * v - 6.6e-3 * v**2 - 2.35e-2 * v**3)
     np.testing.assert_allclose(c[1:4], [5.7e-3, -6.6e-3, -2.35e-2], rtol=1e-6)
-    np.testing.assert_allclose(c[[0, 4, 5]], 0, atol=1e-12)
+    # The unused terms are judged by what they add at the edge of the range, because dividing
+    # by 0.05**5 lifts the solver's rounding in c[5] to about 1e-12.
+    edge = np.abs(v).max() ** np.array([0, 4, 5])
+    np.testing.assert_allclose(c[[0, 4, 5]] * edge, 0, atol=1e-15)
 
 
 # TABLES
