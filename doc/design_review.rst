@@ -329,7 +329,7 @@ cases from a later reading of the plan. R6 to R8 concern the noise and error mod
      - The header's gate comes from a PMOS diode of its own length and finger width beside it,
        fed by three copies of the reference's diode unit from nbias. pgate and fold_bias's ports
        are unchanged. The start-up bench also waits for vgm and hgate on the fast ramp, and
-       reads 0.50 to 0.62 us at the three corners.
+       reads 0.61 to 0.80 us at the three corners.
      - rows ``startup``, ``reference_live``, ``stability_reference``; ``iq_startup``
    * - R27
      - A header at the reference's density would drop 75 to 135 mV in triode at the weak ends,

@@ -18,28 +18,29 @@ Two complementary inverters with resistive self-bias turn the RF voltage into cu
 
 ## Results
 
-The rows come from `signoff run signoff/mixer.toml` and `signoff run signoff/fold_core.toml` as `.ci/run` ran them in a clean clone on 2026-12-24 (commit fb79535), with the clamped transconductor. In both configurations fold_core is the netlist extracted from its layout, and the other blocks are schematics with estimated wire loads on the routes between them. The extracted netlist is Magic's with each group of parallel fingers of equal size merged into one device with m (`make extracted`, see The drawn core below); against the clean-clone run before the merge every row's figure moved by at most 0.006 dB (the model's IIP3), 0.002 dB for the gains and 0.005 us for the start-up, the offset row's excepted. The mixer's configuration is of kind models, and signoff labels its rows "met on the schematic" because the blocks around the core are schematics; its run folders hold the extracted core. Both configurations ended in SIGNOFF PASS.
+The rows come from `signoff run signoff/mixer.toml` and `signoff run signoff/fold_core.toml` as `.ci/run` ran them in a clean clone on 2026-12-24 (commit 610fa67), with the clamped transconductor. In both configurations fold_core is the netlist extracted from its layout, and the other blocks are schematics with estimated wire loads on the routes between them. The extracted netlist is Magic's with each group of parallel fingers of equal size merged into one device with m (`make extracted`, see The drawn core below); against the clean-clone run before the merge every row's figure moved by at most 0.006 dB (the model's IIP3), 0.002 dB for the gains and 0.005 us for the start-up, the offset row's excepted. The mixer's configuration is of kind models, and signoff labels its rows "met on the schematic" because the blocks around the core are schematics; its run folders hold the extracted core. Both configurations ended in SIGNOFF PASS.
 
 The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives wcs) and ff_hot (ff, 1.32 V, 125 C, passives bcs). The gain, noise figure, IIP3 and start-up rows also run each corner at both supply ends and both temperature ends, and the line rows run each corner at 1.32 V at both temperature ends, where 0.9 vdd stays inside the supply range. The noise figure is an estimate: the model takes each device's noise density from .noise at frozen switch states, because ngspice has no periodic noise analysis.
 
 | Row | Limit | tt | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|
 | gain_typical | at least 9 dB | 12.5 dB | 12.5 dB | tt | transistors, extracted core | met |
-| gain_corners | at least 5 dB | 12.3 to 12.8 dB | 11.9 dB | ff_hot, 1.08 V, -40 C | transistors, extracted core | met in both configurations |
+| gain_corners | at least 5 dB | 12.1 to 12.8 dB | 11.9 dB | ff_hot, 1.08 V, -40 C | transistors, extracted core | met in both configurations |
 | gain_flatness | at most 1.5 dB | | 0.44 dB | ff_hot | transistors, extracted core | met |
 | power | at most 4 mW | | 2.11 mW (1.50 mW least) | ff_hot at 1.2 V, 27 C | transistors, extracted core | met |
 | noise_figure | at most 15 dB | 9.2 dB | 11.0 dB | ss_cold, 1.08 V, 125 C | model, extracted core (estimate) | met |
 | noise_typical (stretch) | at most 13 dB | 9.2 dB | | tt | model, extracted core (estimate) | met |
 | iip3 | at least -10 dBm | -3.5 dBm | -7.5 dBm | ss_cold, 1.08 V, 125 C | model, extracted core | met |
 | model_agreement | at most 1 dB | 0.07 dB | 0.08 dB | ss_cold | model against transistors | met |
-| startup | at most 2 us | | 0.62 us (0.50 us least) | ss_cold | transistors, extracted core | met |
+| startup | at most 2 us | 0.64 us | 0.80 us (0.61 us least) | ss_cold | transistors, extracted core | met |
+| startup_ends | at most 2 us | 0.51 to 0.93 us | 1.03 us | ss_cold, 1.08 V, 125 C | transistors, extracted core | met |
 | stability_transconductor | at least 60 deg | | 98.8 deg | ss_cold | transistors, extracted core | met |
 | stability_lo_buffer | at least 60 deg | 104.9 deg | 87.9 deg | ss_cold | transistors, extracted core | met |
 | stability_reference | at most -2 dB | -5.7 dB | -5.5 dB | ff_hot | transistors, extracted core | met |
 | reference_live (project) | 3 to 25 uA | 8.30 uA | 5.13 uA | ss_cold | transistors, extracted core | met |
-| startup_released (project) | -1.5 to -0.1 V | -0.61 V | -0.51 V | ff_hot | transistors, extracted core | met |
-| reference_line (project) | at most 1% | 0.46% | 0.55% | ss_cold | transistors, extracted core | met |
-| vblo_line (project) | at most 1% | 0.13% | 0.55% | ff_hot | transistors, extracted core | met |
+| startup_released (project) | -1.5 to -0.1 V | -0.60 to -0.67 V | -0.53 V | ff_hot, 1.32 V, 125 C | transistors, extracted core | met |
+| reference_line (project) | at most 1% | 0.42 to 0.54% | 0.57% | ss_cold, 1.32 V, 125 C | transistors, extracted core | met |
+| vblo_line (project) | at most 1% | 0.05 to 0.40% | 0.55% | ff_hot, 1.32 V, 125 C | transistors, extracted core | met |
 | iip3_transistors (project) | at least -10 dBm | | -8.1 dBm | ss_cold, 1.08 V, 125 C | transistors, extracted core | met |
 | offset (stretch) | within 30 mV, 3 sigma | -0.07 to 0.05 mV | | tt, 20 mismatch samples | transistors, extracted core | met |
 
@@ -57,7 +58,7 @@ Both cores feed their inverters' PMOS sources from fold_clamp, a PMOS header (tw
 | Pair power at ff, 1.2 V, 27 C, at most 20% over tt's | +44% (1.86 against 1.29 mW) | +22.3% (1.09 against 0.89 mW) | clamp bench, extracted core | missed |
 | Gain spread over the 12 ends, at most 3 dB | 5.1 dB (8.7 to 13.8 dB) | 0.97 dB (11.9 to 12.9 dB) | gain_corners rows, clean-clone CI runs | met |
 | Noise figure at the worst end, at most 12 dB | 13.7 dB | 11.0 dB (ss, 1.08 V, 125 C) | model, extracted core, clean-clone CI runs | met |
-| Noise figure spread over all ends, at most 3 dB | 6.7 dB | 3.1 dB (7.8 to 11.0 dB) | model, extracted core, clean-clone CI runs | missed by 0.1 dB |
+| Noise figure spread over all ends, at most 3 dB | 6.7 dB | 3.1 dB (7.9 to 11.0 dB) | model, extracted core, clean-clone CI runs | missed by 0.1 dB |
 
 The power target misses because the reference's current, which the clamp copies, is 17% higher at ff with the bcs rppd; a 0.6 um header gave 20.6% and a 1.0 um one 20.1% on the schematic, still over 20%. The 0.3 um header was kept when each of its 10 um fingers still cost transient time in the extracted core (`doc/failures.md`); since the fingers are merged that cost is gone, and a 0.6 um header, with four times the gate area, was not redrawn. At ss, 1.08 V, -40 C the header drops 84 mV in triode against about 20 mV planned, and gm k_in^2 there is 0.83 of tt's. The clamp lowered IIP3 at the 1.08 V ends, and the worst two-tone end moved from ff, 1.08 V, -40 C (-5.9 dBm) to ss, 1.08 V, 125 C (-8.1 dBm), where iip3_transistors now stands.
 
@@ -65,24 +66,24 @@ The power target misses because the reference's current, which the clamp copies,
 
 ### IIP3 at every corner and end
 
-`make iip3-ends` runs the two-tone bench (2.410 and 2.412 GHz, -30 dBm each, products read over 200 to 700 ns) at every corner and end with the extracted core (run of 2026-12-24 on Magic's netlist of the clamped core, before the fingers were merged; the merged netlist reads -8.132 dBm at the worst end against -8.133 dBm). Each figure is the worse of the two third-order products. The model's IIP3 and the gain are from the same point of the mixer's signoff run in the clean-clone `.ci/run` of 2026-12-24 (commit fb79535).
+`make iip3-ends` runs the two-tone bench (2.410 and 2.412 GHz, -30 dBm each, products read over 200 to 700 ns) at every corner and end with the extracted core (run of 2026-12-24 on Magic's netlist of the clamped core, before the fingers were merged; the merged netlist reads -8.132 dBm at the worst end against -8.133 dBm). The three 1.32 V, -40 C points were run again on the merged netlist after the start-up change in fold_bias (`signoff sim signoff/mixer.toml twotone --corner tt,ss_cold,ff_hot --at vdd=1.32 --at temp=-40`, 2026-12-24), because the start-up device had stayed on there and lifted Iref by about 3%. Each figure is the worse of the two third-order products. The model's IIP3 and the gain are from the same point of the mixer's signoff run in the clean-clone `.ci/run` of 2026-12-24 (commit 610fa67).
 
 | Corner | Supply | Temperature | IIP3, two-tone | IIP3, model | Model minus two-tone | Gain |
 |---|---|---|---|---|---|---|
 | tt | 1.08 V | -40 C | -6.2 dBm | -5.6 dBm | +0.6 dB | 12.3 dB |
-| tt | 1.32 V | -40 C | -0.9 dBm | +0.2 dBm | +1.2 dB | 12.3 dB |
+| tt | 1.32 V | -40 C | -0.7 dBm | +0.5 dBm | +1.2 dB | 12.1 dB |
 | tt | 1.08 V | 125 C | -7.9 dBm | -7.4 dBm | +0.5 dB | 12.7 dB |
 | tt | 1.32 V | 125 C | -4.2 dBm | -3.5 dBm | +0.7 dB | 12.8 dB |
 | ss | 1.08 V | -40 C | -6.8 dBm | -6.0 dBm | +0.8 dB | 12.1 dB |
-| ss | 1.32 V | -40 C | +0.1 dBm | +1.5 dBm | +1.5 dB | 12.2 dB |
+| ss | 1.32 V | -40 C | +0.2 dBm | +1.4 dBm | +1.2 dB | 12.0 dB |
 | ss | 1.08 V | 125 C | -8.1 dBm | -7.5 dBm | +0.7 dB | 12.7 dB |
 | ss | 1.32 V | 125 C | -4.1 dBm | -3.2 dBm | +0.9 dB | 12.9 dB |
 | ff | 1.08 V | -40 C | -6.4 dBm | -6.0 dBm | +0.4 dB | 11.9 dB |
-| ff | 1.32 V | -40 C | -2.5 dBm | -2.0 dBm | +0.5 dB | 12.2 dB |
+| ff | 1.32 V | -40 C | -2.4 dBm | -1.9 dBm | +0.5 dB | 12.1 dB |
 | ff | 1.08 V | 125 C | -7.6 dBm | -7.5 dBm | +0.2 dB | 12.4 dB |
 | ff | 1.32 V | 125 C | -4.7 dBm | -4.5 dBm | +0.2 dB | 12.6 dB |
 
-At tt, 1.2 V, 27 C the two-tone reads -4.4 dBm (`make iip3`, merged netlist, 2026-12-24) and the model -3.5 dBm. Every 1.08 V end reads under -6 dBm with the clamp (the cause was not isolated); the worst end, ss at 1.08 V and 125 C (-8.1 dBm), stands as the project row iip3_transistors, 1.9 dB over its -10 dBm limit. Before the clamp the worst end was ff at 1.08 V and -40 C (-5.9 dBm), and the first netlist read -10.5 dBm there (`doc/failures.md`, IIP3 at the highest-gain end). The two-tone bench first read its products from 100 ns, while the gain was still settling, and the settling put sidebands as large as the products into their bins; the figures above are read from 200 ns (`doc/failures.md`, two-tone products read over a settling gain). The model stands 0.2 to 1.5 dB above the two-tone at every end, most at the 1.32 V, -40 C ends, where the intercept is highest.
+At tt, 1.2 V, 27 C the two-tone reads -4.4 dBm (`make iip3`, merged netlist, 2026-12-24) and the model -3.5 dBm. Every 1.08 V end reads under -6 dBm with the clamp (the cause was not isolated); the worst end, ss at 1.08 V and 125 C (-8.1 dBm), stands as the project row iip3_transistors, 1.9 dB over its -10 dBm limit. Before the clamp the worst end was ff at 1.08 V and -40 C (-5.9 dBm), and the first netlist read -10.5 dBm there (`doc/failures.md`, IIP3 at the highest-gain end). The two-tone bench first read its products from 100 ns, while the gain was still settling, and the settling put sidebands as large as the products into their bins; the figures above are read from 200 ns (`doc/failures.md`, two-tone products read over a settling gain). The model stands 0.2 to 1.2 dB above the two-tone at every end, most at tt and ss at 1.32 V and -40 C, where the intercept is highest.
 
 ### Noise and error model
 
@@ -104,7 +105,7 @@ It solves the half circuit (ports y and i) as a periodically switched network ov
 | IF offset at tt, mean | +0.010 mV | -0.007 mV | offset row, 20 mismatch samples |
 | IF offset at tt, 3 sigma | 0.051 mV | 0.061 mV | offset row, 20 mismatch samples |
 
-Model figures are from the clean-clone `.ci/run` of 2026-12-24 (commit fb79535); `make compression` and `make iip3` ran in the work tree on the same day on the same netlist. The model's gain lies within 0.17 dB of the transistors at all 13 points of the model bench (largest +0.17 dB at ff, 1.08 V, -40 C; -0.08 dB at ss, 1.08 V, -40 C), and its IIP3 0.2 to 1.5 dB above the two-tone at each end, always on the optimistic side. The offset's sensitivity was checked once by hand, on the unclamped core: the offset deck at tt, with the gate of one finger of a switch A unit driven 10 mV below lop, moved the output by -1.8 uV where the model predicts -4.4 uV. Both offsets are under 0.3% of the 30 mV limit.
+Model figures are from the clean-clone `.ci/run` of 2026-12-24 (commit 610fa67); `make compression` and `make iip3` ran in the work tree on the same day on the same netlist. The model's gain lies within 0.17 dB of the transistors at all 13 points of the model bench (largest +0.17 dB at ff, 1.08 V, -40 C; -0.08 dB at ss, 1.08 V, -40 C), and its IIP3 0.2 to 1.2 dB above the two-tone at each end, always on the optimistic side. The offset's sensitivity was checked once by hand, on the unclamped core: the offset deck at tt, with the gate of one finger of a switch A unit driven 10 mV below lop, moved the output by -1.8 uV where the model predicts -4.4 uV. Both offsets are under 0.3% of the 30 mV limit.
 
 The noise figure is 9.2 dB at tt (estimate) and 7.8 to 11.0 dB over the corners and ends, highest at ss_cold with 1.08 V and 125 C (13.7 dB before the clamp). The transconductor's channel noise is 73% of the output noise at tt. The noise figure at 10 kHz IF stays within 0.005 dB of its 1 MHz value, so the flicker corner lies below 10 kHz: C2 blocks the transconductor's flicker noise, the tank shorts it at the IF, and the switches carry 0.64 uA at tt and 0.86 uA at the worst end. At 10 kHz every flicker source the model carries together makes under 0.3% of the output noise at tt and at the worst end (`doc/error_budget.md`). `doc/error_budget.md` gives each source's share of the noise figure, of the offset and of the gain error at tt and at the worst end (`make budget`, from the model runs of the same clean-clone run).
 
@@ -181,23 +182,23 @@ The I/Q pair is on schematics: no block of it is drawn yet, and the source node 
 
 ### Results of the I/Q pair
 
-The rows come from `signoff run signoff/iq.toml` (kind models, project rows), every block a schematic, as `.ci/run` ran it in a clean clone on 2026-12-24 (commit fb79535), with the clamped transconductor in fold_core_iq. The configuration ends in SIGNOFF OPEN: four rows are missed and stand in `signoff/pending` with their best figures. The first form's figures are given for comparison, from the same configuration before the LO path's second form and the clamp. Where the tt column gives a range, it spans tt and its four supply and temperature ends.
+The rows come from `signoff run signoff/iq.toml` (kind models, project rows), every block a schematic, as `.ci/run` ran it in a clean clone on 2026-12-24 (commit 610fa67), with the clamped transconductor in fold_core_iq. The configuration ends in SIGNOFF OPEN: four rows are missed and stand in `signoff/pending` with their best figures. The first form's figures are given for comparison, from the same configuration before the LO path's second form and the clamp. Where the tt column gives a range, it spans tt and its four supply and temperature ends.
 
 | Row | Limit | tt | Worst | Where | First form, worst | Status |
 |---|---|---|---|---|---|---|
 | iq_gain_typical | at least 9 dB | 12.33 dB | | tt | 11.86 dB | met |
 | iq_gain_corners | at least 5 dB | 11.7 to 13.2 dB | 11.2 dB | ss_cold, 1.08 V, -40 C | 6.0 dB | met |
 | iq_flatness | at most 1.5 dB | 0.21 dB | 0.89 dB | ss_cold | 8.28 dB | met |
-| iq_image_rejection | at least 40 dB | 68.3 to 82.4 dB | 62.7 dB | ff_hot, 1.32 V, 125 C | 47.4 dB | met |
+| iq_image_rejection | at least 40 dB | 68.3 to 82.0 dB | 62.7 dB | ff_hot, 1.32 V, 125 C | 47.4 dB | met |
 | iq_source_balance | at least 35 dB with 0.5 dB and 3 degrees of source imbalance | 51.1 dB | 42.2 dB | ss_cold | 29.0 dB | met |
 | iq_image_rejection_mismatch | at least 30 dB in each of 20 samples | 23.6 to 48.8 dB | 23.6 dB | tt, sample 16 | 21.8 dB (7 under 30) | missed (10 under 30) |
-| iq_gap | at least 3 ps | -5.4 to 28.8 ps | -6.5 ps | ff_hot, 1.32 V, 125 C | -12.4 ps | missed at the 125 C ends |
+| iq_gap | at least 3 ps | -5.4 to 31.2 ps | -6.5 ps | ff_hot, 1.32 V, 125 C | -12.4 ps | missed at the 125 C ends |
 | iq_power | at most 4 mW | 4.37 mW | 4.93 mW | ff at 1.2 V, 27 C | 5.10 mW | missed |
 | iq_divider | 1 | 1 | 0 | ss_cold | 0 | missed at the slow corners |
-| iq_startup | at most 2 us | 1.74 us | 1.80 us | ff_hot | 1.74 us | met |
+| iq_startup | at most 2 us | 1.74 us | 1.80 us | ss_cold and ff_hot | 1.74 us | met |
 | iq_stability | at least 60 deg | 106.5 deg | 98.1 deg | ss_cold | 67.9 deg | met |
 
-The image rejection without mismatch is 62.7 to 82.4 dB over the thirteen corners and ends. The gap is 11 to 38 ps at every -40 C end and -1.8 to -6.5 ps at every 125 C end, where the switch threshold is lowest. The divider passes every point at tt and ff_hot; at ss_cold and at ss, 1.08 V, 125 C it divides 4.0 and 4.80 GHz, but not 6.0 GHz (the restorers do not toggle at 3 GHz there), and 4.96 GHz at -6 dBm comes out with 41.7% duty at ss_cold. Under mismatch 10 of the 20 samples read under 30 dB (the median 30.1 dB); before the clamp 3 did (median 33.0 dB). The samples draw other values since the netlist changed, so no sample follows its earlier figure, and the change is not explained further. The mismatch and image-rejection-under-imbalance rows read one 20 MHz IF period (RF at 2.42 GHz, 20 to 70 ns); that short read was checked against the 10 MHz read at tt and in four mismatch samples of the first form and agreed within 0.9 dB.
+The image rejection without mismatch is 62.7 to 82.9 dB over the twelve supply and temperature ends of the three corners. The gap is 11 to 42 ps at every -40 C end and -1.8 to -6.5 ps at every 125 C end, where the switch threshold is lowest. The divider passes every point at tt and ff_hot; at ss_cold and at ss, 1.08 V, 125 C it divides 4.0 and 4.80 GHz, but not 6.0 GHz (the restorers do not toggle at 3 GHz there), and 4.96 GHz at -6 dBm comes out with 41.7% duty at ss_cold. Under mismatch 10 of the 20 samples read under 30 dB (the median 30.1 dB); before the clamp 3 did (median 33.0 dB). The samples draw other values since the netlist changed, so no sample follows its earlier figure, and the change is not explained further. The mismatch and image-rejection-under-imbalance rows read one 20 MHz IF period (RF at 2.42 GHz, 20 to 70 ns); that short read was checked against the 10 MHz read at tt and in four mismatch samples of the first form and agreed within 0.9 dB.
 
 With the 2 x LO source 0.5 dB and 3 degrees out of balance, q moves from 90.0 to 89.7 degrees after i at tt and to 90.2 degrees at ss_cold (`benches/divider.sp`). The shared tail's common-mode rejection at 4.8 GHz is only 3.9 dB at tt and 6.0 dB at ss_cold, measured as the clock devices' gate-source swing under a differential input against that under a common one, but the crossing follows the difference because both clock devices of a latch share the tail.
 
@@ -294,7 +295,7 @@ Each target that simulates draws the layout, extracts and merges it (`make extra
 
 After a signoff run of the mixer, `make budget` writes `doc/error_budget.md` from its model runs. `make plots` draws the curves of `doc/` from the runs of `make conversion tank compression iip3 flatness model`. The datasheet is `doc/datasheet.md`.
 
-Bench times with the extracted core (merged netlist), on one thread each, read from the run folders of the clean-clone `.ci/run` of 2026-12-24 with every core busy: conversion 39 to 57 s, model 48 to 65 s, agreement 48 to 51 s, flatness 83 to 88 s (three tones), power 13 to 16 s, twotone 73 s (ss_cold, 1.08 V, 125 C), offset 18 to 29 s a sample, and startup, stability and linesense 0 to 2 s. Outside CI, `make compression` (seven levels), `make crossings` and `make iip3-ends` each take a few minutes on 8 cores. `.ci/run` took 18.1 minutes (1083 s) on 8 cores in that clean clone with an empty HOME, within the 30 minute aim: the core's configuration about 2 minutes (rows 100 s), the I/Q pair's about 9.5 (rows 504 s, fault 50 s) and the mixer's about 6.5 (rows 349 s, faults 43 s). The last run, on commit d0ac7d6 in a clone with nothing beside it (so signoff's lock check was not applicable), took 19.9 minutes (1195 s) with every figure identical. With Magic's netlist of one device a finger (228 transistors) the same CI took 63.0 minutes (3781 s), a conversion run about 4.8 minutes, and before the clamp 28.1 minutes (1684 s). The I/Q pair, all schematics, is now the longest configuration: its flatness command bench runs three one-tone decks one after the other (215 to 307 s in all), and its longest single deck is a conversion run of 139 s.
+Bench times with the extracted core (merged netlist), on one thread each, read from the run folders of the clean-clone `.ci/run` of commit fb79535 with every core busy: conversion 39 to 57 s, model 48 to 65 s, agreement 48 to 51 s, flatness 83 to 88 s (three tones), power 13 to 16 s, twotone 73 s (ss_cold, 1.08 V, 125 C), offset 18 to 29 s a sample, and startup, stability and linesense 0 to 2 s. Outside CI, `make compression` (seven levels), `make crossings` and `make iip3-ends` each take a few minutes on 8 cores. `.ci/run` took 14.4 minutes (866 s) on 8 cores in a clean clone of commit 610fa67 with nothing beside it and an empty HOME (so signoff's lock check was not applicable), within the 30 minute aim: the core's configuration about 1.5 minutes (rows 77 s), the I/Q pair's about 8 (rows 410 s, fault 45 s) and the mixer's about 5 (rows 262 s, faults 36 s). With Magic's netlist of one device a finger (228 transistors) the same CI took 63.0 minutes (3781 s), a conversion run about 4.8 minutes, and before the clamp 28.1 minutes (1684 s). The I/Q pair, all schematics, is now the longest configuration: its flatness command bench runs three one-tone decks one after the other (215 to 307 s in all), and its longest single deck is a conversion run of 139 s.
 
 ## Verification
 
@@ -313,9 +314,9 @@ Bench times with the extracted core (merged netlist), on one thread each, read f
 
 ## Open items
 
-`signoff/pending` lists what is not met or not built, and `make test` prints it. Every row, cell and fault of the specification is built and met for the single mixer. The I/Q pair's missed rows stand there with their best figures (power, the divider at the slow corners, the gate gap at the 125 C ends, and image rejection under mismatch), and so does the model's IIP2, which is not written yet. The design review findings and their coverage are in `doc/design_review.rst`, and the failures met on the way are in `doc/failures.md`.
+`signoff/pending` lists what is not met or not built, and `make test` prints it. Every row, cell and fault of the specification is built and met for the single mixer. The I/Q pair's missed rows stand there with their best figures (power, the divider at the slow corners, the gate gap at the 125 C ends, and image rejection under mismatch), and so does the model's IIP2, which is not written yet. Two findings of the crossings and the start-up ends stand there too, not mended: the reference current moves 1.61% for 10% of supply at ss with bcs passives, 1.32 V and 125 C, and with the LO quiet the I/Q divider can rest free-running, which the supply ramp reaches at three 1.32 V ends where iq_startup does not run. The design review findings and their coverage are in `doc/design_review.rst`, and the failures met on the way are in `doc/failures.md`.
 
 - The transconductor clamp misses two of its own targets: the pair's power at ff is 22.3% over tt's (20% aimed for) and the noise figure spreads 3.1 dB over the ends (3 dB aimed for); see The transconductor held over supply and temperature.
 - The tuning capacitors make the resonance follow the MIM corner by about 3.5% either way.
-- The model's IIP3 is 0.2 to 1.5 dB optimistic against the two-tone runs, and its offset sensitivity to one unit's threshold reads about 2.5 times the transistors' in the one check made.
+- The model's IIP3 is 0.2 to 1.2 dB optimistic against the two-tone runs, and its offset sensitivity to one unit's threshold reads about 2.5 times the transistors' in the one check made.
 - The I/Q pair's flatness command bench runs its three one-tone decks one after the other, 215 to 307 s in the clean-clone run.

@@ -54,24 +54,24 @@ The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives wcs) and 
 
 ## Results
 
-Every figure below is from the clamped transconductor. "Extracted core" means fold_core extracted from its layout by Magic, simulated with each group of parallel fingers of equal size merged into one device with m (`make extracted`), with the other blocks as schematics and estimated wire loads on the routes between them. The signoff runs are those that `.ci/run` made in a clean clone on 2026-12-24 (commit fb79535); the make targets ran in the work tree on the same day on the same netlist.
+Every figure below is from the clamped transconductor. "Extracted core" means fold_core extracted from its layout by Magic, simulated with each group of parallel fingers of equal size merged into one device with m (`make extracted`), with the other blocks as schematics and estimated wire loads on the routes between them. The signoff runs are those that `.ci/run` made in a clean clone on 2026-12-24 (commit 610fa67); the make targets ran in the work tree on the same day on the same netlist.
 
 ![Noise figure and gain at every corner and end, model and transistors, extracted core](ends.png)
 
 | Figure | Limit | tt | Worst | Where | Netlist | Run |
 |---|---|---|---|---|---|---|
 | Conversion gain, 10 MHz IF (gain_typical) | at least 9 dB | 12.5 dB | 12.5 dB | tt | extracted core | signoff run signoff/mixer.toml, clean clone |
-| Conversion gain, every corner and end (gain_corners) | at least 5 dB | 12.3 to 12.8 dB | 11.9 dB | ff_hot, 1.08 V, -40 C | extracted core | signoff run signoff/mixer.toml and signoff/fold_core.toml, clean clone |
+| Conversion gain, every corner and end (gain_corners) | at least 5 dB | 12.1 to 12.8 dB | 11.9 dB | ff_hot, 1.08 V, -40 C | extracted core | signoff run signoff/mixer.toml and signoff/fold_core.toml, clean clone |
 | Gain flatness, 2.40 to 2.48 GHz (gain_flatness) | at most 1.5 dB | 0.33 dB | 0.44 dB | ff_hot | extracted core | signoff run signoff/mixer.toml, clean clone |
 | Supply power, LO buffers included (power) | at most 4 mW | 1.75 mW | 2.11 mW | ff_hot at 1.2 V, 27 C | extracted core | signoff run signoff/mixer.toml, clean clone |
-| Reference start-up (startup) | at most 2 us | 0.51 us | 0.62 us | ss_cold | extracted core | signoff run signoff/mixer.toml, clean clone |
+| Reference start-up (startup, startup_ends) | at most 2 us | 0.64 us | 1.03 us | ss_cold, 1.08 V, 125 C (0.80 us at ss_cold itself) | extracted core | signoff run signoff/mixer.toml, clean clone |
 | Transconductor phase margin, header and its MIM included | at least 60 deg | 106.9 deg | 98.8 deg | ss_cold | extracted core | signoff run signoff/mixer.toml, clean clone |
 | LO buffer phase margin | at least 60 deg | 104.9 deg | 87.9 deg | ss_cold | extracted core | signoff run signoff/mixer.toml, clean clone |
 | Reference loop peak | at most -2 dB | -5.7 dB | -5.5 dB | ff_hot | extracted core | signoff run signoff/mixer.toml, clean clone |
 | Reference current | 3 to 25 uA | 8.30 uA | 5.13 uA | ss_cold | extracted core | signoff run signoff/mixer.toml, clean clone |
-| Start-up device drive at the end of the ramp | -1.5 to -0.1 V | -0.61 V | -0.51 V | ff_hot | extracted core | signoff run signoff/mixer.toml, clean clone |
-| Reference current change, vdd to 0.9 vdd | at most 1% | 0.46% | 0.55% | ss_cold | extracted core | signoff run signoff/mixer.toml, clean clone |
-| vblo change, vdd to 0.9 vdd | at most 1% | 0.13% | 0.55% | ff_hot | extracted core | signoff run signoff/mixer.toml, clean clone |
+| Start-up device drive at the end of the ramp, every corner and end | -1.5 to -0.1 V | -0.60 to -0.67 V | -0.53 V | ff_hot, 1.32 V, 125 C | extracted core | signoff run signoff/mixer.toml, clean clone |
+| Reference current change, vdd to 0.9 vdd, from 1.32 V at -40 C and 125 C | at most 1% | 0.42 to 0.54% | 0.57% | ss_cold, 1.32 V, 125 C | extracted core | signoff run signoff/mixer.toml, clean clone |
+| vblo change, vdd to 0.9 vdd, from 1.32 V at -40 C and 125 C | at most 1% | 0.05 to 0.40% | 0.55% | ff_hot, 1.32 V, 125 C | extracted core | signoff run signoff/mixer.toml, clean clone |
 | IIP3, two tones, transistors (iip3_transistors) | at least -10 dBm | -4.4 dBm | -8.1 dBm | ss_cold, 1.08 V, 125 C | extracted core | make iip3 (tt), make iip3-ends and signoff run signoff/mixer.toml (worst) |
 | 1 dB compression, available input power | | -15.3 dBm | | tt | extracted core | make compression |
 | IF differential offset, untrimmed (stretch) | within 30 mV, 3 sigma | -0.07 to 0.05 mV | | tt, 20 mismatch samples | extracted core | signoff run signoff/mixer.toml, clean clone |
@@ -84,20 +84,20 @@ The drawn core has no DRC errors, matches its schematic in LVS and carries 458 f
 
 ### IIP3, noise figure and gain at every corner and end
 
-`make iip3-ends` runs the two tones (2.410 and 2.412 GHz, -30 dBm each, products read over 200 to 700 ns) at every corner and end with the extracted core (run before the fingers were merged, on Magic's netlist of the same layout; at the worst end the merged netlist reads within 0.001 dB). Each IIP3 is the worse of the two third-order products. The model's IIP3, noise figure and the gain are from the same point of the mixer's signoff run in the clean clone.
+`make iip3-ends` runs the two tones (2.410 and 2.412 GHz, -30 dBm each, products read over 200 to 700 ns) at every corner and end with the extracted core (run before the fingers were merged, on Magic's netlist of the same layout; at the worst end the merged netlist reads within 0.001 dB). The three 1.32 V, -40 C points were run again on the merged netlist after the start-up change in fold_bias. Each IIP3 is the worse of the two third-order products. The model's IIP3, noise figure and the gain are from the same point of the mixer's signoff run in the clean clone.
 
 | Corner | Supply | Temperature | IIP3, two-tone | IIP3, model | Noise figure, model (estimate) | Gain |
 |---|---|---|---|---|---|---|
 | tt | 1.08 V | -40 C | -6.2 dBm | -5.6 dBm | 8.7 dB | 12.3 dB |
-| tt | 1.32 V | -40 C | -0.9 dBm | +0.2 dBm | 8.1 dB | 12.3 dB |
+| tt | 1.32 V | -40 C | -0.7 dBm | +0.5 dBm | 8.2 dB | 12.1 dB |
 | tt | 1.08 V | 125 C | -7.9 dBm | -7.4 dBm | 10.5 dB | 12.7 dB |
 | tt | 1.32 V | 125 C | -4.2 dBm | -3.5 dBm | 10.1 dB | 12.8 dB |
 | ss | 1.08 V | -40 C | -6.8 dBm | -6.0 dBm | 9.2 dB | 12.1 dB |
-| ss | 1.32 V | -40 C | +0.1 dBm | +1.5 dBm | 8.5 dB | 12.2 dB |
+| ss | 1.32 V | -40 C | +0.2 dBm | +1.4 dBm | 8.6 dB | 12.0 dB |
 | ss | 1.08 V | 125 C | -8.1 dBm | -7.5 dBm | 11.0 dB | 12.7 dB |
 | ss | 1.32 V | 125 C | -4.1 dBm | -3.2 dBm | 10.4 dB | 12.9 dB |
 | ff | 1.08 V | -40 C | -6.4 dBm | -6.0 dBm | 8.3 dB | 11.9 dB |
-| ff | 1.32 V | -40 C | -2.5 dBm | -2.0 dBm | 7.8 dB | 12.2 dB |
+| ff | 1.32 V | -40 C | -2.4 dBm | -1.9 dBm | 7.9 dB | 12.1 dB |
 | ff | 1.08 V | 125 C | -7.6 dBm | -7.5 dBm | 10.1 dB | 12.4 dB |
 | ff | 1.32 V | 125 C | -4.7 dBm | -4.5 dBm | 9.8 dB | 12.6 dB |
 
@@ -144,7 +144,7 @@ The drawn core, 302.5 um by 64.8 um (`make layout-picture`).
 - The tank is a lumped model, not a kit device, and is tuned to the extracted source node. A drawn inductor must match its impedance at 2.44 GHz, or the resonance, the gain and the flatness will move.
 - The LO buffer, the bias block, the IF loads and the routes between them are schematics with estimated wire loads, so every "extracted core" figure holds only the core's own wiring from extraction.
 - The extracted core is simulated with its parallel fingers merged (one device with m a group); under mismatch such a device draws one width and length error for all its fingers, as a multi-finger device of the schematic does.
-- The transistor IIP3 comes from one two-tone point at -30 dBm a tone, extrapolated with slopes 1 and 3. The model's IIP3 is a third-order Volterra solution of the switched network with the transconductor's and the switches' own surfaces, and reads 0.2 to 1.5 dB above the two-tone runs.
+- The transistor IIP3 comes from one two-tone point at -30 dBm a tone, extrapolated with slopes 1 and 3. The model's IIP3 is a third-order Volterra solution of the switched network with the transconductor's and the switches' own surfaces, and reads 0.2 to 1.2 dB above the two-tone runs.
 
 ## Regenerating the curves
 
