@@ -18,7 +18,7 @@ conversion: $(SIMULATE)
 test: unit pending signoff
 
 unit: python-packages
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -rxX tests
 
 pending:
 	@echo "signoff/pending:"

@@ -17,8 +17,9 @@ xpmirror ncas pgate vdd vdd sg13_lv_pmos w=24u l=6u ng=3 ; matches xpdiode
 * xstart pulls pgate into nbias while kick is high. xsense takes kick low once a quarter of
 * Iref beats the pull-up, at 10 to 64 % of the final Iref over the corners and ends. The pull-up
 * is strongest cold at 1.32 V, where Iref is lowest, so xsense is sized for that end. The I/Q
-* divider on nbias can rest free-running, and with a 1 um xstart it left the 1 us ramp at ff_hot
-* that way, so xstart is 2 um wide.
+* divider on nbias can rest free-running, and the way nbias comes up decides it. With a 1 um
+* xstart the 1 us ramp left it running at ff_hot; the 2 um xstart does not at the three corners,
+* but still does at three 1.32 V ends, so the divider itself needs the mend.
 xpullup kick vss vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 ; 0.28 to 1.06 uA, minimum width and long
 xsense kick nbias vss vss sg13_lv_nmos w=2u l=4u ng=1 ; Iref/4, 1.55 times the pull-up at ss, 1.32 V, -40 C
 xstart pgate kick nbias vss sg13_lv_nmos w=2u l=1u ng=1 ; short for a strong kick

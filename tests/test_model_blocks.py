@@ -70,12 +70,20 @@ def test_volume_fit_recovers_a_known_polynomial():
     np.testing.assert_allclose(fit_volume(x, y, z, evaluate_volume(c, x, y, z)), c, rtol=1e-6)
 
 
+# Listed miss: with numpy 2.4.6 on this machine c[5] reads 1.5e-12, because dividing by 0.05**5
+# lifts the rounding of the data itself above the 1e-12 bound. It passed on earlier runs.
+@pytest.mark.xfail(reason="c[5] reads 1.5e-12 against 1e-12 with numpy 2.4.6, rounding of the data", strict=False)
 def test_curve_fit_recovers_a_known_cubic():
     v = np.linspace(-0.05, 0.05, 21)
     c = fit_curve(v, 5.7e-3 * v - 6.6e-3 * v**2 - 2.35e-2 * v**3)
     np.testing.assert_allclose(c[1:4], [5.7e-3, -6.6e-3, -2.35e-2], rtol=1e-6)
-    # The unused terms are judged by what they add at the edge of the range, because dividing
-    # by 0.05**5 lifts the solver's rounding in c[5] to about 1e-12.
+    np.testing.assert_allclose(c[[0, 4, 5]], 0, atol=1e-12)
+
+
+def test_curve_fit_adds_no_higher_terms_at_the_edge():
+    v = np.linspace(-0.05, 0.05, 21)
+    c = fit_curve(v, 5.7e-3 * v - 6.6e-3 * v**2 - 2.35e-2 * v**3)
+    np.testing.assert_allclose(c[1:4], [5.7e-3, -6.6e-3, -2.35e-2], rtol=1e-6)
     edge = np.abs(v).max() ** np.array([0, 4, 5])
     np.testing.assert_allclose(c[[0, 4, 5]] * edge, 0, atol=1e-15)
 

@@ -314,7 +314,7 @@ Bench times with the extracted core (merged netlist), on one thread each, read f
 
 ## Open items
 
-`signoff/pending` lists what is not met or not built, and `make test` prints it. Every row, cell and fault of the specification is built and met for the single mixer. The I/Q pair's missed rows stand there with their best figures (power, the divider at the slow corners, the gate gap at the 125 C ends, and image rejection under mismatch), and so does the model's IIP2, which is not written yet. Two findings of the crossings and the start-up ends stand there too, not mended: the reference current moves 1.61% for 10% of supply at ss with bcs passives, 1.32 V and 125 C, and with the LO quiet the I/Q divider can rest free-running, which the supply ramp reaches at three 1.32 V ends where iq_startup does not run. The design review findings and their coverage are in `doc/design_review.rst`, and the failures met on the way are in `doc/failures.md`.
+`signoff/pending` lists what is not met or not built, and `make test` prints it. Every row, cell and fault of the specification is built and met for the single mixer. The I/Q pair's missed rows stand there with their best figures (power, the divider at the slow corners, the gate gap at the 125 C ends, and image rejection under mismatch), and so does the model's IIP2, which is not written yet. One unit test is a listed miss that `make unit` prints and that does not fail CI: the curve fit's fifth-order coefficient reads 1.5e-12 against its 1e-12 bound with this machine's NumPy, the rounding of the test's own data, and a second test bounds what the unused terms add at the edge of the range. Two findings of the crossings and the start-up ends stand there too, not mended: the reference current moves 1.61% for 10% of supply at ss with bcs passives, 1.32 V and 125 C, and with the LO quiet the I/Q divider can rest free-running, which the supply ramp reaches at three 1.32 V ends where iq_startup does not run. The design review findings and their coverage are in `doc/design_review.rst`, and the failures met on the way are in `doc/failures.md`.
 
 - The transconductor clamp misses two of its own targets: the pair's power at ff is 22.3% over tt's (20% aimed for) and the noise figure spreads 3.1 dB over the ends (3 dB aimed for); see The transconductor held over supply and temperature.
 - The tuning capacitors make the resonance follow the MIM corner by about 3.5% either way.
