@@ -295,7 +295,7 @@ Each target that simulates draws the layout, extracts and merges it (`make extra
 
 After a signoff run of the mixer, `make budget` writes `doc/error_budget.md` from its model runs. `make plots` draws the curves of `doc/` from the runs of `make conversion tank compression iip3 flatness model`. The datasheet is `doc/datasheet.md`.
 
-Bench times with the extracted core (merged netlist), on one thread each, read from the run folders of the clean-clone `.ci/run` of commit fb79535 with every core busy: conversion 39 to 57 s, model 48 to 65 s, agreement 48 to 51 s, flatness 83 to 88 s (three tones), power 13 to 16 s, twotone 73 s (ss_cold, 1.08 V, 125 C), offset 18 to 29 s a sample, and startup, stability and linesense 0 to 2 s. Outside CI, `make compression` (seven levels), `make crossings` and `make iip3-ends` each take a few minutes on 8 cores. `.ci/run` took 14.4 minutes (866 s) on 8 cores in a clean clone of commit 610fa67 with nothing beside it and an empty HOME (so signoff's lock check was not applicable), within the 30 minute aim: the core's configuration about 1.5 minutes (rows 77 s), the I/Q pair's about 8 (rows 410 s, fault 45 s) and the mixer's about 5 (rows 262 s, faults 36 s). With Magic's netlist of one device a finger (228 transistors) the same CI took 63.0 minutes (3781 s), a conversion run about 4.8 minutes, and before the clamp 28.1 minutes (1684 s). The I/Q pair, all schematics, is now the longest configuration: its flatness command bench runs three one-tone decks one after the other (215 to 307 s in all), and its longest single deck is a conversion run of 139 s.
+Bench times with the extracted core (merged netlist), on one thread each, read from the run folders of the clean-clone `.ci/run` of commit fb79535 with every core busy: conversion 39 to 57 s, model 48 to 65 s, agreement 48 to 51 s, flatness 83 to 88 s (three tones), power 13 to 16 s, twotone 73 s (ss_cold, 1.08 V, 125 C), offset 18 to 29 s a sample, and startup, stability and linesense 0 to 2 s. Outside CI, `make compression` (seven levels), `make crossings` and `make iip3-ends` each take a few minutes on 8 cores. `.ci/run` took 14.4 minutes (866 s) on 8 cores in a clean clone of commit 610fa67 with nothing beside it and an empty HOME (so signoff's lock check was not applicable), within the 30 minute aim: the core's configuration about 1.5 minutes (rows 77 s), the I/Q pair's about 8 (rows 410 s, fault 45 s) and the mixer's about 5 (rows 262 s, faults 36 s). The last run, on commit 4268ddb in the same way, took 15.7 minutes (939 s), every figure identical (rows 72, 439 and 297 s). With Magic's netlist of one device a finger (228 transistors) the same CI took 63.0 minutes (3781 s), a conversion run about 4.8 minutes, and before the clamp 28.1 minutes (1684 s). The I/Q pair, all schematics, is now the longest configuration: its flatness command bench runs three one-tone decks one after the other (215 to 307 s in all), and its longest single deck is a conversion run of 139 s.
 
 ## Verification
 
